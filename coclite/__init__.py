@@ -1,0 +1,1 @@
+"""Coclite receiver front end: stimulus, measurements and production trim."""

@@ -1,0 +1,172 @@
+"""Command benches: trim the part at 27 C and 1.2 V, then run one deck.
+
+Every bench judges a trimmed part, so the production trim runs first on
+the same process, passive corner and mismatch sample, and its code is
+applied to the deck. Usage: python3 -m coclite.bench NAME
+"""
+
+import sys
+
+from . import eye, prbs, response, spice, trim
+
+TRIM_POINT = (".temp 27", ".param vdd=1.2")
+BIT_TIME = 2e-9
+DATA_BITS = 2 * prbs.PRBS7_PERIOD
+LEAD_BITS = 2
+
+
+def code_params(code):
+    bits = trim.code_bits(code)
+    return [".param " + " ".join(f"bit{index}={bit}" for index, bit in enumerate(bits)),
+            f".param trim_code={code}"]
+
+
+def test_point(point, code, extra, name):
+    """Transimpedance of a code from the two-current test on the test pins."""
+    low, high = trim.TEST_CURRENTS
+    lines = code_params(code) + [f".param itest_low={low} itest_high={high}",
+                                 f".csparam itest_high={high}", *extra]
+    found, _ = spice.run(spice.deck("trim", point, lines), point.folder, name)
+    try:
+        return trim.transimpedance(found["vtest_low"], found["vtest_high"])
+    except KeyError as missing:
+        raise spice.SimulationError(f"{name}: {missing} was not printed") from missing
+
+
+def production_trim(point):
+    """Code picked at 27 C and 1.2 V for this part."""
+    return trim.search(lambda code: test_point(point, code, TRIM_POINT, f"trim_code{code}"))
+
+
+def run_trim(point, code):
+    held = test_point(point, code, (), "trim_held")
+    untrimmed = test_point(point, trim.MID_CODE, (), "trim_mid")
+    print(f"zt_kohm = {held / 1e3:.5f}")
+    print(f"zt_untrimmed_kohm = {untrimmed / 1e3:.5f}")
+    print(f"code = {code}")
+
+
+def run_deck(point, name, code):
+    found, _ = spice.run(spice.deck(name, point, code_params(code)), point.folder, name)
+    return found
+
+
+def run_ac(point, code):
+    found = run_deck(point, "ac", code)
+    freq, real, imag = spice.read_table(point.folder / "ac.txt", 3)
+    gain = [complex(r, i) for r, i in zip(real, imag)]
+    reference = abs(gain[min(range(len(freq)), key=lambda k: abs(freq[k] - 50e6))])
+    print(f"zt_midband_kohm = {reference / 1e3:.4f}")
+    bandwidth = response.bandwidth(freq, gain, 50e6)
+    if bandwidth is None:
+        print("note: no -3 dB point inside the sweep, so bw_mhz is not printed")
+    else:
+        print(f"bw_mhz = {bandwidth / 1e6:.2f}")
+    return found
+
+
+def run_eye(point, code):
+    run_deck(point, "eye", code)
+    time, signal = spice.read_table(point.folder / "eye.txt", 2)
+    bits = prbs.prbs7(DATA_BITS)
+    figures = eye.measure_eye(time, signal, bits, BIT_TIME, LEAD_BITS * BIT_TIME)
+    print(f"height_mv = {figures['height'] * 1e3:.2f}")
+    print(f"jitter_ui = {figures['jitter']:.4f}")
+    print(f"bit_errors = {figures['bit_errors']}")
+    print(f"latency_bits = {figures['latency']}")
+    print(f"compared_bits = {figures['compared']}")
+
+
+def run_tia_loop(point, code):
+    run_deck(point, "tia_loop", code)
+    freq, main_re, main_im, _, replica_re, replica_im = spice.read_table(
+        point.folder / "tia_loop.txt", 6)
+    for label, real, imag in (("main", main_re, main_im), ("replica", replica_re, replica_im)):
+        margin = response.phase_margin(freq, [complex(r, i) for r, i in zip(real, imag)])
+        if margin is None:
+            print(f"note: the {label} loop has no unity crossing with a positive DC return ratio")
+            continue
+        print(f"pm_deg = {margin:.2f}")
+        print(f"pm_{label}_deg = {margin:.2f}")
+
+
+def settling_time(time, value, final, start, tolerance=0.01):
+    """Time after start until value stays within tolerance of final; None if never."""
+    band = tolerance * abs(final)
+    outside = [t for t, v in zip(time, value) if t >= start and abs(v - final) > band]
+    if not outside:
+        return 0.0
+    if outside[-1] >= time[-1]:
+        return None
+    return outside[-1] - start
+
+
+def run_dcoc_loop(point, code):
+    found = run_deck(point, "dcoc_loop", code)
+    freq, loop_re, loop_im = spice.read_table(point.folder / "dcoc_return.txt", 3)
+    loop_gain = [complex(r, i) for r, i in zip(loop_re, loop_im)]
+    margin = response.phase_margin(freq, loop_gain)
+    if margin is None:
+        print("note: negative DC return ratio or no unity crossing, so pm_deg is not printed")
+    else:
+        print(f"pm_deg = {margin:.2f}")
+
+    freq, chain_re, chain_im = spice.read_table(point.folder / "dcoc_chain.txt", 3)
+    corner = response.low_corner(freq, [complex(r, i) for r, i in zip(chain_re, chain_im)], 50e6)
+    if corner is None:
+        print("note: no low-frequency corner inside the sweep, so corner_khz is not printed")
+    else:
+        print(f"corner_khz = {corner / 1e3:.3f}")
+
+    final = found.get("vint_settled")
+    if final is None:
+        raise spice.SimulationError("dcoc_loop: vint_settled was not printed")
+    times = []
+    for label, release in (("test", found.get("release_s")), ("high", 0.0)):
+        time, value = spice.read_table(point.folder / f"dcoc_acquire_{label}.txt", 2)
+        if release is None:
+            raise spice.SimulationError("dcoc_loop: release_s was not printed")
+        settled = settling_time(time, value, final, release)
+        if settled is None:
+            print(f"note: the acquisition from {label} did not settle to 1% inside the run")
+            return
+        print(f"acquire_{label}_us = {settled * 1e6:.3f}")
+        times.append(settled)
+    print(f"acquire_us = {max(times) * 1e6:.3f}")
+
+
+RUNNERS = {
+    "ac": run_ac,
+    "eye": run_eye,
+    "tia_loop": run_tia_loop,
+    "dcoc_loop": run_dcoc_loop,
+    "trim": run_trim,
+}
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: python3 -m coclite.bench NAME", file=sys.stderr)
+        return 2
+    name = argv[1]
+    try:
+        point = spice.Point()
+        code = production_trim(point)
+        print(f"trim_code = {code}")
+        runner = RUNNERS.get(name)
+        if runner:
+            runner(point, code)
+        else:
+            run_deck(point, name, code)
+            for line in (point.folder / f"{name}.log").read_text().splitlines():
+                if spice.FIGURE.match(line):
+                    print(line.strip())
+    except (spice.SimulationError, eye.EyeError, response.ResponseError,
+            trim.TrimError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,131 @@
+"""ngspice runs of the project's benches under the sign-off tool.
+
+The sign-off tool hands a command bench the corner's model header and the
+cells' netlists. A bench deck is expanded here with its project includes
+inlined, followed by the header, the cells and any extra lines, and run
+in the point's own folder.
+"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+NGSPICE_MINUTES = 30
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted"
+                   r"|no such vector|undefined parameter|unknown subckt",
+                   re.IGNORECASE)
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that failed or left no usable result."""
+
+
+class Point:
+    """One corner, sample and parameter point, as the sign-off tool gives it."""
+
+    def __init__(self, environ=os.environ):
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+                   if not environ.get(name)]
+        if missing:
+            raise SimulationError("not run by signoff: " + ", ".join(missing) + " unset")
+        self.header = Path(environ["SIGNOFF_HEADER"])
+        self.netlist = Path(environ["SIGNOFF_NETLIST"])
+        self.folder = Path(environ["SIGNOFF_DIR"])
+        self.corner = environ.get("SIGNOFF_CORNER", "")
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SimulationError(f"{path} is missing")
+
+
+def inline(path, seen=()):
+    """Lines of a project file with its relative includes inlined."""
+    path = Path(path).resolve()
+    if path in seen:
+        raise SimulationError(f"{path} includes itself")
+    lines = []
+    for line in path.read_text().splitlines():
+        match = INCLUDE.match(line)
+        if match and not os.path.isabs(match.group(1)):
+            lines.extend(inline(path.parent / match.group(1), seen + (path,)))
+        else:
+            lines.append(line)
+    return lines
+
+
+def deck(bench, point, extra=()):
+    """A runnable deck: the bench body, then header, cells and extra lines."""
+    body = inline(BENCHES / f"{bench}.sp")
+    title, body = body[0], body[1:]
+    while body and body[-1].strip().lower() in ("", ".end"):
+        body.pop()
+    lines = [title, *body,
+             f".include {point.header}",
+             f".include {point.netlist}",
+             *extra, ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit():
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    for name in OSDI:
+        if not (kit / name).is_file():
+            raise SimulationError(f"{kit / name} is missing")
+        lines.append(f"osdi {kit / name}")
+    return "\n".join(lines) + "\n"
+
+
+def run(text, folder, name):
+    """Run a deck in folder and return its printed figures and the log text."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / f"{name}.sp").write_text(text)
+    try:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                                capture_output=True, text=True,
+                                timeout=NGSPICE_MINUTES * 60)
+    except subprocess.TimeoutExpired as timeout:
+        raise SimulationError(f"{name}: ngspice ran out of time") from timeout
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines() if ERROR.search(line)]
+    if result.returncode != 0 or bad:
+        raise SimulationError(f"{name}: ngspice failed: " + "; ".join(bad[:3] or
+                              [f"exit {result.returncode}"]))
+    return figures(log), log
+
+
+def figures(log):
+    """Values printed as 'name = number'; the last one of a name wins."""
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def read_table(path, columns):
+    """Columns of an ngspice wrdata file as lists of floats."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path.name} was not written")
+    rows = []
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != columns:
+            raise SimulationError(f"{path.name}: a row has {len(fields)} columns, not {columns}")
+        rows.append([float(field) for field in fields])
+    if len(rows) < 3:
+        raise SimulationError(f"{path.name} holds too few rows")
+    return [list(column) for column in zip(*rows)]

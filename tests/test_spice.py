@@ -1,0 +1,61 @@
+from pathlib import Path
+
+import pytest
+
+from coclite import bench, spice
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_figures_last_value_wins():
+    found = spice.figures((CASES / "ngspice_log.txt").read_text())
+    assert found == {"vtest_low": 0.6512, "vtest_high": 0.6112, "in_rms_na": 125.0}
+
+
+def test_read_table():
+    freq, real, imag = spice.read_table(CASES / "table_good.txt", 3)
+    assert freq == [1e6, 2e6, 3e6]
+    assert imag[2] == -200.0
+
+
+@pytest.mark.parametrize("name", ["table_short_row.txt", "table_text.txt",
+                                  "table_one_row.txt", "table_missing.txt"])
+def test_garbled_table_fails(name):
+    with pytest.raises((spice.SimulationError, ValueError)):
+        spice.read_table(CASES / name, 3)
+
+
+def test_point_needs_signoff():
+    with pytest.raises(spice.SimulationError):
+        spice.Point({})
+
+
+def test_deck_places_header_after_defaults(tmp_path):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text(".param iavg=50u\n")
+    netlist.write_text("* cells\n")
+    point = spice.Point({"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+                         "SIGNOFF_DIR": str(tmp_path)})
+    text = spice.deck("ac", point, [".param trim_code=7"])
+    lines = text.splitlines()
+    assert lines[0].startswith("Coclite")
+    assert lines.index(f".include {header}") > lines.index(".param iavg=5u cpd=0.5p")
+    assert lines[-2:] == [".param trim_code=7", ".end"]
+    assert not any(line.lower().startswith(".include ../") for line in lines)
+
+
+def test_code_params():
+    assert bench.code_params(19)[0] == ".param bit0=1 bit1=1 bit2=0 bit3=0 bit4=1"
+
+
+@pytest.mark.parametrize("final, expected", [(1.0, 3e-6), (-1.0, 3e-6)])
+def test_settling_time(final, expected):
+    time = [k * 1e-6 for k in range(11)]
+    value = [0.0, 0.0, 0.0, 0.5 * final, 0.9 * final, 0.995 * final] + [final] * 5
+    assert bench.settling_time(time, value, final, 1e-6) == pytest.approx(expected)
+
+
+def test_unsettled_gives_none():
+    time = [k * 1e-6 for k in range(5)]
+    assert bench.settling_time(time, [0.0, 0.2, 0.4, 0.6, 0.8], 1.0, 0.0) is None
