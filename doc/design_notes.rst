@@ -1,0 +1,159 @@
+Design notes
+============
+
+These notes keep the first operating points of the blocks and every design
+failure met so far, with its cause and fix. Figures come from schematic
+simulations in ngspice with the SG13G2 models. Block figures were taken on
+block testbenches with ideal stand-ins for the neighbouring blocks (the
+photodiode, the next stage's load, the 25 uA bias branches), which were run
+once outside CI. Chain figures name the signoff run that made them.
+
+Operating points at the cold corners
+------------------------------------
+
+The headroom table of the plan was an estimate from the process
+specification. The first runs replace it as follows (schematic, block
+testbenches, mid code 16 unless stated).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - ss_cold (ss, -40 C, 1.08 V)
+     - ff_cold (ff, -40 C, 1.32 V)
+     - Needs
+   * - iin and TIA output
+     - 0.638 V
+     - 0.538 V
+     - PMOS load VSD above VDSsat by 100 mV
+   * - TIA PMOS load, VSD - VDSsat
+     - 210 mV
+     - 552 mV
+     - at least 100 mV
+   * - LA1 tail
+     - 0.227 V at a 0.75 V input, 0.143 V at 0.65 V
+     - 0.155 V at 0.55 V
+     - 120 mV
+   * - LA2 tail, buffer tail
+     - 0.340 V, 0.259 V
+     - 0.672 V, 0.558 V
+     - 150 mV
+   * - LA1 and LA2 outputs
+     - 0.885 V, 0.870 V
+     - 1.160 V, 1.110 V
+     - about vdd - 0.2 V
+   * - trim switches at code 31, worst branch
+     - PMOS side alone, 1/27.7 of the branch
+     - NMOS side, 1/50
+     - below 1/20
+
+The TIA level is lower than the plan's 0.75 V at ss_cold. It falls to
+0.48 V at the crossing ff, 125 C, 1.08 V.
+
+Open-loop gain of the TIA against temperature
+---------------------------------------------
+
+The gain must fall when hot so that it cancels the rppd drift (+2.05% from
+27 to 125 C, -0.96% at -40 C). The window is 10.4 to 13.6 at 125 C and 15.9
+to 23.8 at -40 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process and supply
+     - A at -40 C
+     - A at 27 C
+     - A at 125 C
+     - Zt drift from 27 C, at -40 / 125 C
+   * - tt, 1.2 V
+     - 17.67
+     - 15.78
+     - 12.97
+     - +0.09% / +0.06%
+   * - ss, 1.08 V
+     - 16.34
+     - 14.80
+     - 12.34
+     - -0.01% / +0.09%
+   * - ss, 1.2 V
+     - 18.06
+     - 16.27
+     - 13.55
+     - +0.01% / +0.17%
+   * - ff, 1.32 V
+     - 17.97
+     - 15.84
+     - 12.69
+     - +0.12% / -0.12%
+
+Every case lies inside the window, and the two drifts cancel to within 0.2%.
+ss at 1.2 V and 125 C (13.55) sits near the upper edge.
+
+Checks of the models
+--------------------
+
+- The sg13_lv subcircuit fills in the junction areas from w and ng. The
+  operating-point output of the TIA shows non-zero as, ad, ps and pd (input
+  NMOS as = 8.8 pm2, cjd = 7.4 fF; load PMOS cjd = 25 fF).
+- A lone rppd of 27.05 kOhm gives 21.18 nV/rtHz in .noise, which is
+  sqrt(4kTR) at 27 C.
+- The kit's mismatch is switched on by the mismatch sections of the corner
+  libraries (mos_tt_mismatch, res_typ_mismatch) and seeded by
+  ``.option seed=N`` in the deck. ``set rndseed`` and ``setseed`` did not
+  repeat a draw between runs.
+
+Design failures
+---------------
+
+TIA trim switches too weak at ss_cold
+   The first binary switch sizes (an 8 um PMOS on the MSB branch) reached
+   only 1/7.9 of their branch at ss, -40 C, 1.08 V. At a 0.64 V level the
+   NMOS side is off and the PMOS side, with its n-well at vdd, is near
+   threshold. The PMOS devices were made about 3.5 times wider, which gives
+   1/27.7.
+
+Mid code 2.9% low with the planned array values
+   With a 5.0 kOhm base and 27.6 kOhm units, code 16 gave 3885 Ohm. The
+   stage's own output resistance (about 1.6 kOhm) loads the array, so Zt is
+   Rf (A - ro/Rf) / (1 + A), not Rf A / (1 + A). The base and units were
+   raised by 3% to 5.15 kOhm and 28.4 kOhm.
+
+Feedback capacitor overdamped the TIA
+   A 20 fF cap_cmim across the array gave a phase margin of 93 deg and a
+   TIA bandwidth of 378 MHz. The input pole (0.53 pF of photodiode and
+   wiring plus about 0.45 pF of the input device) already dominates, so Q is
+   below 0.7 without the capacitor. It was removed, which gave 84 deg and
+   477 MHz. See R9 in the design review.
+
+Output coupling onto the shared load bias
+   out_m coupled through the load PMOS overlap capacitance onto pbias,
+   which is shared by both TIAs and is a high-impedance node (about 3 kOhm
+   and 1.2 pF of gates). A 1 pF cap_cmim from pbias to vdd raised the tt
+   TIA bandwidth from 477 to 520 MHz and filters the diode's noise.
+
+Limiting-stage bandwidth with a wide pair
+   The LA pair started at 64 um / 0.3 um for a gm/Id near 17, which gave
+   LA1 only 0.56 to 0.63 GHz, because LA2's input (mostly overlap
+   capacitance through the Miller effect) loaded it with about 200 fF per
+   side. A size sweep led to 40 um / 0.2 um, which gives 1.22 GHz at a gain
+   of 2.6.
+
+Limiting-stage gain of 3.5 is out of reach at 1.2 GHz
+   The gain is about the load drop times gm/Id. With a 0.2 V drop, 3.5
+   needs gm/Id near 19.5, deep in weak inversion, where one stage gives only
+   about 3.2 GHz of gain-bandwidth. Neutralisation with cross-coupled
+   cap_cmim at 0.8 Cgd raised LA1's bandwidth by 14% but cut LA2's by 13%,
+   and a 270 mV drop gave 3.08 at 1.25 GHz. The stages stay at a gain of
+   2.6 at tt (2.0 at the hot crossings). The chain gain from iin to the LA2
+   output is therefore about 27 kOhm at tt rather than 49 kOhm, which the
+   offset and eye rows must absorb.
+
+Tail mirror error in weak inversion
+   With the LA tails at l = 0.5 um the two stages ran at 0.38 and 0.47 mA,
+   because DIBL gives an Early voltage near 1.5 V. Moving the tails to
+   l = 1 um narrowed the spread to 0.36 to 0.47 mA.
+
+Buffer offset with small loads
+   The buffer's input offset sigma was 3.40 mV with 2 um x 1.8 um rppd
+   loads. Loads of 4 um x 4 um bring it to 3.16 mV over 30 seeds (2.72 mV
+   over 200 seeds).

@@ -1,0 +1,22 @@
+* Main and replica TIA with their shared bias and test access
+
+.subckt tia_pair iin out_m fb_m out_r fb_r trim0 trim1 trim2 trim3 trim4 test atestp atestn ibp vdd vss
+
+* load bias
+XMD ibp ibp vdd vdd sg13_lv_pmos w=3.33u l=0.5u ng=1  ; 25 uA, 1/48 of each load
+XCB ibp vdd cap_cmim w=25.8u l=25.8u  ; 1 pF, keeps out_m from moving both loads through pbias
+
+* main and replica
+XMAIN iin out_m fb_m trim0 trim1 trim2 trim3 trim4 ibp vdd vss tia
+XREPLICA in_r out_r fb_r trim0 trim1 trim2 trim3 trim4 ibp vdd vss tia
+XCR in_r vss cap_cmim w=18.2u l=18.2u  ; 0.5 pF, stands in for the photodiode
+
+* test access
+XMTN test_b test vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; minimum, static gates only
+XMTP test_b test vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+XTNM out_m test atestp vss sg13_lv_nmos w=0.5u l=0.13u ng=1  ; small, the voltmeter draws almost nothing
+XTPM out_m test_b atestp vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XTNR out_r test atestn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XTPR out_r test_b atestn vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
+.ends tia_pair
