@@ -9,8 +9,8 @@ let vint = v(xdut.xdcoc.vint)
 let supply = v(vdd)
 ac lin 1 50meg 50meg
 let zmid = mag(v(outp) - v(outn))
-let ioffset_ua = abs(op1.vout) / zmid[0] * 1e6
-let signed_ua = op1.vout / zmid[0] * 1e6
+let ioffset_ua = abs(op1.vout) / zmid * 1e6
+let signed_ua = op1.vout / zmid * 1e6
 let to_low = op1.vint
 let to_high = op1.supply - op1.vint
 if to_low < to_high

@@ -2,8 +2,8 @@
 .subckt la_stage inp inn outp outn ibn vdd vss
 
 * loads
-XR1 vdd outn vss rppd w=2u l=7.5u b=0    $ about 1 kOhm, so 0.2 mA per side drops about 0.2 V
-XR2 vdd outp vss rppd w=2u l=7.5u b=0
+XR1 vdd outn vss rppd w=2u l=10u b=0    $ about 1.35 kOhm, so 0.2 mA per side drops about 0.27 V for gain; the next tail keeps 150 mV
+XR2 vdd outp vss rppd w=2u l=10u b=0
 
 * input pair
 XM1 outn inp tail vss sg13_lv_nmos w=40u l=0.2u ng=10    $ 5 uA/um for gm/Id near 16; 0.2 um lowers VGS for the LA1 tail at ff, -40 C; wider costs LA1 bandwidth into LA2
