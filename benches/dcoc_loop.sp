@@ -6,6 +6,10 @@ Coclite offset loop: return ratio, low corner and acquisition
 Iph 0 pd dc {iavg} ac {iph_ac}
 Vtest test 0 PWL(0 {vdd*test_start} {release} {vdd*test_start} {release+1n} 0)
 
+* TIA loops closed
+Vclose_m fb_m out_m 0
+Vclose_r fb_r out_r 0
+
 * loop broken at the sense inputs, differential injection
 Vinject_p senp la2p dc 0 ac {vinj/2}
 Vinject_n la2n senn dc 0 ac {vinj/2}

@@ -157,3 +157,21 @@ Buffer offset with small loads
    The buffer's input offset sigma was 3.40 mV with 2 um x 1.8 um rppd
    loads. Loads of 4 um x 4 um bring it to 3.16 mV over 30 seeds (2.72 mV
    over 200 seeds).
+
+Offset-loop bench with the TIA loops left open
+   The first chain run of the dcoc_loop bench gave margins of -128 to
+   -6 deg and no figure at ss_hot. The bench wires the blocks itself from
+   benches/chain_open.spice, which brings out_m and fb_m out as separate
+   nets for the TIA loop bench, and it never joined them. Both TIAs ran
+   open loop, which raised the gain from the sink to the LA2 output about
+   forty times. The bench now joins out to fb of both TIAs with 0 V
+   sources, and the margins are 66 to 84 deg.
+
+Eye height at ss_hot
+   The first chain run gave 255 mV of eye height at ss_hot against the
+   300 mV limit, with no bit errors. The limiting stages give only 2.3 each
+   there, so 10 uA pp reached the buffer too small to limit. The LA loads
+   were raised from about 1.0 to 1.35 kOhm (0.27 V drop), which gives
+   369 mV at ss_hot and 389 MHz of chain bandwidth. LA1's tail keeps
+   131 mV at ss_cold and the buffer's tail 208 mV (signoff sim, design
+   check outside CI).

@@ -59,3 +59,9 @@ def test_settling_time(final, expected):
 def test_unsettled_gives_none():
     time = [k * 1e-6 for k in range(5)]
     assert bench.settling_time(time, [0.0, 0.2, 0.4, 0.6, 0.8], 1.0, 0.0) is None
+
+
+def test_no_bench_defines_the_trim_code():
+    for path in spice.BENCHES.glob("*"):
+        text = path.read_text().lower()
+        assert ".param bit" not in text and "trim_code=" not in text, path.name

@@ -1,0 +1,148 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who saw only the
+specification and the plan. They worked concrete cases by hand (headroom,
+range, stability and start-up at the worst corner) and reported only faults
+they could show. A second reading of the plan added R13 and R14. After the
+first block simulations the changed plan was reviewed again in the same way,
+which gave R15 onwards. Severity is serious where a row of the specification
+would fail, minor where a budget or a target would.
+
+Every "covered by" entry names a run or test that exists in this tree. Sign-off
+rows are run by ``signoff run signoff/coclite.toml``; tests are in ``tests/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Production trim at tt or ff with the switches at the output end of
+       each branch. In test mode the sink is off, so the test current and the
+       pedestal pull out_m down by up to 0.23 V, the PMOS switches leave
+       conduction, the slope reads high and the search runs to code 31
+       (3.52 kOhm, -12%).
+     - serious
+     - Transmission-gate switches at the input end of each branch, where the
+       level stays at VGS of the input device. Test currents of 0 and 10 uA,
+       test-pin transmission gates, a 1 GOhm voltmeter.
+     - Rows transimpedance (trim bench at every corner, at -40, 27 and
+       125 C and 1.08, 1.2 and 1.32 V) and transimpedance_untrimmed;
+       ``tests/test_trim.py``.
+   * - R2
+     - ff_cold and the crossing ff, 125 C, 1.08 V at 5 uA. A five-transistor
+       OTA cannot pull its output below its tail node (about 0.6 V), so the
+       sink carries 20 to 40 uA against the 9 uA needed and LA1 and LA2 sit
+       at one rail.
+     - serious
+     - OTA with a mirrored (symmetrical) output that reaches within 0.15 V of
+       vss, DC gain of at least 300.
+     - Row integrator_headroom (offset bench, at least 50 mV from either
+       rail at 0, 5, 50 and 55 uA, every corner); eye and function rows at
+       ff_cold. The OTA output reaches 0.002 V at the crossing on the dcoc
+       block testbench (design notes).
+   * - R3
+     - The dcoc sense inputs swapped at any corner. The operating point lands
+       on the same balance, .ac and .noise magnitudes do not change, and an
+       unwrapped phase reads a margin of 270 deg, so only a start away from
+       the settled point shows it.
+     - serious
+     - The dcoc_loop bench prints no margin for a loop with positive feedback
+       at its lowest frequency, follows the phase from there (wrapped into
+       (-180, 180] at the start), prints no corner when none is found, and
+       runs acquisition transients from test = 1 and from the integrator
+       near vdd.
+     - Rows dcoc_phase_margin, dcoc_corner and dcoc_acquisition at every
+       corner and both currents; ``tests/test_response.py``
+       (positive feedback gives no margin, a phase past -180 deg gives a
+       negative margin).
+   * - R4
+     - Any corner. Keeping each bit while Zt stays at or above 4.0 kOhm ends
+       on the last code above target, 0 to +1.13% high.
+     - minor
+     - After the search, the final code and the next one are measured and
+       the nearer is kept.
+     - ``tests/test_trim.py`` (target between two codes, nearer code below
+       and above).
+   * - R5
+     - 125 C. rppd drifts +2.05% from 27 C with TC2, not 1.7%.
+     - minor
+     - A must lie between 10.4 and 13.6 at 125 C and between 15.9 and 23.8
+       at -40 C so that the drifts cancel.
+     - Row transimpedance at -40, 27 and 125 C; A against temperature in
+       the design notes.
+   * - R6
+     - ff_cold. The replica's 0.5 pF cap_cmim is 10% low while the bench
+       photodiode is fixed, so the replica's margin is about 3 deg below
+       the main loop's.
+     - minor
+     - tia_loop prints pm_deg for both loops, and both are judged.
+     - Row tia_phase_margin.
+   * - R7
+     - ff_cold. The TIA level is lowest there, so the PMOS switch side and
+       LA1's tail are tightest, not at ss_cold.
+     - minor
+     - Transmission gates checked against 1/20 of their branch at both cold
+       corners; LA1's tail keeps 120 mV at both.
+     - Operating points in the design notes; rows transimpedance and
+       eye_height at ff_cold.
+   * - R8
+     - ss_hot at 50 uA. The buffer offset divides by the gain to the LA2
+       output (38 to 49 kOhm), not 100 kOhm, and a low-gain OTA adds a few
+       millivolts of systematic error.
+     - minor
+     - OTA gain of at least 300 and a larger buffer pair.
+     - Rows offset and offset_range_ends (30 mismatch samples).
+   * - R9
+     - tt. With about 140 fF on the TIA output the loop was expected to have
+       Q near 1.1 and 47 to 50 deg of margin.
+     - minor
+     - The case did not hold in simulation. The input pole dominates, and
+       without a feedback capacitor the margin is 77 to 84 deg at every
+       corner and code. A 20 fF capacitor cut the TIA bandwidth to 378 MHz,
+       so it is left out.
+     - Rows tia_phase_margin and bandwidth at every corner.
+   * - R10
+     - ss_hot. The off branches of both arrays hang on the inputs as RC
+       lines and add noise, about 150 nA in all at 125 C.
+     - minor
+     - Noise split taken at 125 C, units at most 1 um wide (0.5 um used).
+     - Row noise at every corner.
+   * - R11
+     - ss_hot. The decision point sees the whole output band, so the
+       sensitivity is 3.7 to 4.2 uA pp, not 3.5.
+     - minor
+     - The model takes sigma from the whole-band output noise.
+     - Not built yet: the model and its sensitivity row are pending.
+   * - R12
+     - ss_hot. About 80 rppd instances make the eye run the longest.
+     - minor
+     - None needed.
+     - CI run time, printed by .ci/run.
+   * - R13
+     - 55 uA of light with 3 uA of mismatch. 50 uA of ambient light, 5 uA
+       of data mean and the 4 uA pedestal need a sink of 62 uA, over the
+       planned 60 uA, so the integrator rails and about 2 uA stays
+       uncorrected.
+     - serious
+     - Sink sized for at least 65 uA at every corner (111 to 172 uA at the
+       top of the OTA range on the dcoc testbench).
+     - Rows offset_range_ends (0 and 55 uA, 30 samples),
+       integrator_headroom (0 to 55 uA), eye_height_ambient,
+       jitter_ambient and function_ambient (55 uA).
+   * - R14
+     - ss_hot with 285 Ohm/sq rppd. A bench that applied the mid code would
+       see 4.64 kOhm instead of the trimmed 4.25 kOhm, which flatters
+       offset, noise and eye height by about 9%.
+     - serious
+     - Every bench first runs the production trim at 27 C and 1.2 V on the
+       same process, passive corner and mismatch sample and applies that
+       code. The decks give no default code, so a missing code is an
+       ngspice error and fails the run.
+     - Every bench (coclite/bench.py prints trim_code); ``tests/test_spice.py``
+       (no bench defines the trim bits).
