@@ -146,3 +146,39 @@ rows are run by ``signoff run signoff/coclite.toml``; tests are in ``tests/``.
        ngspice error and fails the run.
      - Every bench (coclite/bench.py prints trim_code); ``tests/test_spice.py``
        (no bench defines the trim bits).
+   * - R15
+     - ss_hot, 10 uA pp, with limiting stages of gain 2.3. The chain stays
+       linear and gives about 271 mV of differential output, under the
+       300 mV eye height.
+     - serious
+     - The case held in simulation (255 mV at ss_hot). The LA loads were
+       raised to 1.35 kOhm, which gives 368 mV.
+     - Rows eye_height and eye_height_ambient at ss_hot.
+   * - R16
+     - ss_hot at the lower chain gain (21.5 kOhm to the LA2 output). The OTA
+       and buffer offsets refer to 0.52 to 0.56 uA at the input.
+     - serious
+     - Did not hold after the load change of R15. The worst of 30 samples
+       is 0.185 uA (tt, 50 uA).
+     - Rows offset and offset_range_ends.
+   * - R17
+     - ss_hot with the real LA1 input load (84 fF on out). The TIA alone
+       reaches about 342 MHz and the chain about 292 to 310 MHz.
+     - serious
+     - Did not hold in the chain run, which gives 389 MHz at ss_hot. The
+       1 pF photodiode (stretch row) reaches only 260 MHz there.
+     - Rows bandwidth and bandwidth_1pf.
+   * - R18
+     - ss_cold. The LA1 pair is the same short device as the TIA input, so
+       its tail sits at 118 to 132 mV, at the 120 mV rule.
+     - minor
+     - Still open. The chain operating point gives 131 mV at ss_cold with
+       the eye met. A longer LA1 pair is the next step.
+     - Operating point in the design notes; eye rows at ss_cold.
+   * - R19
+     - The dcoc figures were taken with a 49 kOhm chain stand-in. At the
+       real chain gain the corner could fall under the 20 kHz target.
+     - minor
+     - Measured in the chain: corner 40 to 232 kHz, margin 66 to 84 deg,
+       acquisition at most 102 us.
+     - Rows dcoc_corner, dcoc_phase_margin and dcoc_acquisition.
