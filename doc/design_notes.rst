@@ -47,6 +47,23 @@ testbenches, mid code 16 unless stated).
      - NMOS side, 1/50
      - below 1/20
 
+   * - integrator (sink gate) at 5 / 50 uA, loop closed
+     - 0.508 V / 0.776 V
+     - 0.388 V / 0.626 V
+     - OTA range 0.00 to vdd at both
+   * - sink current at 5 / 50 uA
+     - 9.0 uA / 54.0 uA
+     - 9.2 uA / 54.2 uA
+     - at least 65 uA at the top of the range (111 and 172 uA)
+   * - pedestal PMOS, VSD - VDSsat at a 0.75 V pin
+     - 0.18 V
+     - 0.42 V
+     - saturation
+   * - OTA pair drain-source voltage
+     - 0.13 V
+     - 0.19 V
+     - saturation
+
 The TIA level is lower than the plan's 0.75 V at ss_cold. It falls to
 0.48 V at the crossing ff, 125 C, 1.08 V.
 
@@ -175,3 +192,18 @@ Eye height at ss_hot
    369 mV at ss_hot and 389 MHz of chain bandwidth. LA1's tail keeps
    131 mV at ss_cold and the buffer's tail 208 mV (signoff sim, design
    check outside CI).
+
+Offset-loop OTA gain and sink cut-off when hot
+   The OTA's first gain was 68 at tt, because this process's NMOS have an
+   Early voltage near 4 V, so the output mirror set it. Self-cascode NMOS
+   mirrors and PMOS outputs raised it to 320 to 870. At ff, 125 C, 1.08 V it
+   is still 228 at the ends of its range (below the 300 target), and the
+   sink still carries 1.9 uA at 0.15 V of gate, because of the threshold at
+   that corner. A 0.15 um sink (down from 1 um) brought this from 6.9 uA.
+   The residual is under the 4.1 uA pedestal, so both signs are still
+   corrected. These are block-testbench figures.
+
+Bias cascode loop with a second operating point
+   A separate cascode-gate branch formed a loop that could settle at 23.8 uA
+   at ss_cold and 1.08 V in a DC sweep. The cascode gate now comes from an
+   rppd on the reference input itself, which removes the loop.
