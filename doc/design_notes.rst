@@ -207,3 +207,15 @@ Bias cascode loop with a second operating point
    A separate cascode-gate branch formed a loop that could settle at 23.8 uA
    at ss_cold and 1.08 V in a DC sweep. The cascode gate now comes from an
    rppd on the reference input itself, which removes the loop.
+
+Offset bench indexed a scalar
+   The first offset run failed at every point with "indexing a scalar",
+   because a one-point .ac leaves a scalar that the deck indexed with [0].
+   The deck now divides by the scalar itself.
+
+Phase margin of an integrating loop read as positive feedback
+   The first margin routine took a negative real part at the lowest
+   frequency as positive feedback, but a pure integrator has a real part
+   near zero there. The routine now accepts a phase within 90 deg of
+   -45 deg and follows the phase continuously from there, so a loop past
+   -180 deg shows a negative margin (tests/test_response.py).

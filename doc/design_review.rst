@@ -9,7 +9,7 @@ first block simulations the changed plan was reviewed again in the same way,
 which gave R15 onwards. Severity is serious where a row of the specification
 would fail, minor where a budget or a target would.
 
-Every "covered by" entry names a run or test that exists in this tree. Sign-off
+Chain figures here come from `signoff run signoff/coclite.toml` on the schematic netlists; block figures come from block testbenches run once outside CI. Every "covered by" entry names a run or test that exists in this tree. Sign-off
 rows are run by ``signoff run signoff/coclite.toml``; tests are in ``tests/``.
 
 .. list-table::
