@@ -3,10 +3,10 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest signoff eye stimulus plots clean
+.PHONY: test pytest signoff eye stimulus plots clean layout
 
 # the project's test command: unit tests, then sign-off of every configuration
-test: pytest signoff
+test: pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -33,3 +33,16 @@ clean:
 
 build:
 	mkdir -p build
+
+# layout of the TIA pair
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/tia_pair.gds
+
+build/layout/tia_pair.gds: layout/tia_pair.tcl layout/extblock.py
+	mkdir -p build/layout
+	rm -f build/layout/tia_pair_magic.gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/tia_pair.tcl build/layout/tia_pair_magic.gds > build/layout/magic.log 2>&1 < /dev/null
+	@test -s build/layout/tia_pair_magic.gds || (grep -E 'CONFLICT|ERROR|rror' build/layout/magic.log | head -n 20; exit 1)
+	$(PYTHON_EXE) layout/extblock.py build/layout/tia_pair_magic.gds $@
