@@ -44,7 +44,7 @@ let zt_main = (op1.v(out_m) - op2.v(out_m)) / 10u
 let zt_replica = (op1.v(out_r) - op2.v(out_r)) / 10u
 let zt_main_kohm = zt_main / 1e3
 let zt_replica_kohm = zt_replica / 1e3
-let zt_match_pct = 100 * abs(zt_main - zt_replica) / zt_replica
+let zt_match_pct = 200 * abs(zt_main - zt_replica) / (abs(zt_main) + abs(zt_replica))
 echo "zt_main_kohm = $&zt_main_kohm"
 echo "zt_replica_kohm = $&zt_replica_kohm"
 echo "zt_match_pct = $&zt_match_pct"

@@ -556,6 +556,11 @@ label_track ibp $y_ibp
 label_track vdd $y_vdd_p
 label_track vss $y_vss_n
 
+# The pair's bench drives the replica input by name, so it is labelled too.
+lassign $track(in_r,$cs(in_r)) lo hi
+box [q [expr {($lo + $hi) / 2.0 - 0.1}]]um [q [expr {$cs(in_r) - 0.1}]]um [q [expr {($lo + $hi) / 2.0 + 0.1}]]um [q [expr {$cs(in_r) + 0.1}]]um
+label in_r FreeSans 0.2 0 0 0 c metal3
+
 select top cell
 puts "BBOX [box values]"
 if {$conflicts > 0} {
