@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest signoff eye stimulus plots clean layout
+.PHONY: test pytest signoff eye stimulus plots clean layout layout-plot
 
 # the project's test command: unit tests, then sign-off of every configuration
 test: pytest layout signoff
@@ -46,3 +46,7 @@ build/layout/tia_pair.gds: layout/tia_pair.tcl layout/extblock.py
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/tia_pair.tcl build/layout/tia_pair_magic.gds > build/layout/magic.log 2>&1 < /dev/null
 	@test -s build/layout/tia_pair_magic.gds || (grep -E 'CONFLICT|ERROR|rror' build/layout/magic.log | head -n 20; exit 1)
 	$(PYTHON_EXE) layout/extblock.py build/layout/tia_pair_magic.gds $@
+
+# picture of the layout for the documents
+layout-plot: build/layout/tia_pair.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py build/layout/tia_pair.gds doc/tia_pair_layout.png
