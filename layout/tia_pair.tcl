@@ -220,7 +220,7 @@ set y_outr_p 8.6
 set y_vdd_p 9.3
 set y_ibp 22.3
 set y_gn 23.1
-set cs_names {vss in_m in_r br0_m br0_r br1_m br1_r br2_m br2_r br3_m br3_r br4_m br4_r tb_m tb_r test_b atestp atestn out_m out_r vdd}
+set cs_names {in_m vss in_r br0_m br0_r br1_m br1_r br2_m br2_r br3_m br3_r br4_m br4_r tb_m tb_r test_b atestp atestn out_m out_r vdd}
 set y 29.7
 foreach name $cs_names {set cs($name) $y; set y [expr {$y + 0.7}]}
 set y_g1 50.2
@@ -323,7 +323,9 @@ proc start {net x pad} {
 }
 
 set first 1
+set group_first {}
 for {set k 0} {$k < 5} {incr k} {
+    lappend group_first $first
     set n [expr {2 * [lindex $sizes $k]}]
     if {$n >= 4} {
         for {set qd 0} {$qd < $n / 4} {incr qd} {
@@ -371,7 +373,7 @@ foreach i {0 63} {
 }
 start vss [bar 0] $pad_bottom
 
-# base resistors beside the array, fb at the bottom, the input at the top
+# base resistors beside the array, the input at the bottom near the switches
 set bb [place rppd xr_base 0.8 55.49 w 1 l 19.77 nx 4 bar 0 guard 1]
 lassign $bb bx1 by1 bx2 by2
 set bcx [expr {($bx1 + $bx2) / 2.0}]
@@ -384,16 +386,20 @@ foreach i {0 3} {
     rect metal1 [expr {[base $i] - 0.15}] [expr {$bcy - 10.875}] [expr {[base $i] + 0.15}] $base_bottom
 }
 start vss [base 0] $base_bottom
-set y_base_m [expr {$base_top + 1.0}]
-set y_base_r [expr {$base_top + 1.7}]
-foreach {i net y_in y_fb} [list 1 iin $y_base_m $y_fbm 2 in_r $y_base_r $y_fbr] {
-    wv metal2 $net [base $i] $base_top $y_in 0.1
-    via via2 $net [base $i] $y_in
-    on $net $y_in [base $i]
-    set fb [expr {$net eq "iin" ? "fb_m" : "fb_r"}]
-    wv metal2 $fb [base $i] $base_bottom $y_fb 0.1
-    via via2 $fb [base $i] $y_fb
-    on $fb $y_fb [base $i]
+start iin [base 1] $base_bottom
+start in_r [base 2] $base_bottom
+set index 0
+foreach i {1 2} net {fb_m fb_r} y_fb [list $y_fbm $y_fbr] {
+    set up [expr {$base_top + 1.0 + 0.7 * $index}]
+    set down [expr {$bx1 - 0.6 - 0.8 * $index}]
+    wv metal2 $net [base $i] $base_top $up 0.1
+    via via2 $net [base $i] $up
+    wh metal3 $net $up $down [base $i]
+    via via3 $net $down $up
+    wv metal4 $net $down $up $y_fb
+    via via3 $net $down $y_fb
+    on $net $y_fb $down
+    incr index
 }
 
 # trim switches and bit inverters, one column a branch
@@ -405,8 +411,40 @@ set n_width {0.3 0.5 1 2 4}
 set p_width {2 3.5 7 14 28}
 set p_fingers {1 1 2 4 8}
 set x 1.0
+
+# test access
+set d [mos pmos xmtp $x $y_ps 0.6 0.13 1 top]
+gate $d test $y_g1
+strip $d 0 test_b $cs(test_b)
+strip $d 1 vdd $cs(vdd)
+set x [expr {[dict get $d x2] + 0.6}]
+foreach name {xtpm xtpr} out {out_m out_r} atest {atestp atestn} {
+    set d [mos pmos $name $x $y_ps 1 0.13 1 top]
+    gate $d test_b $y_g2
+    strip $d 0 $out $cs($out)
+    strip $d 1 $atest $cs($atest)
+    set x [expr {[dict get $d x2] + 0.6}]
+}
+set test_p_end $x
+set d [mos nmos xmtn $x $y_ns 0.3 0.13 1 bottom]
+gate $d test $y_gn
+strip $d 0 test_b $cs(test_b)
+strip $d 1 vss $cs(vss)
+set x [expr {[dict get $d x2] + 0.6}]
+foreach name {xtnm xtnr} out {out_m out_r} atest {atestp atestn} {
+    set d [mos nmos $name $x $y_ns 0.5 0.13 1 bottom]
+    gate $d test $y_gn
+    strip $d 0 $out $cs($out)
+    strip $d 1 $atest $cs($atest)
+    set x [expr {[dict get $d x2] + 0.6}]
+}
+set test_end $x
+set x [expr {$x + 0.6}]
+
 set column_x {}
 for {set k 0} {$k < 5} {incr k} {
+    # each column starts under its branch's input end where there is room
+    set x [expr {max($x, [bar [lindex $group_first $k]] - 0.5)}]
     set left $x
     set nf [lindex $p_fingers $k]
     set pw [expr {[lindex $p_width $k] / double($nf)}]
@@ -445,33 +483,6 @@ for {set k 0} {$k < 5} {incr k} {
     set x [expr {$x + 0.6}]
 }
 
-# test access
-set left $x
-set d [mos pmos xmtp $x $y_ps 0.6 0.13 1 top]
-gate $d test $y_g1
-strip $d 0 test_b $cs(test_b)
-strip $d 1 vdd $cs(vdd)
-set x [expr {[dict get $d x2] + 0.6}]
-foreach name {xtpm xtpr} out {out_m out_r} atest {atestp atestn} {
-    set d [mos pmos $name $x $y_ps 1 0.13 1 top]
-    gate $d test_b $y_g2
-    strip $d 0 $out $cs($out)
-    strip $d 1 $atest $cs($atest)
-    set x [expr {[dict get $d x2] + 0.6}]
-}
-set test_p_end $x
-set d [mos nmos xmtn $x $y_ns 0.3 0.13 1 bottom]
-gate $d test $y_gn
-strip $d 0 test_b $cs(test_b)
-strip $d 1 vss $cs(vss)
-set x [expr {[dict get $d x2] + 0.6}]
-foreach name {xtnm xtnr} out {out_m out_r} atest {atestp atestn} {
-    set d [mos nmos $name $x $y_ns 0.5 0.13 1 bottom]
-    gate $d test $y_gn
-    strip $d 0 $out $cs($out)
-    strip $d 1 $atest $cs($atest)
-    set x [expr {[dict get $d x2] + 0.6}]
-}
 set switch_end $x
 
 # wells and ties of the switch rows
@@ -499,7 +510,7 @@ foreach column $column_x {
     }
     incr k
 }
-set x [free4 [expr {($test_p_end + $switch_end) / 2.0}] $y_gn $y_g1]
+set x [free4 [expr {($test_p_end + $test_end) / 2.0}] $y_gn $y_g1]
 riser test $x $y_gn $y_g1
 set x [free4 $test_p_end $cs(test_b) $y_g2]
 riser test_b $x $cs(test_b) $y_g2
@@ -530,14 +541,14 @@ lassign [cap xcr -28.0 3.3 18.2 in_r vss] y_cr_top y_cr_bottom
 lassign [cap xcb -36.0 26.5 25.8 ibp vdd] y_cb_top y_cb_bottom
 
 # spines
-spine iin -1.0 [list $y_iin $cs(in_m) $y_base_m]
-spine in_r -1.8 [list $y_inr $cs(in_r) $y_base_r $y_cr_top]
-spine ibp -2.6 [list $y_ibp $y_cb_top]
-spine vss -3.4 [list $y_vss_n $cs(vss) $y_cr_bottom]
-spine vdd -4.2 [list $y_vdd_p $cs(vdd) $y_cb_bottom]
-set x_right [expr {max($array_right + 3.0, $switch_end + 1.0, $load_end + 1.0)}]
-spine out_m $x_right [list $y_outm_n $y_outm_p $cs(out_m)]
-spine out_r [expr {$x_right + 0.8}] [list $y_outr_n $y_outr_p $cs(out_r)]
+# vss runs between the two inputs to keep them apart
+spine iin -1.0 [list $y_iin $cs(in_m)]
+spine vss -1.8 [list $y_vss_n $cs(vss) $y_cr_bottom]
+spine in_r -2.6 [list $y_inr $cs(in_r) $y_cr_top]
+spine vdd -3.4 [list $y_vdd_p $cs(vdd) $y_cb_bottom]
+spine ibp -4.2 [list $y_ibp $y_cb_top]
+spine out_m 0.2 [list $y_outm_n $y_outm_p $cs(out_m)]
+spine out_r -0.4 [list $y_outr_n $y_outr_p $cs(out_r)]
 
 tracks
 set conflicts [check]
