@@ -189,7 +189,7 @@ proc spine {net x ys} {
     foreach y $ys {via via3 $net $x $y; on $net $y $x}
 }
 
-# substrate and well ties: a contact strip with one via1 at its left end
+# substrate and well ties, one contact strip along a row
 proc tie {kind x1 x2 y} {
     if {$kind eq "p"} {set diff psd; set cont psc} else {set diff nsd; set cont nsc}
     rect $diff $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
@@ -280,7 +280,8 @@ on vdd $y_vdd_p 1.0
 
 # feedback arrays: one row of bars, dummies at both ends
 # Each branch is a run of ABBA quads, so main and replica share its centroid.
-# Branch 4 has one unit a side and is the pair's only A B neighbour.
+# Branch 4 and the base resistor have one unit a side, so they can only sit
+# side by side (A B), one pitch apart.
 set sizes {16 8 4 2 1}
 set bb [place rppd xr_array 9.0 55.45 w 0.5 l 55.7 nx 64 bar 0 guard 1]
 lassign $bb ax1 ay1 ax2 ay2
