@@ -43,8 +43,8 @@ layout: build/layout/tia_pair.gds
 build/layout/tia_pair.gds: layout/tia_pair.tcl layout/extblock.py
 	mkdir -p build/layout
 	rm -f build/layout/tia_pair_magic.gds
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/tia_pair.tcl build/layout/tia_pair_magic.gds > build/layout/magic.log 2>&1 < /dev/null
-	@test -s build/layout/tia_pair_magic.gds || (grep -E 'CONFLICT|ERROR|rror' build/layout/magic.log | head -n 20; exit 1)
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/tia_pair.tcl build/layout/tia_pair_magic.gds > build/layout/magic.log 2>&1 < /dev/null; \
+	  test -s build/layout/tia_pair_magic.gds || (grep -E 'CONFLICT|ERROR|rror' build/layout/magic.log | head -n 20; exit 1)
 	$(PYTHON_EXE) layout/extblock.py build/layout/tia_pair_magic.gds $@
 
 # picture of the layout for the documents
