@@ -59,9 +59,8 @@ def run_ac(point, code):
     print(f"zt_midband_kohm = {reference / 1e3:.4f}")
     bandwidth = response.bandwidth(freq, gain, 50e6)
     if bandwidth is None:
-        print("note: no -3 dB point inside the sweep, so bw_mhz is not printed")
-    else:
-        print(f"bw_mhz = {bandwidth / 1e6:.2f}")
+        raise response.ResponseError("ac: no -3 dB point inside the sweep")
+    print(f"bw_mhz = {bandwidth / 1e6:.2f}")
     return found
 
 
@@ -81,13 +80,12 @@ def run_tia_loop(point, code):
     run_deck(point, "tia_loop", code)
     freq, main_re, main_im, _, replica_re, replica_im = spice.read_table(
         point.folder / "tia_loop.txt", 6)
-    for label, real, imag in (("main", main_re, main_im), ("replica", replica_re, replica_im)):
-        margin = response.phase_margin(freq, [complex(r, i) for r, i in zip(real, imag)])
-        if margin is None:
-            print(f"note: the {label} loop has no unity crossing with a positive DC return ratio")
-            continue
-        print(f"pm_deg = {margin:.2f}")
+    loops = {"main": [complex(r, i) for r, i in zip(main_re, main_im)],
+             "replica": [complex(r, i) for r, i in zip(replica_re, replica_im)]}
+    margins, worst = response.loop_margins(freq, loops)
+    for label, margin in margins.items():
         print(f"pm_{label}_deg = {margin:.2f}")
+    print(f"pm_deg = {worst:.2f}")
 
 
 def settling_time(time, value, final, start, tolerance=0.01):
@@ -105,31 +103,26 @@ def run_dcoc_loop(point, code):
     found = run_deck(point, "dcoc_loop", code)
     freq, loop_re, loop_im = spice.read_table(point.folder / "dcoc_return.txt", 3)
     loop_gain = [complex(r, i) for r, i in zip(loop_re, loop_im)]
-    margin = response.phase_margin(freq, loop_gain)
-    if margin is None:
-        print("note: negative DC return ratio or no unity crossing, so pm_deg is not printed")
-    else:
-        print(f"pm_deg = {margin:.2f}")
+    _, margin = response.loop_margins(freq, {"offset": loop_gain})
+    print(f"pm_deg = {margin:.2f}")
 
     freq, chain_re, chain_im = spice.read_table(point.folder / "dcoc_chain.txt", 3)
     corner = response.low_corner(freq, [complex(r, i) for r, i in zip(chain_re, chain_im)], 50e6)
     if corner is None:
-        print("note: no low-frequency corner inside the sweep, so corner_khz is not printed")
-    else:
-        print(f"corner_khz = {corner / 1e3:.3f}")
+        raise response.ResponseError("dcoc_loop: no low-frequency corner inside the sweep")
+    print(f"corner_khz = {corner / 1e3:.3f}")
 
     final = found.get("vint_settled")
-    if final is None:
-        raise spice.SimulationError("dcoc_loop: vint_settled was not printed")
+    release = found.get("release_s")
+    if final is None or release is None:
+        raise spice.SimulationError("dcoc_loop: vint_settled or release_s was not printed")
     times = []
-    for label, release in (("test", found.get("release_s")), ("high", 0.0)):
+    for label, start in (("test", release), ("high", 0.0)):
         time, value = spice.read_table(point.folder / f"dcoc_acquire_{label}.txt", 2)
-        if release is None:
-            raise spice.SimulationError("dcoc_loop: release_s was not printed")
-        settled = settling_time(time, value, final, release)
+        settled = settling_time(time, value, final, start)
         if settled is None:
-            print(f"note: the acquisition from {label} did not settle to 1% inside the run")
-            return
+            raise response.ResponseError(
+                f"dcoc_loop: the acquisition from {label} did not settle to 1% inside the run")
         print(f"acquire_{label}_us = {settled * 1e6:.3f}")
         times.append(settled)
     print(f"acquire_us = {max(times) * 1e6:.3f}")

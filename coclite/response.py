@@ -60,28 +60,60 @@ def low_corner(freq, response, ref_freq):
 def phase_margin(freq, loop_gain):
     """Phase margin in degrees of a return ratio T, closed loop 1 / (1 + T).
 
-    The phase at the lowest frequency is taken in (-180, 180] and followed
-    continuously from there, so a loop whose phase runs past -180 deg
-    shows a negative margin rather than a wrapped positive one. None
-    where T at the lowest frequency shows positive feedback, or where it
-    never crosses unity. A negative-feedback loop that is proportional or
-    integrating there has a phase from -90 to 0 deg, and a
-    positive-feedback one from 90 to 180 deg, so the phase must lie
-    within 90 deg of -45 deg. Where T crosses unity more than once, the
-    worst crossing counts.
+    The phase is read at a reference point, the largest |T| within the
+    decade below the highest falling unity crossing, where the loop that
+    crosses there dominates. A slower loop nested around it, such as the
+    offset loop around the TIA, can lead the phase at the sweep start, so
+    that point is not used. The phase at the reference is taken in
+    (-180, 180] and followed continuously to every crossing, so a loop past
+    -180 deg gives a negative margin. Where T crosses unity more than once,
+    the worst crossing counts.
+
+    None where T never falls through unity or shows positive feedback. A
+    negative-feedback loop a decade below its crossing lags by 0 to
+    180 deg and an inverted one leads by as much, so a reference phase
+    above 0 is positive feedback. So is a phase within 45 deg of 180 deg
+    where |T| is largest in the sweep, which catches a positive loop of
+    many poles that has lagged past 0 deg a decade below its crossing.
     """
     freq, loop_gain = _check(freq, loop_gain)
     if not np.iscomplexobj(loop_gain):
         raise ResponseError("loop gain must be complex")
-    if (loop_gain[0] * np.exp(1j * np.pi / 4)).real <= 0:
-        return None
     level = np.log(np.abs(loop_gain))
+    crossings = [k for k in range(freq.size - 1) if (level[k] >= 0) != (level[k + 1] >= 0)]
+    falling = [k for k in crossings if level[k] >= 0]
+    if not falling:
+        return None
+    if abs(np.degrees(np.angle(loop_gain[np.argmax(level)]))) > 135:
+        return None
+
+    # reference a decade below the highest falling crossing
+    last = _log_cross(freq, level, falling[-1])
+    window = np.nonzero((freq >= last / 10) & (freq <= last))[0]
+    window = np.union1d(window, [falling[-1]])
+    reference = window[np.argmax(level[window])]
+    start = np.degrees(np.angle(loop_gain[reference]))
+    if start > 0:
+        return None
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    phase += start - phase[reference]
+
     margins = []
-    for index in range(freq.size - 1):
-        if (level[index] >= 0) != (level[index + 1] >= 0):
-            crossing = _log_cross(freq, level, index)
-            at = np.interp(np.log(crossing), np.log(freq[index:index + 2]),
-                           phase[index:index + 2])
-            margins.append(180 - abs(at))
-    return float(min(margins)) if margins else None
+    for index in crossings:
+        crossing = _log_cross(freq, level, index)
+        at = np.interp(np.log(crossing), np.log(freq[index:index + 2]), phase[index:index + 2])
+        margins.append(180 - abs(at))
+    return float(min(margins))
+
+
+def loop_margins(freq, loops):
+    """Margin of every named loop and the worst of them; a loop without one fails."""
+    margins = {}
+    for name, loop_gain in loops.items():
+        margin = phase_margin(freq, loop_gain)
+        if margin is None:
+            raise ResponseError(f"the {name} loop has no unity crossing or shows positive feedback")
+        margins[name] = margin
+    if not margins:
+        raise ResponseError("no loop to judge")
+    return margins, min(margins.values())

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from coclite.response import ResponseError, bandwidth, low_corner, phase_margin
+from coclite.response import ResponseError, bandwidth, loop_margins, low_corner, phase_margin
 
 FREQ = np.logspace(2, 11, 1801)
 S = 2j * np.pi * FREQ
@@ -67,8 +67,8 @@ def test_reference_outside_sweep_fails():
         bandwidth(FREQ, lowpass(300e6), 1.0)
 
 
-def integrator_with_pole(unity, pole, sign=1):
-    return sign * 2 * np.pi * unity / S / (1 + S / (2 * np.pi * pole))
+def integrator_with_pole(unity, pole, sign=1, s=S):
+    return sign * 2 * np.pi * unity / s / (1 + s / (2 * np.pi * pole))
 
 
 def expected_margin(unity, pole):
@@ -102,18 +102,102 @@ def test_wrapped_phase_is_not_a_margin_of_270():
     assert phase_margin(FREQ, 1000 / (1 + x) ** 3) < 0
 
 
-def two_crossings(first_pole, second_pole):
-    # a loop that falls through unity, comes back over it and falls again
+def three_crossings():
+    # falls through unity near 10 kHz, rises near 1 MHz and falls again near 1 GHz
     x = S / (2 * np.pi)
-    return 100 * (1 + x / 1e6) / ((1 + x / first_pole) * (1 + x / 3e4)) / (1 + x / second_pole) ** 2
+    return (1e4 / x) * (1 + x / 1e5) ** 2 / (1 + x / 1e8) ** 3
 
 
-def test_worst_of_two_crossings_in_both_orders():
-    a = two_crossings(1e3, 1e9)
-    b = two_crossings(1e3, 2e7)
-    margin_a, margin_b = phase_margin(FREQ, a), phase_margin(FREQ, b)
-    assert margin_b < margin_a
-    assert phase_margin(FREQ, b) == margin_b
+def test_worst_of_three_crossings():
+    loop = three_crossings()
+    margins = []
+    for low, high in ((1e3, 1e5), (1e5, 1e7), (1e8, 1e10)):
+        crossing = unity(lambda f: (1e4 / f) * abs(1 + 1j * f / 1e5) ** 2
+                         / abs(1 + 1j * f / 1e8) ** 3, low, high)
+        lag = (-90 + 2 * np.degrees(np.arctan(crossing / 1e5))
+               - 3 * np.degrees(np.arctan(crossing / 1e8)))
+        margins.append(180 - abs(lag))
+    assert margins[2] < 30 < margins[0]
+    assert phase_margin(FREQ, loop) == pytest.approx(min(margins), abs=0.2)
+
+
+# The TIA bench sweeps from 1 MHz, 40 points a decade.
+TIA_FREQ = np.logspace(6, 11, 201)
+TIA_S = 2j * np.pi * TIA_FREQ
+
+
+def unity(magnitude, low, high):
+    """Frequency between low and high where a falling or rising magnitude is one."""
+    rising = magnitude(high) > magnitude(low)
+    for _ in range(200):
+        mid = np.sqrt(low * high)
+        if (magnitude(mid) > 1) != rising:
+            low = mid
+        else:
+            high = mid
+    return np.sqrt(low * high)
+
+
+def tia_loop(gain, input_pole, output_pole, s=TIA_S):
+    return gain / ((1 + s / (2 * np.pi * input_pole)) * (1 + s / (2 * np.pi * output_pole)))
+
+
+def tia_margin(gain, input_pole, output_pole):
+    crossing = unity(lambda f: gain / np.sqrt((1 + (f / input_pole) ** 2)
+                                              * (1 + (f / output_pole) ** 2)), 1e6, 1e11)
+    return (180 - np.degrees(np.arctan(crossing / input_pole))
+            - np.degrees(np.arctan(crossing / output_pole)))
+
+
+def offset_doublet(s=TIA_S):
+    # the offset loop seen through the broken TIA: 35 at +72 deg at 1 MHz, gone by the crossing
+    return -35 * (2 * np.pi * 1e6) / s / (1 + s / (2 * np.pi * 3e6))
+
+
+def test_doublet_ahead_of_a_clean_crossing():
+    loop = tia_loop(16, 22e6, 1.2e9) + offset_doublet()
+    assert np.degrees(np.angle(loop[0])) > 45
+    expected = tia_margin(16, 22e6, 1.2e9)
+    assert 70 < expected < 85
+    assert phase_margin(TIA_FREQ, loop) == pytest.approx(expected, abs=0.2)
+
+
+def test_doublet_does_not_hide_positive_feedback():
+    assert phase_margin(TIA_FREQ, -tia_loop(16, 22e6, 1.2e9) + offset_doublet()) is None
+
+
+@pytest.mark.parametrize("loop", [
+    -tia_loop(16, 22e6, 1.2e9),
+    integrator_with_pole(3e7, 1e8, sign=-1, s=TIA_S),
+    -1e6 / (1 + TIA_S / (2 * np.pi * 1e7)) ** 3,
+])
+def test_positive_feedback_loops_give_no_margin(loop):
+    assert phase_margin(TIA_FREQ, loop) is None
+
+
+def test_crossing_near_the_sweep_start():
+    loop = integrator_with_pole(2e6, 3e6, s=TIA_S)
+    assert phase_margin(TIA_FREQ, loop) == pytest.approx(expected_margin(2e6, 3e6), abs=0.2)
+
+
+def test_loop_without_crossing_fails():
+    with pytest.raises(ResponseError, match="replica"):
+        loop_margins(TIA_FREQ, {"main": tia_loop(16, 22e6, 1.2e9),
+                                "replica": tia_loop(0.8, 22e6, 1.2e9)})
+
+
+@pytest.mark.parametrize("worse", ["main", "replica"])
+def test_worst_of_a_loop_pair(worse):
+    poor, good = (16, 60e6, 400e6), (16, 22e6, 1.2e9)
+    loops = {"main": tia_loop(*(poor if worse == "main" else good)),
+             "replica": tia_loop(*(good if worse == "main" else poor))}
+    margins, worst = loop_margins(TIA_FREQ, loops)
+    expected_poor, expected_good = tia_margin(*poor), tia_margin(*good)
+    assert expected_good - expected_poor > 10
+    assert margins[worse] == pytest.approx(expected_poor, abs=0.2)
+    other = "replica" if worse == "main" else "main"
+    assert margins[other] == pytest.approx(expected_good, abs=0.2)
+    assert worst == margins[worse]
 
 
 def test_real_loop_gain_fails():

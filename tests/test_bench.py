@@ -1,0 +1,79 @@
+import numpy as np
+import pytest
+
+from coclite import bench
+
+FREQ = np.logspace(6, 11, 201)
+S = 2j * np.pi * FREQ
+
+
+def tia_loop(gain, input_pole, output_pole):
+    return gain / ((1 + S / (2 * np.pi * input_pole)) * (1 + S / (2 * np.pi * output_pole)))
+
+
+def write_table(path, freq, *vectors):
+    columns = []
+    for vector in vectors:
+        columns += [freq, np.real(vector), np.imag(vector)]
+    np.savetxt(path, np.column_stack(columns))
+
+
+@pytest.fixture
+def folder(tmp_path, monkeypatch):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* stand-in\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(bench, "production_trim", lambda point: 16)
+    monkeypatch.setattr(bench, "run_deck", lambda point, name, code: {
+        "vint_settled": 0.5, "release_s": 2e-6})
+    return tmp_path
+
+
+def printed(capsys):
+    return bench.spice.figures(capsys.readouterr().out)
+
+
+def test_tia_loop_prints_both_loops_and_the_worse(folder, capsys):
+    write_table(folder / "tia_loop.txt", FREQ, tia_loop(16, 22e6, 1.2e9), tia_loop(16, 60e6, 400e6))
+    assert bench.main(["bench", "tia_loop"]) == 0
+    found = printed(capsys)
+    assert found["pm_replica_deg"] < found["pm_main_deg"] - 10
+    assert found["pm_deg"] == found["pm_replica_deg"]
+
+
+@pytest.mark.parametrize("replica", [tia_loop(0.8, 22e6, 1.2e9), -tia_loop(16, 22e6, 1.2e9)])
+def test_tia_loop_without_a_figure_fails(folder, capsys, replica):
+    write_table(folder / "tia_loop.txt", FREQ, tia_loop(16, 22e6, 1.2e9), replica)
+    assert bench.main(["bench", "tia_loop"]) == 1
+    assert "pm_deg" not in printed(capsys)
+
+
+def write_dcoc(folder, sign=1, settle=True):
+    low = np.logspace(0, 9, 181)
+    s = 2j * np.pi * low
+    write_table(folder / "dcoc_return.txt", low,
+                sign * 2 * np.pi * 1.2e5 / s / (1 + s / (2 * np.pi * 3e6)))
+    chain = 27e3 * s / (s + 2 * np.pi * 1e5) / (1 + s / (2 * np.pi * 4e8))
+    write_table(folder / "dcoc_chain.txt", low * 100, chain)
+    time = np.linspace(0, 250e-6, 501)
+    final = 0.5 if settle else 0.4
+    for label in ("test", "high"):
+        value = np.where(time < 60e-6, 0.0, final)
+        np.savetxt(folder / f"dcoc_acquire_{label}.txt", np.column_stack([time, value]))
+
+
+def test_dcoc_loop_prints_every_figure(folder, capsys):
+    write_dcoc(folder)
+    assert bench.main(["bench", "dcoc_loop"]) == 0
+    found = printed(capsys)
+    assert found["pm_deg"] == pytest.approx(90 - np.degrees(np.arctan(0.04)), abs=0.2)
+    assert found["acquire_us"] == pytest.approx(60, abs=0.6)
+    assert "corner_khz" in found
+
+
+@pytest.mark.parametrize("sign, settle", [(-1, True), (1, False)])
+def test_dcoc_loop_without_a_figure_fails(folder, capsys, sign, settle):
+    write_dcoc(folder, sign, settle)
+    assert bench.main(["bench", "dcoc_loop"]) == 1
