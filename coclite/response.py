@@ -60,21 +60,19 @@ def low_corner(freq, response, ref_freq):
 def phase_margin(freq, loop_gain):
     """Phase margin in degrees of a return ratio T, closed loop 1 / (1 + T).
 
-    The phase is read at a reference point, the largest |T| within the
-    decade below the highest falling unity crossing, where the loop that
-    crosses there dominates. A slower loop nested around it, such as the
-    offset loop around the TIA, can lead the phase at the sweep start, so
-    that point is not used. The phase at the reference is taken in
-    (-180, 180] and followed continuously to every crossing, so a loop past
-    -180 deg gives a negative margin. Where T crosses unity more than once,
-    the worst crossing counts.
+    The sign of the loop is read a decade below its highest falling unity
+    crossing, where the loop that crosses dominates. A slower loop nested
+    around it, such as the offset loop around the TIA, can lead the phase
+    at the sweep start or put a resonance there, so neither the start nor
+    the largest |T| is used. At the reference, a negative-feedback loop
+    lags by about 90 deg for every 20 dB per decade of fall (Bode's
+    gain-phase relation) and an inverted one sits 180 deg away, so a phase
+    more than 90 deg from that estimate is positive feedback. The phase
+    branch nearest the estimate is followed continuously to every crossing,
+    so a loop past -180 deg gives a negative margin. Where T crosses unity
+    more than once, the worst crossing counts.
 
-    None where T never falls through unity or shows positive feedback. A
-    negative-feedback loop a decade below its crossing lags by 0 to
-    180 deg and an inverted one leads by as much, so a reference phase
-    above 0 is positive feedback. So is a phase within 45 deg of 180 deg
-    where |T| is largest in the sweep, which catches a positive loop of
-    many poles that has lagged past 0 deg a decade below its crossing.
+    None where T never falls through unity or shows positive feedback.
     """
     freq, loop_gain = _check(freq, loop_gain)
     if not np.iscomplexobj(loop_gain):
@@ -84,19 +82,16 @@ def phase_margin(freq, loop_gain):
     falling = [k for k in crossings if level[k] >= 0]
     if not falling:
         return None
-    if abs(np.degrees(np.angle(loop_gain[np.argmax(level)]))) > 135:
-        return None
 
-    # reference a decade below the highest falling crossing
+    # sign and phase branch a decade below the highest falling crossing
     last = _log_cross(freq, level, falling[-1])
-    window = np.nonzero((freq >= last / 10) & (freq <= last))[0]
-    window = np.union1d(window, [falling[-1]])
-    reference = window[np.argmax(level[window])]
-    start = np.degrees(np.angle(loop_gain[reference]))
-    if start > 0:
+    reference = min(int(np.searchsorted(freq, last / 10)), falling[-1])
+    estimate = 90 * np.gradient(level, np.log(freq))[reference]
+    offset = (np.degrees(np.angle(loop_gain[reference])) - estimate + 180) % 360 - 180
+    if abs(offset) >= 90:
         return None
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
-    phase += start - phase[reference]
+    phase += estimate + offset - phase[reference]
 
     margins = []
     for index in crossings:

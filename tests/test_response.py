@@ -162,6 +162,30 @@ def test_doublet_ahead_of_a_clean_crossing():
     assert phase_margin(TIA_FREQ, loop) == pytest.approx(expected, abs=0.2)
 
 
+def nested_resonance(s=TIA_S):
+    # a nested loop near oscillation: |T| peaks at 110 near 2 MHz, at -148 deg
+    x = s / (2 * np.pi * 2.1e6)
+    return 25 / x / (1 + x / 5 + x * x)
+
+
+def test_resonance_ahead_of_a_clean_crossing():
+    loop = tia_loop(16, 22e6, 1.2e9) + nested_resonance()
+    peak = np.argmax(abs(loop))
+    assert abs(loop[peak]) > 100 and abs(np.degrees(np.angle(loop[peak]))) > 135
+    assert phase_margin(TIA_FREQ, loop) == pytest.approx(tia_margin(16, 22e6, 1.2e9), abs=0.2)
+
+
+def test_excess_delay_past_minus_180():
+    # a delay adds 100 deg at the crossing, which the magnitude does not show
+    crossing = unity(lambda f: 16 / np.sqrt((1 + (f / 22e6) ** 2) * (1 + (f / 1.2e9) ** 2)),
+                     1e6, 1e11)
+    delay = 100 / 360 / crossing
+    loop = tia_loop(16, 22e6, 1.2e9) * np.exp(-TIA_S * delay)
+    expected = tia_margin(16, 22e6, 1.2e9) - 100
+    assert expected < 0
+    assert phase_margin(TIA_FREQ, loop) == pytest.approx(expected, abs=0.2)
+
+
 def test_doublet_does_not_hide_positive_feedback():
     assert phase_margin(TIA_FREQ, -tia_loop(16, 22e6, 1.2e9) + offset_doublet()) is None
 
