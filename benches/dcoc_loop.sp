@@ -1,6 +1,7 @@
 Coclite offset loop: return ratio, low corner and acquisition
 .include fixture.spice
-.include chain_open.spice
+.include ../ip/coclite_core.spice
+XCORE iin out_m fb_m out_r fb_r senp senn la2p la2n ibias trim0 trim1 trim2 trim3 trim4 test atestp atestn outp outn vdd 0 coclite_core
 .param vinj=0 iph_ac=0 test_start=0 high_start=0 release=2u
 .csparam release_s={release}
 Iph 0 pd dc {iavg} ac {iph_ac}
@@ -15,11 +16,11 @@ Vinject_p senp la2p dc 0 ac {vinj/2}
 Vinject_n la2n senn dc 0 ac {vinj/2}
 
 * integrator start for the acquisition from the top
-.ic v(xdcoc.vint)={high_start*(vdd-0.05)}
+.ic v(xcore.xdcoc.vint)={high_start*(vdd-0.05)}
 
 .control
 op
-let vint_settled = v(xdcoc.vint)
+let vint_settled = v(xcore.xdcoc.vint)
 echo "vint_settled = $&vint_settled"
 echo "release_s = $&release_s"
 
@@ -40,12 +41,12 @@ alterparam iph_ac=0
 alterparam test_start=1
 reset
 tran 50n 250u
-wrdata dcoc_acquire_test.txt v(xdcoc.vint)
+wrdata dcoc_acquire_test.txt v(xcore.xdcoc.vint)
 
 alterparam test_start=0
 alterparam high_start=1
 reset
 tran 50n 250u
-wrdata dcoc_acquire_high.txt v(xdcoc.vint)
+wrdata dcoc_acquire_high.txt v(xcore.xdcoc.vint)
 .endc
 .end

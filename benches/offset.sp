@@ -5,7 +5,7 @@ Iph 0 pd dc {iavg} ac 1
 .control
 op
 let vout = v(outp) - v(outn)
-let vint = v(xdut.xdcoc.vint)
+let vint = v(xdut.xcore.xdcoc.vint)
 let supply = v(vdd)
 ac lin 1 50meg 50meg
 let zmid = mag(v(outp) - v(outn))

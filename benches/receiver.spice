@@ -1,4 +1,5 @@
 * whole receiver in its bench
+.include ../ip/coclite_core.spice
 .include ../ip/coclite_rx.spice
 .include fixture.spice
 .param test_mode=0
