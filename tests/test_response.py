@@ -67,6 +67,34 @@ def test_reference_outside_sweep_fails():
         bandwidth(FREQ, lowpass(300e6), 1.0)
 
 
+# The TIA bench sweeps from 1 MHz, 40 points a decade.
+TIA_FREQ = np.logspace(6, 11, 201)
+TIA_S = 2j * np.pi * TIA_FREQ
+
+
+def unity_crossing(magnitude, low, high):
+    """Frequency between low and high where a falling or rising magnitude is one."""
+    rising = magnitude(high) > magnitude(low)
+    for _ in range(200):
+        mid = np.sqrt(low * high)
+        if (magnitude(mid) > 1) != rising:
+            low = mid
+        else:
+            high = mid
+    return np.sqrt(low * high)
+
+
+def tia_loop(gain, input_pole, output_pole, s=TIA_S):
+    return gain / ((1 + s / (2 * np.pi * input_pole)) * (1 + s / (2 * np.pi * output_pole)))
+
+
+def tia_margin(gain, input_pole, output_pole):
+    crossing = unity_crossing(lambda f: gain / np.sqrt((1 + (f / input_pole) ** 2)
+                                              * (1 + (f / output_pole) ** 2)), 1e6, 1e11)
+    return (180 - np.degrees(np.arctan(crossing / input_pole))
+            - np.degrees(np.arctan(crossing / output_pole)))
+
+
 def integrator_with_pole(unity, pole, sign=1, s=S):
     return sign * 2 * np.pi * unity / s / (1 + s / (2 * np.pi * pole))
 
@@ -97,9 +125,12 @@ def test_never_reaching_unity_gives_no_margin():
 
 
 def test_wrapped_phase_is_not_a_margin_of_270():
-    # three poles take the phase past -180, which an unwrapped reading would pass
+    # three poles take the phase to -253 deg, which a wrapped reading would pass as +107
     x = S / (2 * np.pi * 1e7)
-    assert phase_margin(FREQ, 1000 / (1 + x) ** 3) < 0
+    crossing = unity_crossing(lambda f: 1000 / (1 + (f / 1e7) ** 2) ** 1.5, 1e6, 1e10)
+    expected = 180 - 3 * np.degrees(np.arctan(crossing / 1e7))
+    assert expected < -60
+    assert phase_margin(FREQ, 1000 / (1 + x) ** 3) == pytest.approx(expected, abs=0.2)
 
 
 def three_crossings():
@@ -112,41 +143,13 @@ def test_worst_of_three_crossings():
     loop = three_crossings()
     margins = []
     for low, high in ((1e3, 1e5), (1e5, 1e7), (1e8, 1e10)):
-        crossing = unity(lambda f: (1e4 / f) * abs(1 + 1j * f / 1e5) ** 2
+        crossing = unity_crossing(lambda f: (1e4 / f) * abs(1 + 1j * f / 1e5) ** 2
                          / abs(1 + 1j * f / 1e8) ** 3, low, high)
         lag = (-90 + 2 * np.degrees(np.arctan(crossing / 1e5))
                - 3 * np.degrees(np.arctan(crossing / 1e8)))
         margins.append(180 - abs(lag))
     assert margins[2] < 30 < margins[0]
     assert phase_margin(FREQ, loop) == pytest.approx(min(margins), abs=0.2)
-
-
-# The TIA bench sweeps from 1 MHz, 40 points a decade.
-TIA_FREQ = np.logspace(6, 11, 201)
-TIA_S = 2j * np.pi * TIA_FREQ
-
-
-def unity(magnitude, low, high):
-    """Frequency between low and high where a falling or rising magnitude is one."""
-    rising = magnitude(high) > magnitude(low)
-    for _ in range(200):
-        mid = np.sqrt(low * high)
-        if (magnitude(mid) > 1) != rising:
-            low = mid
-        else:
-            high = mid
-    return np.sqrt(low * high)
-
-
-def tia_loop(gain, input_pole, output_pole, s=TIA_S):
-    return gain / ((1 + s / (2 * np.pi * input_pole)) * (1 + s / (2 * np.pi * output_pole)))
-
-
-def tia_margin(gain, input_pole, output_pole):
-    crossing = unity(lambda f: gain / np.sqrt((1 + (f / input_pole) ** 2)
-                                              * (1 + (f / output_pole) ** 2)), 1e6, 1e11)
-    return (180 - np.degrees(np.arctan(crossing / input_pole))
-            - np.degrees(np.arctan(crossing / output_pole)))
 
 
 def offset_doublet(s=TIA_S):
@@ -177,7 +180,7 @@ def test_resonance_ahead_of_a_clean_crossing():
 
 def test_excess_delay_past_minus_180():
     # a delay adds 100 deg at the crossing, which the magnitude does not show
-    crossing = unity(lambda f: 16 / np.sqrt((1 + (f / 22e6) ** 2) * (1 + (f / 1.2e9) ** 2)),
+    crossing = unity_crossing(lambda f: 16 / np.sqrt((1 + (f / 22e6) ** 2) * (1 + (f / 1.2e9) ** 2)),
                      1e6, 1e11)
     delay = 100 / 360 / crossing
     loop = tia_loop(16, 22e6, 1.2e9) * np.exp(-TIA_S * delay)
