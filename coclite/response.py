@@ -60,28 +60,55 @@ def low_corner(freq, response, ref_freq):
 def phase_margin(freq, loop_gain):
     """Phase margin in degrees of a return ratio T, closed loop 1 / (1 + T).
 
-    The phase at the lowest frequency is taken in (-180, 180] and followed
-    continuously from there, so a loop whose phase runs past -180 deg
-    shows a negative margin rather than a wrapped positive one. None
-    where T at the lowest frequency shows positive feedback, or where it
-    never crosses unity. A negative-feedback loop that is proportional or
-    integrating there has a phase from -90 to 0 deg, and a
-    positive-feedback one from 90 to 180 deg, so the phase must lie
-    within 90 deg of -45 deg. Where T crosses unity more than once, the
-    worst crossing counts.
+    The sign of the loop is read a decade below its highest falling unity
+    crossing, where the loop that crosses dominates. A slower loop nested
+    around it, such as the offset loop around the TIA, can lead the phase
+    at the sweep start or put a resonance there, so neither the start nor
+    the largest |T| is used. At the reference, a negative-feedback loop
+    lags by about 90 deg for every 20 dB per decade of fall (Bode's
+    gain-phase relation) and an inverted one sits 180 deg away, so a phase
+    more than 90 deg from that estimate is positive feedback. The phase
+    branch nearest the estimate is followed continuously to every crossing,
+    so a loop past -180 deg gives a negative margin. Where T crosses unity
+    more than once, the worst crossing counts.
+
+    None where T never falls through unity or shows positive feedback.
     """
     freq, loop_gain = _check(freq, loop_gain)
     if not np.iscomplexobj(loop_gain):
         raise ResponseError("loop gain must be complex")
-    if (loop_gain[0] * np.exp(1j * np.pi / 4)).real <= 0:
-        return None
     level = np.log(np.abs(loop_gain))
+    crossings = [k for k in range(freq.size - 1) if (level[k] >= 0) != (level[k + 1] >= 0)]
+    falling = [k for k in crossings if level[k] >= 0]
+    if not falling:
+        return None
+
+    # sign and phase branch a decade below the highest falling crossing
+    last = _log_cross(freq, level, falling[-1])
+    reference = min(int(np.searchsorted(freq, last / 10)), falling[-1])
+    estimate = 90 * np.gradient(level, np.log(freq))[reference]
+    offset = (np.degrees(np.angle(loop_gain[reference])) - estimate + 180) % 360 - 180
+    if abs(offset) >= 90:
+        return None
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    phase += estimate + offset - phase[reference]
+
     margins = []
-    for index in range(freq.size - 1):
-        if (level[index] >= 0) != (level[index + 1] >= 0):
-            crossing = _log_cross(freq, level, index)
-            at = np.interp(np.log(crossing), np.log(freq[index:index + 2]),
-                           phase[index:index + 2])
-            margins.append(180 - abs(at))
-    return float(min(margins)) if margins else None
+    for index in crossings:
+        crossing = _log_cross(freq, level, index)
+        at = np.interp(np.log(crossing), np.log(freq[index:index + 2]), phase[index:index + 2])
+        margins.append(180 - abs(at))
+    return float(min(margins))
+
+
+def loop_margins(freq, loops):
+    """Margin of every named loop and the worst of them; a loop without one fails."""
+    margins = {}
+    for name, loop_gain in loops.items():
+        margin = phase_margin(freq, loop_gain)
+        if margin is None:
+            raise ResponseError(f"the {name} loop has no unity crossing or shows positive feedback")
+        margins[name] = margin
+    if not margins:
+        raise ResponseError("no loop to judge")
+    return margins, min(margins.values())
