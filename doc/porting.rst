@@ -28,19 +28,23 @@ table lists each change and the reason for it.
    * - Fixed feedback resistor of 4.53 kOhm for 4 kOhm of transimpedance
        (Table 3.2, section 3.3.2); the measured part gave 3 kOhm against
        4 kOhm simulated (Table 4.9)
-     - Segmented rppd array, a 5.0 kOhm base and five binary branches set by
-       trim0 to trim4, with transmission-gate switches at the input end of
-       each branch and a production trim at 27 C and 1.2 V
+     - Segmented rppd array, a 5.15 kOhm base and five binary branches of
+       16, 8, 4, 2 and 1 units of 28.4 kOhm, set by trim0 to trim4, with
+       transmission-gate switches at the input end of each branch and a
+       production trim at 27 C and 1.2 V
      - The rppd sheet resistance spreads by about +-10% and the specification
        holds the transimpedance to 5%, so a trim is needed. The reference's
        own 25% gap between simulation and test shows the same problem.
    * - No capacitor in the TIA (section 3.3, the process had none)
-     - cap_cmim of 10 to 30 fF across the feedback array
-     - The output node of the single-ended stage is heavy, so without it the
-       loop peaks. The second reference, *Design Transfer impedance amplifier
-       circuit with low power consumption and high bandwidth for Optical
+     - No capacitor across the feedback array either
+     - The second reference, *Design Transfer impedance amplifier circuit
+       with low power consumption and high bandwidth for Optical
        communication applications* (Naderbeigi, Soltani and Chaharmahali,
-       2016), sections 2 to 5, uses the same capacitor.
+       2016), sections 2 to 5, places one, and the plan expected the loop
+       to peak without it. In simulation the input pole (photodiode and
+       input device through the array) dominates instead, so the loop has
+       73 to 81 deg of margin bare, and a 20 fF cap_cmim only overdamped it
+       (93 deg) and cost bandwidth.
    * - Limiting stages with diode loads and a gain of 2 each (section 3.4,
        equation 3.6, Table 3.3)
      - Two resistive-load (rppd) NMOS differential stages with a gain of
