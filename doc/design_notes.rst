@@ -177,12 +177,14 @@ Buffer offset with small loads
 
 Offset-loop bench with the TIA loops left open
    The first chain run of the dcoc_loop bench gave margins of -128 to
-   -6 deg and no figure at ss_hot. The bench wires the blocks itself from
-   benches/chain_open.spice, which brings out_m and fb_m out as separate
+   -6 deg and no figure at ss_hot. The bench wired the blocks itself from a
+   copy of the top-level wiring that brought out_m and fb_m out as separate
    nets for the TIA loop bench, and it never joined them. Both TIAs ran
    open loop, which raised the gain from the sink to the LA2 output about
    forty times. The bench now joins out to fb of both TIAs with 0 V
-   sources, and the margins are 66 to 84 deg.
+   sources, and the margins are 66 to 84 deg. The copy has since gone: the
+   wiring is kept once in ip/coclite_core.spice, whose ports include the
+   loop nets, and coclite_rx and both loop benches instantiate it.
 
 Eye height at ss_hot
    The first chain run gave 255 mV of eye height at ss_hot against the
@@ -216,6 +218,28 @@ Offset bench indexed a scalar
 Phase margin of an integrating loop read as positive feedback
    The first margin routine took a negative real part at the lowest
    frequency as positive feedback, but a pure integrator has a real part
-   near zero there. The routine now accepts a phase within 90 deg of
-   -45 deg and follows the phase continuously from there, so a loop past
-   -180 deg shows a negative margin (tests/test_response.py).
+   near zero there. The routine then accepted a phase within 90 deg of
+   -45 deg at the sweep start and followed the phase continuously from
+   there, so a loop past -180 deg shows a negative margin.
+
+Main TIA loop rejected by its start-of-sweep phase
+   With the offset loop closed, the main TIA's return ratio at 1 MHz is
+   about 39 at +60 deg, the doublet of the nested offset loop. The
+   start-of-sweep test above read that as positive feedback, so tia_loop
+   printed only a note for the main loop at tt, ss_cold and ff_cold, and
+   the row was judged on the replica alone. Taking the phase where |T| is
+   largest did not help either, because at ff_cold and 50 uA the nested
+   loop puts a resonance of |T| = 128 at -147 deg near 2.1 MHz. The routine
+   now reads the loop's sign one decade below its highest falling unity
+   crossing. There a negative-feedback loop lags by about 90 deg for every
+   20 dB per decade of fall (Bode's gain-phase relation) and an inverted
+   one sits 180 deg away, so a phase more than 90 deg from that estimate is
+   positive feedback. In every bench run the phase there was within 5 deg
+   of the estimate. tia_loop prints pm_main_deg, pm_replica_deg and pm_deg
+   (the worse), and a loop without a figure fails the bench. The main loop
+   measures 76 to 81 deg on the schematic and the replica, 73 to 79 deg, is
+   the worse one at every locked corner, so the row's figures did not
+   move. The method has one limit: a loop whose phase has already turned
+   more than 90 deg away from the slope estimate a decade below its
+   crossing (a large delay, for example) is judged positive feedback and
+   fails, which errs on the safe side (tests/test_response.py).

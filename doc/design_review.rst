@@ -52,10 +52,10 @@ rows are run by ``signoff run signoff/coclite.toml``; tests are in ``tests/``.
        unwrapped phase reads a margin of 270 deg, so only a start away from
        the settled point shows it.
      - serious
-     - The dcoc_loop bench prints no margin for a loop with positive feedback
-       at its lowest frequency, follows the phase from there (wrapped into
-       (-180, 180] at the start), prints no corner when none is found, and
-       runs acquisition transients from test = 1 and from the integrator
+     - The dcoc_loop bench fails (non-zero exit) for a loop with positive
+       feedback, follows the phase continuously to every unity crossing,
+       fails when no corner is found, and runs acquisition transients from
+       test = 1 and from the integrator
        near vdd.
      - Rows dcoc_phase_margin, dcoc_corner and dcoc_acquisition at every
        corner and both currents; ``tests/test_response.py``
@@ -81,7 +81,8 @@ rows are run by ``signoff run signoff/coclite.toml``; tests are in ``tests/``.
        photodiode is fixed, so the replica's margin is about 3 deg below
        the main loop's.
      - minor
-     - tia_loop prints pm_deg for both loops, and both are judged.
+     - tia_loop prints pm_main_deg, pm_replica_deg and pm_deg (the worse)
+       every run, and fails when either loop gives no figure (R20).
      - Row tia_phase_margin.
    * - R7
      - ff_cold. The TIA level is lowest there, so the PMOS switch side and
@@ -182,3 +183,18 @@ rows are run by ``signoff run signoff/coclite.toml``; tests are in ``tests/``.
      - Measured in the chain: corner 40 to 232 kHz, margin 66 to 84 deg,
        acquisition at most 102 us.
      - Rows dcoc_corner, dcoc_phase_margin and dcoc_acquisition.
+   * - R20
+     - tt, ss_cold and ff_cold with the offset loop closed. The main TIA's
+       return ratio at 1 MHz is about 39 at +60 deg (the nested offset
+       loop's doublet), the margin routine's start-of-sweep test rejected
+       it, and tia_loop printed only a note, so tia_phase_margin was judged
+       on the replica alone.
+     - serious
+     - The loop's sign is read one decade below its highest falling unity
+       crossing against Bode's gain-phase estimate, both margins are printed
+       every run, and a loop with no figure fails the bench. The main loop
+       measures 76 to 81 deg on the schematic, above the replica.
+     - Row tia_phase_margin at every corner; ``tests/test_response.py``
+       (doublet and resonance ahead of a clean crossing, positive feedback,
+       no crossing, main and replica each the worse one) and
+       ``tests/test_bench.py`` (a missing loop fails the bench).
