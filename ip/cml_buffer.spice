@@ -2,15 +2,15 @@
 .subckt cml_buffer inp inn outp outn ibn vdd vss
 
 * loads
-XR1 vdd outn vss rppd w=4u l=4u b=0    $ about 275 Ohm, so 1.1 mA swings about 0.3 V per side; 16 um2 keeps load mismatch below 1 mV at the input
-XR2 vdd outp vss rppd w=4u l=4u b=0
+XR1 vdd outn vss rppd w=4u l=10u b=0    $ about 670 Ohm, so 0.5 mA swings about 0.33 V per side and the buffer adds gain outside the offset loop (1.7 at ff, 125 C, 1.08 V)
+XR2 vdd outp vss rppd w=4u l=10u b=0
 
 * input pair
-XM1 outn inp tail vss sg13_lv_nmos w=32u l=0.2u ng=8    $ 6.4 um2 each keeps the offset sigma under 3.4 mV, because the offset loop cannot see it
-XM2 outp inn tail vss sg13_lv_nmos w=32u l=0.2u ng=8
+XM1 outn inp tail vss sg13_lv_nmos w=48u l=0.2u ng=12    $ 5 uA/um for gain at low current; 9.6 um2 each for the offset, because the offset loop cannot see it
+XM2 outp inn tail vss sg13_lv_nmos w=48u l=0.2u ng=12
 
 * tail and bias diode
-XM3 tail ibn vss vss sg13_lv_nmos w=176u l=1u ng=44    $ 44 times the diode for 1.1 mA
+XM3 tail ibn vss vss sg13_lv_nmos w=80u l=1u ng=20    $ 20 times the diode for 0.5 mA
 XM4 ibn ibn vss vss sg13_lv_nmos w=4u l=1u ng=1    $ takes the 25 uA branch from the bias block
 
 .ends cml_buffer
