@@ -55,7 +55,7 @@ def run_ac(point, code):
     found = run_deck(point, "ac", code)
     freq, real, imag = spice.read_table(point.folder / "ac.txt", 3)
     gain = [complex(r, i) for r, i in zip(real, imag)]
-    reference = abs(gain[min(range(len(freq)), key=lambda k: abs(freq[k] - 50e6))])
+    reference = response.magnitude_at(freq, gain, 50e6)
     print(f"zt_midband_kohm = {reference / 1e3:.4f}")
     bandwidth = response.bandwidth(freq, gain, 50e6)
     if bandwidth is None:

@@ -35,6 +35,12 @@ def _reference(freq, magnitude, ref_freq):
     return ref
 
 
+def magnitude_at(freq, response, at):
+    """|response| at one frequency, interpolated on log scales."""
+    freq, response = _check(freq, response)
+    return float(_reference(freq, np.abs(response), at))
+
+
 def bandwidth(freq, response, ref_freq):
     """Upper -3 dB frequency, relative to the gain at ref_freq; None if not reached."""
     freq, response = _check(freq, response)

@@ -1,5 +1,6 @@
 * Coclite receiver core, with the TIA and offset loop nets as ports
-* Wire loads are estimates for the schematic; the extracted core replaces them.
+* The wire loads are estimates for the nets between blocks. The TIA pair's own wiring,
+* up to its ports, comes from its extraction and adds to them.
 
 .subckt coclite_core iin out_m fb_m out_r fb_r senp senn la2p la2n ibias trim0 trim1 trim2 trim3 trim4 test atestp atestn outp outn vdd vss
 

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from coclite.response import ResponseError, bandwidth, loop_margins, low_corner, phase_margin
+from coclite.response import (ResponseError, bandwidth, loop_margins, low_corner,
+                              magnitude_at, phase_margin)
 
 FREQ = np.logspace(2, 11, 1801)
 S = 2j * np.pi * FREQ
@@ -34,6 +35,19 @@ def test_peaking_finds_the_falling_crossing():
     reference = abs(1 / (1 + 0.5j * 0.1 - 0.01))
     at_found = abs(1 / (1 + 0.5j * found / 500e6 - (found / 500e6) ** 2))
     assert at_found / reference == pytest.approx(2 ** -0.5, rel=0.002)
+
+
+@pytest.mark.parametrize("at", [50e6, 300e6, 1.234e9])
+def test_magnitude_between_sweep_points(at):
+    coarse = np.logspace(6, 10, 41)
+    response = 4000 / (1 + 1j * coarse / 300e6)
+    expected = 4000 / np.sqrt(1 + (at / 300e6) ** 2)
+    assert magnitude_at(coarse, response, at) == pytest.approx(expected, rel=0.01)
+
+
+def test_magnitude_outside_sweep_fails():
+    with pytest.raises(ResponseError):
+        magnitude_at(FREQ, lowpass(300e6), 1e12)
 
 
 def test_no_corner_in_sweep():
