@@ -119,6 +119,123 @@ Checks of the models
   ``.option seed=N`` in the deck. ``set rndseed`` and ``setseed`` did not
   repeat a draw between runs.
 
+Chain at the crossings
+----------------------
+
+The four locked corners pair slow transistors with slow passives and fast
+with fast. The ranges of the specification also allow the crossings, so the
+whole chain (trim, ac, noise, eye, offset, tia_loop, dcoc_loop, at every
+current of their rows) was run once at each of them, outside CI, on the
+schematic, with `signoff sim` on a configuration that adds them as corners.
+Only ff, 125 C, 1.08 V with fast passives failed (eye height 261 mV at
+5 uA, see the failures below). That crossing is now the corner ff_hot_low of
+signoff/coclite.toml, so every row runs there in CI on the extracted pair.
+The table gives the worst figure of each row after the fix.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - ss, -40 C, 1.08 V, fast passives
+     - ff, 125 C, 1.08 V, fast passives
+     - ff, -40 C, 1.32 V, slow passives
+     - ss, 125 C, 1.32 V, slow passives
+   * - trim code, held Zt (kOhm)
+     - 6, 3.985 to 4.017
+     - 6, 3.951 to 3.995
+     - 26, 3.986 to 4.024
+     - 27, 3.989 to 4.019
+   * - bandwidth (MHz)
+     - 440.1
+     - 385.4
+     - 382.3
+     - 378.2
+   * - noise (nA)
+     - 97.0
+     - 135.5
+     - 98.0
+     - 141.8
+   * - eye height (mV), jitter (UI)
+     - 558.1, 0.0081
+     - 373.0, 0.0195
+     - 796.6, 0.0078
+     - 582.1, 0.0096
+   * - bit errors
+     - 0
+     - 0
+     - 0
+     - 0
+   * - offset, 30 samples, 0 to 55 uA (uA)
+     - 0.178
+     - 0.400
+     - 0.106
+     - 0.229
+   * - integrator headroom (mV)
+     - 321.6
+     - 200.3
+     - 352.8
+     - 321.6
+   * - TIA margin, replica (deg)
+     - 73.40
+     - 77.54
+     - 73.85
+     - 76.06
+   * - offset loop margin (deg), acquisition (us), corner (kHz)
+     - 71.46, 78.7, 145.3
+     - 78.84, 49.8, 80.0
+     - 64.26, 68.9, 221.8
+     - 79.38, 84.1, 66.1
+   * - LA1 tail (mV)
+     - 150.2
+     - 187.6
+     - 157.1
+     - 199.2
+
+These runs came before the margin routine read the main TIA loop, so the
+table gives the replica's margin, which is the worse one wherever both were
+printed (main 80.38 and 77.84 deg at the two hot crossings). The LA1 tail
+comes from an operating point of the chain at each point's trim code. The
+tightest figures sit at opposite ends: eye height and offset at the fast,
+hot, low-supply crossing, where the chain gain to the LA2 output is lowest
+(6.0 times the TIA's), and the offset-loop margin at ff, -40 C, 1.32 V with
+slow passives, where it is highest (16.7 times).
+
+The drawn TIA pair
+------------------
+
+layout/tia_pair.tcl draws the pair from the kit's Magic generators in
+148.13 um x 116.48 um (17,254 um2). The two feedback arrays form one row of
+64 rppd bars (0.5 um x 55.7 um at a 0.98 um pitch) with a dummy at each
+end. Each branch of 16, 8, 4 and 2 units is placed as ABBA quads of main
+(A) and replica (B) units, so both arrays of a branch share one centroid.
+Branch 4 and the base resistors have one unit per TIA and sit as an A B
+pair (centroids 0.98 um and 1.48 um apart). Series links alternate between
+the top and the bottom of the row. Below the array lie the trim switches,
+a PMOS row over an NMOS row with one column per branch under its input end,
+then the PMOS loads (32 fingers, ABBA, with the bias diode) and the NMOS
+input devices (20 fingers, ABBA). The capacitors sit at the left, beside
+Metal4 spines that carry the ports, with vss between iin and in_r. The MOS
+rows have no dummy fingers.
+
+Extraction (capacitance only) adds 1080 fF of wiring, of which 96 fF is on
+iin, 101 fF on in_r, 114 fF on out_m and 126 fF on out_r. At tt this costs
+the TIA loops about 9 deg (replica 74.9 to 65.6 deg, main 77.6 to 68.5 deg)
+and cost the chain 4% of bandwidth (443 to 425 MHz) with the buffer as it
+was before the crossing fix (signoff sim of ac and tia_loop at tt, with and
+without the layout key). The estimated wire loads of
+ip/coclite_core.spice stay on the pair's port nets, since the wires from the
+pair's edge to LA1, the sink and the pad are not drawn.
+
+signoff/tia_pair.toml judges the pair alone. Its row tia_match compares the
+DC transimpedance of the main and the replica TIA at code 31 (every unit
+carrying current) with the loops closed. On the extracted netlist the
+figure is near zero by construction, because a capacitance-only extraction
+leaves the DC netlist equal to the schematic and gradients are not modelled.
+The row therefore catches wiring slips (an open or a crossed unit), not the
+quality of the matching. Under 30 mismatch samples at tt the same figure
+spreads from 0.02 to 1.48% (sigma 0.29%), which the production trim absorbs
+through the two test pins.
+
 Design failures
 ---------------
 
@@ -161,9 +278,9 @@ Limiting-stage gain of 3.5 is out of reach at 1.2 GHz
    about 3.2 GHz of gain-bandwidth. Neutralisation with cross-coupled
    cap_cmim at 0.8 Cgd raised LA1's bandwidth by 14% but cut LA2's by 13%,
    and a 270 mV drop gave 3.08 at 1.25 GHz. The stages stay at a gain of
-   2.6 at tt (2.0 at the hot crossings). The chain gain from iin to the LA2
-   output is therefore about 27 kOhm at tt rather than 49 kOhm, which the
-   offset and eye rows must absorb.
+   2.6 at tt on the block testbench (2.0 at the hot crossings). In the
+   chain, with the real drive and load, LA1 and LA2 give 3.27 and 3.17 at
+   tt and 2.56 and 2.46 at ff, 125 C, 1.08 V with fast passives.
 
 Tail mirror error in weak inversion
    With the LA tails at l = 0.5 um the two stages ran at 0.38 and 0.47 mA,
@@ -173,7 +290,8 @@ Tail mirror error in weak inversion
 Buffer offset with small loads
    The buffer's input offset sigma was 3.40 mV with 2 um x 1.8 um rppd
    loads. Loads of 4 um x 4 um bring it to 3.16 mV over 30 seeds (2.72 mV
-   over 200 seeds).
+   over 200 seeds). The crossing fix below later made them 4 um x 10 um on a
+   48 um pair.
 
 Offset-loop bench with the TIA loops left open
    The first chain run of the dcoc_loop bench gave margins of -128 to
@@ -191,9 +309,9 @@ Eye height at ss_hot
    300 mV limit, with no bit errors. The limiting stages give only 2.3 each
    there, so 10 uA pp reached the buffer too small to limit. The LA loads
    were raised from about 1.0 to 1.35 kOhm (0.27 V drop), which gives
-   369 mV at ss_hot and 389 MHz of chain bandwidth. LA1's tail keeps
+   369 mV at ss_hot and 389 MHz of chain bandwidth. LA1's tail then kept
    131 mV at ss_cold and the buffer's tail 208 mV (signoff sim, design
-   check outside CI).
+   check outside CI), before the crossing fix below.
 
 Offset-loop OTA gain and sink cut-off when hot
    The OTA's first gain was 68 at tt, because this process's NMOS have an
@@ -243,3 +361,46 @@ Main TIA loop rejected by its start-of-sweep phase
    more than 90 deg away from the slope estimate a decade below its
    crossing (a large delay, for example) is judged positive feedback and
    fails, which errs on the safe side (tests/test_response.py).
+
+Eye height at the fast, hot, low-supply crossing
+   The whole chain at ff, 125 C, 1.08 V with fast passives gave 261 mV of
+   eye height at 5 and 50 uA (no bit errors), against the 300 mV limit. At
+   10 uA pp the chain does not limit there, so the eye follows the linear
+   gain, and every stage loses gain at that point: the tails carry fixed
+   currents while the fast rppd lowers each load drop, and gm/Id falls to
+   about 11 when hot (16 at ss_cold). The chain gave 28.0 kOhm from iin to
+   the output there against 58.8 kOhm at tt. More LA gain was tried first
+   and rejected. LA loads, currents or widths that brought the eye to
+   369 mV also raised the gain at the cold corners, and the offset-loop
+   margin at ff, -40 C, 1.32 V with slow passives fell to 58.78 deg against
+   the 60 deg limit. The buffer takes the extra gain instead, because it
+   sits after the loop's sense point. Its loads went from 4 um x 4 um
+   (277 Ohm) to 4 um x 10 um (666 Ohm), its tail from 1.1 to 0.5 mA and its
+   pair from 32 um to 48 um, so each side still swings about 0.33 V and the
+   buffer gains 1.70 at the crossing (1.12 before). The eye there became
+   373 mV on the schematic, the supply current at tt fell from 4.41 to
+   3.84 mA, and the buffer's own bandwidth fell from about 4.7 to 1.9 GHz,
+   which costs the chain about 8% (worst 360 MHz at ss_hot). The crossing
+   stays in CI as the corner ff_hot_low.
+
+LA1 tail at ss_cold
+   The LA1 pair at 40 um / 0.2 um left 131 mV across its tail at ss_cold,
+   close to the 120 mV rule. In this process the 0.25 um device has the
+   lower threshold in the chain's bias, so the pair went to 0.25 um, which
+   gives 148.8 mV at ss_cold and at least 150 mV at the other seven points
+   (operating point of the chain at each point's trim code). It costs about
+   3% of LA gain when hot.
+
+Layout traps met while drawing the pair
+   The generator's devices fail DRC on their own where pads stay unused
+   (M1.d on unused gate contacts and on the contacts of 0.3 um fingers,
+   M2.d on unwired rppd heads) and at gate vias (M2.b, V1.b, M1.b). The
+   script turns the generator's gate via off, draws its own on a Metal1
+   stub, and patches the unused pads. A MOS cell with a gate contact on one
+   side only sits 0.095 um off its device, so both contacts are drawn and
+   one is wired. Tie strips that crossed unused gate-contact poly formed
+   transistors that LVS read as sg13_hv_nmos, and they moved 0.3 um clear.
+   Magic writes an rppd body on 128/0 with GatPoly only at its heads and
+   reads the GDS cell by cell, so EXTBlock (111/0) has to go into every
+   rppd cell and cover the body, not only the heads (layout/extblock.py).
+   Port labels off the middle of their track failed Pin.f_M3.

@@ -6,11 +6,17 @@ specification and the plan. They worked concrete cases by hand (headroom,
 range, stability and start-up at the worst corner) and reported only faults
 they could show. A second reading of the plan added R13 and R14. After the
 first block simulations the changed plan was reviewed again in the same way,
-which gave R15 onwards. Severity is serious where a row of the specification
-would fail, minor where a budget or a target would.
+which gave R15 to R19. A review of the first whole chain (a clean-clone CI
+run, the netlists and runs outside CI) gave R20 to R22. The fixes of R18 and
+R21 change sizes inside the planned blocks, not the architecture, so they
+were not reviewed again. Severity is serious where a row of the
+specification would fail, minor where a budget or a target would.
 
-Chain figures here come from `signoff run signoff/coclite.toml` on the schematic netlists; block figures come from block testbenches run once outside CI. Every "covered by" entry names a run or test that exists in this tree. Sign-off
-rows are run by ``signoff run signoff/coclite.toml``; tests are in ``tests/``.
+Chain figures come from ``signoff run signoff/coclite.toml``, with the TIA
+pair extracted from its layout since R20 and on the schematic netlists
+before. Block figures come from block testbenches run once outside CI.
+Every "covered by" entry names a run or test that exists in this tree.
+Tests are in ``tests/``.
 
 .. list-table::
    :header-rows: 1
@@ -153,8 +159,10 @@ rows are run by ``signoff run signoff/coclite.toml``; tests are in ``tests/``.
        300 mV eye height.
      - serious
      - The case held in simulation (255 mV at ss_hot). The LA loads were
-       raised to 1.35 kOhm, which gives 368 mV.
-     - Rows eye_height and eye_height_ambient at ss_hot.
+       raised to 1.35 kOhm, which gave 368 mV. The buffer gain of R21 adds
+       to it.
+     - Rows eye_height, eye_height_ambient and eye_height_mismatch (10
+       samples at tt) at ss_hot.
    * - R16
      - ss_hot at the lower chain gain (21.5 kOhm to the LA2 output). The OTA
        and buffer offsets refer to 0.52 to 0.56 uA at the input.
@@ -173,9 +181,12 @@ rows are run by ``signoff run signoff/coclite.toml``; tests are in ``tests/``.
      - ss_cold. The LA1 pair is the same short device as the TIA input, so
        its tail sits at 118 to 132 mV, at the 120 mV rule.
      - minor
-     - Still open. The chain operating point gives 131 mV at ss_cold with
-       the eye met. A longer LA1 pair is the next step.
-     - Operating point in the design notes; eye rows at ss_cold.
+     - The case held (131 mV at ss_cold). The LA pair went from 0.2 um to
+       0.25 um, whose threshold is lower here, which gives 148.8 mV at
+       ss_cold and at least 150 mV at the other locked corners and the four
+       crossings.
+     - Operating points of the chain at eight points in the design notes
+       (run outside CI); eye rows at ss_cold and ff_cold.
    * - R19
      - The dcoc figures were taken with a 49 kOhm chain stand-in. At the
        real chain gain the corner could fall under the 20 kHz target.
@@ -198,3 +209,27 @@ rows are run by ``signoff run signoff/coclite.toml``; tests are in ``tests/``.
        (doublet and resonance ahead of a clean crossing, positive feedback,
        no crossing, main and replica each the worse one) and
        ``tests/test_bench.py`` (a missing loop fails the bench).
+   * - R21
+     - ff, 125 C, 1.08 V with fast passives, the crossing that the locked
+       corners leave out. At 10 uA pp the chain does not limit, every
+       stage loses gain to the fast rppd and the hot gm/Id, and the eye
+       height is 261 mV.
+     - serious
+     - The case held on the whole chain (run outside CI). More LA gain
+       would cut the offset-loop margin at ff, -40 C, 1.32 V with slow
+       passives (58.78 deg), so the buffer, which sits after the loop's
+       sense point, takes a gain of 1.7 on 666 Ohm loads at 0.5 mA. The
+       crossing is kept as the corner ff_hot_low.
+     - Every row at the corner ff_hot_low, eye_height and
+       eye_height_ambient in particular; the four crossings in the design
+       notes.
+   * - R22
+     - Mismatch only at tt. The offset at the hot and cold extremes, the
+       held transimpedance with main-to-replica mismatch inside the trim,
+       and the eye under mismatch were not sampled.
+     - minor
+     - Rows of our own with fixed seeds.
+     - Rows offset_extremes (30 samples at ss_hot and ff_cold),
+       transimpedance_mismatch (30 samples at tt, at the four ends of
+       temperature and supply), eye_height_mismatch and function_mismatch
+       (10 samples at tt).

@@ -47,17 +47,24 @@ table lists each change and the reason for it.
        (93 deg) and cost bandwidth.
    * - Limiting stages with diode loads and a gain of 2 each (section 3.4,
        equation 3.6, Table 3.3)
-     - Two resistive-load (rppd) NMOS differential stages with a gain of
-       about 3.5 each
+     - Two resistive-load (rppd, 1.35 kOhm) NMOS differential stages with a
+       gain of about 3 each in the chain at tt and 2.5 at the fast, hot
+       corner
      - Diode loads lose a VSG of headroom and tie the gain to mobility. rppd
-       loads drop about 200 mV, which keeps the next tail in saturation at
-       1.08 V.
+       loads drop about 0.25 V, which keeps the next tail in saturation at
+       1.08 V. The gain of 3.5 that the plan asked for costs too much
+       bandwidth at this current, and more gain in the offset loop's path
+       would cost that loop its margin at the cold corner.
    * - Single-ended rail-to-rail buffer with 4.2 V of swing for a DMUX
        (sections 3.4 and 4.5, Table 4.9)
-     - Differential CML buffer, about 300 mV per side into 100 fF
+     - Differential CML buffer, 0.5 mA into 666 Ohm rppd loads, about
+       330 mV per side into 100 fF, with a gain of 1.7 at the fast, hot
+       corner
      - The load is a CDR input on the same chip, which wants a small
        differential swing. A rail-to-rail stage at 500 Mb/s would cost
-       current and add supply noise.
+       current and add supply noise. The buffer sits after the offset
+       loop's sense point, so its gain raises the eye at the fast, hot
+       corner without entering that loop.
    * - No offset control; DC coupling from the TIA to the limiter
      - Offset-cancellation loop: low-pass on the LA2 outputs, OTA with a
        mirrored output, integrator on cap_cmim, degenerated NMOS sink at the
@@ -71,8 +78,9 @@ table lists each change and the reason for it.
      - A resistor reference drifts with the rppd corner. A bench current
        keeps every block's current at its design value.
    * - Gate lengths of 0.6 um throughout
-     - Lengths chosen per device, from 0.13 um in the signal path to about
-       1 um in the mirrors
-     - The signal path needs the speed of the short devices. Mirrors and
-       the LA1 pair use longer devices for matching and for the lower
-       threshold of the long channel, which buys tail headroom.
+     - Lengths chosen per device, 0.13 um in the switches, 0.2 to 0.25 um in
+       the signal path, 0.5 um in the TIA load and 1 um in the mirrors
+     - The signal path needs the speed of the short devices. The LA pair
+       sits at 0.25 um, where this process has a lower threshold than at
+       0.2 um, which buys LA1 its tail headroom at the cold corners. The
+       mirrors use long devices for matching and output resistance.
