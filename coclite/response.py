@@ -75,10 +75,12 @@ def phase_margin(freq, loop_gain):
     gain-phase relation) and an inverted one sits 180 deg away, so a phase
     more than 90 deg from that estimate is positive feedback. The phase
     branch nearest the estimate is followed continuously to every crossing,
-    so a loop past -180 deg gives a negative margin. Where T crosses unity
+    so a loop past -180 deg gives a negative margin. A positive-feedback
+    loop is given the branch 180 deg behind the estimate, so its margin is
+    negative too (the margin of -T less 180 deg). Where T crosses unity
     more than once, the worst crossing counts.
 
-    None where T never falls through unity or shows positive feedback.
+    None where T never falls through unity.
     """
     freq, loop_gain = _check(freq, loop_gain)
     if not np.iscomplexobj(loop_gain):
@@ -94,8 +96,8 @@ def phase_margin(freq, loop_gain):
     reference = min(int(np.searchsorted(freq, last / 10)), falling[-1])
     estimate = 90 * np.gradient(level, np.log(freq))[reference]
     offset = (np.degrees(np.angle(loop_gain[reference])) - estimate + 180) % 360 - 180
-    if abs(offset) >= 90:
-        return None
+    if offset >= 90:
+        offset -= 360
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
     phase += estimate + offset - phase[reference]
 
@@ -113,7 +115,7 @@ def loop_margins(freq, loops):
     for name, loop_gain in loops.items():
         margin = phase_margin(freq, loop_gain)
         if margin is None:
-            raise ResponseError(f"the {name} loop has no unity crossing or shows positive feedback")
+            raise ResponseError(f"the {name} loop has no falling unity crossing")
         margins[name] = margin
     if not margins:
         raise ResponseError("no loop to judge")

@@ -43,11 +43,18 @@ def test_tia_loop_prints_both_loops_and_the_worse(folder, capsys):
     assert found["pm_deg"] == found["pm_replica_deg"]
 
 
-@pytest.mark.parametrize("replica", [tia_loop(0.8, 22e6, 1.2e9), -tia_loop(16, 22e6, 1.2e9)])
-def test_tia_loop_without_a_figure_fails(folder, capsys, replica):
-    write_table(folder / "tia_loop.txt", FREQ, tia_loop(16, 22e6, 1.2e9), replica)
+def test_tia_loop_without_a_figure_fails(folder, capsys):
+    write_table(folder / "tia_loop.txt", FREQ, tia_loop(16, 22e6, 1.2e9), tia_loop(0.8, 22e6, 1.2e9))
     assert bench.main(["bench", "tia_loop"]) == 1
     assert "pm_deg" not in printed(capsys)
+
+
+def test_inverted_replica_loop_prints_a_failing_margin(folder, capsys):
+    write_table(folder / "tia_loop.txt", FREQ, tia_loop(16, 22e6, 1.2e9), -tia_loop(16, 22e6, 1.2e9))
+    assert bench.main(["bench", "tia_loop"]) == 0
+    found = printed(capsys)
+    assert found["pm_replica_deg"] < -90 < 0 < found["pm_main_deg"]
+    assert found["pm_deg"] == found["pm_replica_deg"]
 
 
 def write_dcoc(folder, sign=1, settle=True):
@@ -73,7 +80,15 @@ def test_dcoc_loop_prints_every_figure(folder, capsys):
     assert "corner_khz" in found
 
 
-@pytest.mark.parametrize("sign, settle", [(-1, True), (1, False)])
+def test_unstable_dcoc_loop_prints_its_margin_alone(folder, capsys):
+    write_dcoc(folder, sign=-1)
+    assert bench.main(["bench", "dcoc_loop"]) == 0
+    found = printed(capsys)
+    assert found["pm_deg"] == pytest.approx(-90 - np.degrees(np.arctan(0.04)), abs=0.2)
+    assert "acquire_us" not in found and "corner_khz" not in found
+
+
+@pytest.mark.parametrize("sign, settle", [(1, False)])
 def test_dcoc_loop_without_a_figure_fails(folder, capsys, sign, settle):
     write_dcoc(folder, sign, settle)
     assert bench.main(["bench", "dcoc_loop"]) == 1

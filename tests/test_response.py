@@ -130,8 +130,9 @@ def test_phase_margin(unity, pole):
     assert found == pytest.approx(expected_margin(unity, pole), abs=0.2)
 
 
-def test_positive_feedback_gives_no_margin():
-    assert phase_margin(FREQ, integrator_with_pole(1e6, 3e6, sign=-1)) is None
+def test_positive_feedback_gives_a_negative_margin():
+    found = phase_margin(FREQ, integrator_with_pole(1e6, 3e6, sign=-1))
+    assert found == pytest.approx(expected_margin(1e6, 3e6) - 180, abs=0.2)
 
 
 def test_never_reaching_unity_gives_no_margin():
@@ -204,16 +205,17 @@ def test_excess_delay_past_minus_180():
 
 
 def test_doublet_does_not_hide_positive_feedback():
-    assert phase_margin(TIA_FREQ, -tia_loop(16, 22e6, 1.2e9) + offset_doublet()) is None
+    assert phase_margin(TIA_FREQ, -tia_loop(16, 22e6, 1.2e9) + offset_doublet()) < -90
 
 
-@pytest.mark.parametrize("loop", [
-    -tia_loop(16, 22e6, 1.2e9),
-    integrator_with_pole(3e7, 1e8, sign=-1, s=TIA_S),
-    -1e6 / (1 + TIA_S / (2 * np.pi * 1e7)) ** 3,
+# a positive loop -G is read 180 deg behind G
+@pytest.mark.parametrize("loop, expected", [
+    (-tia_loop(16, 22e6, 1.2e9), tia_margin(16, 22e6, 1.2e9) - 180),
+    (integrator_with_pole(3e7, 1e8, sign=-1, s=TIA_S), expected_margin(3e7, 1e8) - 180),
+    (-1e6 / (1 + TIA_S / (2 * np.pi * 1e7)) ** 3, -3 * np.degrees(np.arctan(np.sqrt(1e4 - 1)))),
 ])
-def test_positive_feedback_loops_give_no_margin(loop):
-    assert phase_margin(TIA_FREQ, loop) is None
+def test_positive_feedback_loops_give_negative_margins(loop, expected):
+    assert phase_margin(TIA_FREQ, loop) == pytest.approx(expected, abs=0.3)
 
 
 def test_crossing_near_the_sweep_start():
