@@ -354,7 +354,9 @@ Main TIA loop rejected by its start-of-sweep phase
    one sits 180 deg away, so a phase more than 90 deg from that estimate is
    positive feedback. In every bench run the phase there was within 5 deg
    of the estimate. tia_loop prints pm_main_deg, pm_replica_deg and pm_deg
-   (the worse), and a loop without a figure fails the bench. The main loop
+   (the worse), and a loop without a falling unity crossing fails the
+   bench. A positive-feedback loop is read on the branch 180 deg behind the
+   estimate, so it prints a negative margin that fails the row. The main loop
    measures 76 to 81 deg on the schematic and the replica, 73 to 79 deg, is
    the worse one at every locked corner, so the row's figures did not
    move. The method has one limit: a loop whose phase has already turned
@@ -404,3 +406,19 @@ Layout traps met while drawing the pair
    reads the GDS cell by cell, so EXTBlock (111/0) has to go into every
    rppd cell and cover the body, not only the heads (layout/extblock.py).
    Port labels off the middle of their track failed Pin.f_M3.
+
+Planted fault lost its catch when the loop bench grew strict
+   The planted fault swapped_dcoc_sense was judged on dcoc_phase_margin.
+   Once the loop benches failed (non-zero exit) on a loop without a figure,
+   signoff counted the patched runs as errors, not as a row that went from
+   pass to fail, and the fault check failed (first clean-clone CI run of
+   the extracted chain). With the sense inputs swapped, the operating point
+   rails the integrator at vss (0.03 mV at tt, 5 uA), the sink is off and
+   the return ratio stays below 0.03 at every frequency, so there is no
+   crossing to judge. The offset bench sees the slip directly: the
+   integrator sits 0.03 to 0.64 mV from vss against the 50 mV of
+   integrator_headroom, and the input offset reads 8.8 to 5.2e5 uA (signoff
+   sim of the offset bench at tt on a patched copy). The fault is now
+   judged on integrator_headroom. A loop whose sign is positive at its
+   crossing is read as a negative margin, so it fails its row with a value
+   rather than voiding the run.

@@ -58,15 +58,18 @@ Tests are in ``tests/``.
        unwrapped phase reads a margin of 270 deg, so only a start away from
        the settled point shows it.
      - serious
-     - The dcoc_loop bench fails (non-zero exit) for a loop with positive
-       feedback, follows the phase continuously to every unity crossing,
-       fails when no corner is found, and runs acquisition transients from
-       test = 1 and from the integrator
-       near vdd.
-     - Rows dcoc_phase_margin, dcoc_corner and dcoc_acquisition at every
-       corner and both currents; ``tests/test_response.py``
-       (positive feedback gives no margin, a phase past -180 deg gives a
-       negative margin).
+     - The margin routine gives a positive-feedback loop a negative margin
+       (the branch 180 deg behind), the dcoc_loop bench fails (non-zero
+       exit) when the loop has no falling unity crossing or no corner is
+       found, and it runs acquisition transients from test = 1 and from
+       the integrator near vdd. With the present wiring the operating point
+       of the swapped loop rails the integrator at vss (0.03 mV at tt), so
+       the loop has no gain and the offset bench shows the slip.
+     - Rows integrator_headroom (the planted fault swapped_dcoc_sense is
+       judged on it), offset, dcoc_phase_margin, dcoc_corner and
+       dcoc_acquisition at every corner; ``tests/test_response.py``
+       (positive feedback gives a negative margin, a phase past -180 deg
+       gives a negative margin) and ``tests/test_bench.py``.
    * - R4
      - Any corner. Keeping each bit while Zt stays at or above 4.0 kOhm ends
        on the last code above target, 0 to +1.13% high.
