@@ -354,7 +354,9 @@ Main TIA loop rejected by its start-of-sweep phase
    one sits 180 deg away, so a phase more than 90 deg from that estimate is
    positive feedback. In every bench run the phase there was within 5 deg
    of the estimate. tia_loop prints pm_main_deg, pm_replica_deg and pm_deg
-   (the worse), and a loop without a falling unity crossing fails the
+   (the worse). With the extracted pair the main loop gives 68.2 to
+   74.9 deg and the replica 65.0 to 71.0 deg over the five corners of CI
+   (clean-clone CI run). A loop without a falling unity crossing fails the
    bench. A positive-feedback loop is read on the branch 180 deg behind the
    estimate, so it prints a negative margin that fails the row. The main loop
    measures 76 to 81 deg on the schematic and the replica, 73 to 79 deg, is

@@ -207,7 +207,8 @@ Tests are in ``tests/``.
      - The loop's sign is read one decade below its highest falling unity
        crossing against Bode's gain-phase estimate, both margins are printed
        every run, and a loop with no figure fails the bench. The main loop
-       measures 76 to 81 deg on the schematic, above the replica.
+       measures 76 to 81 deg on the schematic and 68 to 75 deg on the
+       extracted pair, above the replica (65 to 71 deg).
      - Row tia_phase_margin at every corner; ``tests/test_response.py``
        (doublet and resonance ahead of a clean crossing, positive feedback,
        no crossing, main and replica each the worse one) and
@@ -222,7 +223,8 @@ Tests are in ``tests/``.
        would cut the offset-loop margin at ff, -40 C, 1.32 V with slow
        passives (58.78 deg), so the buffer, which sits after the loop's
        sense point, takes a gain of 1.7 on 666 Ohm loads at 0.5 mA. The
-       crossing is kept as the corner ff_hot_low.
+       crossing is kept as the corner ff_hot_low, where the eye height is
+       363.0 mV on the extracted pair (clean-clone CI run).
      - Every row at the corner ff_hot_low, eye_height and
        eye_height_ambient in particular; the four crossings in the design
        notes.

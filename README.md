@@ -20,44 +20,81 @@ hand-written SPICE with sg13_lv MOS, rppd and cap_cmim (`ip/`).
 
 ## Results
 
-Figures come from the schematic netlists (no block is drawn yet), from the
-run `signoff run signoff/coclite.toml` of this tree. Every bench first runs
-the production trim at 27 C and 1.2 V on the same process corner, passive
-corner and mismatch sample, and applies that code. Corners: tt (1.2 V,
-27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C), ff_cold (1.32 V,
--40 C), with slow passives at ss and fast ones at ff.
+Figures come from `signoff run signoff/coclite.toml` in a clean-clone run of
+`.ci/run` on this tree (CI run time 1707 s). The TIA pair is simulated from
+its layout, extracted by Magic with capacitance only
+(`build/signoff/coclite/netlists/tia_pair.spice`); LA1, LA2, the buffer, the
+offset loop and the bias are schematic netlists with estimated wire loads.
+signoff's own table words every row "on the schematic" in a configuration of
+kind models, whichever netlist a cell uses. Every bench first runs the
+production trim at 27 C and 1.2 V on the same process corner, passive corner
+and mismatch sample, and applies that code.
 
-| Row | Limit | At tt | Worst corner | Status |
+| Corner | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|
-| transimpedance | at least 3.8, at most 4.2 kOhm | 3.992 to 4.02 kOhm | 3.9516 kOhm (ff_cold temp=125 vdd=1.08) | met |
-| transimpedance_untrimmed | no limit kOhm | 4.011 kOhm | 4.0107 kOhm (tt) | measured on the schematic (stretch) |
-| bandwidth | at least 300 MHz | 443.1 MHz | 389.19 MHz (ss_hot iavg=5u) | met |
-| bandwidth_1pf | at least 300 MHz | 298.6 MHz | 259.75 MHz (ss_hot cpd=1p) | missed on the schematic (stretch) |
-| noise | at most 200 nA | 110.9 nA | 142.94 nA (ss_hot iavg=50u) | met |
-| eye_height | at least 300 mV | 486.2 mV | 367.61 mV (ss_hot iavg=50u) | met |
-| jitter | at most 0.25 UI | 0.0052 UI | 0.0104 UI (ss_hot iavg=5u) | met |
-| function_tt | at most 0 | 0 | 0 (tt iavg=5u) | met |
-| function | at most 0 | 0 | 0 (tt iavg=5u) | met |
-| offset | at most 0.5 uA | 0.1849 uA | 0.18488 uA (tt iavg=50u sample 22) | met |
-| supply_current | at most 10 mA | 4.411 mA | 4.4109 mA (tt) | met |
-| tia_phase_margin | at least 50 deg | 74.91 deg | 73.15 deg (ff_cold iavg=5u) | met |
-| dcoc_phase_margin | at least 60 deg | 73.47 deg | 65.78 deg (ff_cold iavg=50u) | met |
-| dcoc_acquisition | at most 200 us | 62.33 us | 101.67 us (ss_cold iavg=50u) | met |
-| dcoc_corner | at most 3937 kHz | 126.3 kHz | 232 kHz (ff_cold iavg=50u) | met |
-| sensitivity | at most 6 uA | - | - | pending (model not built) |
-| model_noise_agreement | at most 15 % | - | - | pending (model not built) |
-| trim_yield | no limit % | - | - | not measured (stretch) |
-| integrator_headroom | at least 50 mV | 348.7 mV | 276.19 mV (ss_cold iavg=55u) | met |
-| offset_range_ends | at most 0.5 uA | 0.1856 uA | 0.18559 uA (tt iavg=55u sample 22) | met |
-| eye_height_ambient | at least 300 mV | 486.1 mV | 367.5 mV (ss_hot iavg=55u) | met |
-| jitter_ambient | at most 0.25 UI | 0.0048 UI | 0.0086 UI (ss_hot iavg=55u) | met |
-| function_ambient | at most 0 | 0 | 0 (tt iavg=55u) | met |
+| tt | tt | 1.2 V | 27 C | typical |
+| ss_hot | ss | 1.08 V | 125 C | slow |
+| ss_cold | ss | 1.08 V | -40 C | slow |
+| ff_cold | ff | 1.32 V | -40 C | fast |
+| ff_hot_low (a crossing of our own) | ff | 1.08 V | 125 C | fast |
+
+| Row | Limit | At tt | Worst (where) | Netlist | Status |
+|---|---|---|---|---|---|
+| transimpedance | 3.8 to 4.2 kOhm | 3.992 to 4.020 kOhm | 3.951 kOhm (ff_cold and ff_hot_low, 125 C, 1.08 V) | extracted pair | met |
+| transimpedance_untrimmed | none | 4.011 kOhm | 3.567 to 4.416 kOhm over the corners | extracted pair | stretch, reported |
+| bandwidth | at least 300 MHz | 399.4 MHz | 339.5 MHz (ss_hot, 5 uA) | extracted pair | met |
+| bandwidth_1pf | at least 300 MHz | 294.5 MHz | 249.5 MHz (ff_hot_low) | extracted pair | stretch, missed at four corners |
+| noise | at most 200 nA | 119.4 nA | 158.1 nA (ss_hot, 50 uA) | extracted pair | met |
+| eye_height | at least 300 mV | 635.4 mV | 363.0 mV (ff_hot_low, 50 uA) | extracted pair | met |
+| jitter | at most 0.25 UI | 0.0097 UI | 0.025 UI (ss_hot, 5 uA) | extracted pair | met |
+| function_tt, function | 0 bits | 0 | 0 at every corner | extracted pair | met |
+| offset | at most 0.5 uA | 0.130 uA (30 samples) | 0.130 uA (tt, 50 uA, sample 7) | extracted pair | met |
+| supply_current | at most 10 mA | 3.840 mA | 3.840 mA (tt only) | extracted pair | met |
+| tia_phase_margin | at least 50 deg | 65.4 deg (main 68.2) | 64.97 deg (ff_cold, replica) | extracted pair | met |
+| dcoc_phase_margin | at least 60 deg | 73.7 deg | 65.35 deg (ff_cold, 50 uA) | extracted pair | met |
+| dcoc_acquisition | at most 200 us | 62.4 us | 101.7 us (ss_cold, 50 uA) | extracted pair | met |
+| dcoc_corner | at most 3937 kHz | 123.4 kHz | 232.1 kHz (ff_cold, 50 uA) | extracted pair | met |
+| sensitivity | at most 6 uA pp | - | - | model | pending, the model is not built |
+| model_noise_agreement | at most 15 % | - | - | model | pending, the model is not built |
+| trim_yield | none | - | - | model | stretch, not measured |
+| integrator_headroom | at least 50 mV | 348.7 mV | 200.3 mV (ff_hot_low, 0 uA) | extracted pair | met |
+| offset_range_ends | at most 0.5 uA | 0.131 uA (30 samples) | 0.131 uA (tt, 55 uA) | extracted pair | met |
+| eye_height_ambient | at least 300 mV | 635.3 mV | 362.9 mV (ff_hot_low, 55 uA) | extracted pair | met |
+| jitter_ambient | at most 0.25 UI | 0.0093 UI | 0.0228 UI (ss_hot, 55 uA) | extracted pair | met |
+| function_ambient | 0 bits | 0 | 0 at every corner | extracted pair | met |
+| offset_extremes | at most 0.5 uA | - | 0.200 uA (ss_hot, 50 uA, 30 samples); 0.108 uA at ff_cold | extracted pair | met |
+| transimpedance_mismatch | 3.8 to 4.2 kOhm | 3.964 to 4.027 kOhm (30 samples) | 3.964 kOhm (125 C, 1.08 V, sample 5) | extracted pair | met |
+| eye_height_mismatch | at least 300 mV | 614.6 mV (10 samples, 5 uA) | tt only | extracted pair | met |
+| function_mismatch | 0 bits | 0 (10 samples) | tt only | extracted pair | met |
 
 The rows from integrator_headroom on are the project's own: the offset loop
-at the ends of its range (0 and 55 uA of light). Stretch rows gate nothing.
-The sensitivity and model-agreement rows wait for the Python model, which is
-not built yet, and stand in `signoff/pending` with the layout of the TIA pair
-and the planted faults still to come.
+at the ends of its range (0 and 55 uA of light) and mismatch at the extremes
+and in the trim and the eye. Stretch rows gate nothing. The sensitivity and
+model-agreement rows wait for the Python model of errors and noise, which is
+not built yet, and stand in `signoff/pending` with the model and its planted
+circuit fault. The planted fault swapped_dcoc_sense (the offset loop's sense
+inputs swapped) is caught by integrator_headroom.
+
+The crossings of process, supply, temperature and passives that the locked
+corners leave out were run once outside CI on the schematic; their figures
+are in `doc/design_notes.rst`. Only ff, 125 C, 1.08 V with fast passives
+failed there (eye height), and it is now the corner ff_hot_low.
+
+## Layout of the TIA pair
+
+![TIA pair layout](doc/tia_pair_layout.png)
+
+`layout/tia_pair.tcl` draws the main and replica TIA with their feedback
+arrays from the kit's Magic generators in 148.13 um x 116.48 um
+(17,254 um2). The two arrays share one row of 64 rppd units, interleaved
+ABBA within each branch so that the main and replica branches share a
+centroid, with dummies at both ends. The input devices and loads are ABBA
+finger rows. `signoff run signoff/tia_pair.toml` gives SIGNOFF PASS: zero
+DRC errors in the kit's KLayout deck, an LVS match, the row tia_match (main
+against replica DC transimpedance at code 31, at most 0.5%, met at the four
+locked corners) and the planted layout fault open_replica_unit (a replica
+unit left unlinked) caught by LVS and by tia_match. `make layout` builds the
+GDS under `build/layout/`, and `make layout-plot` redraws the picture.
 
 ## Using it
 
@@ -66,25 +103,28 @@ judges each figure against the specification. Only a last line of
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item is on
 the pending list in `signoff/pending`.
 
-On a fresh machine with ngspice, the SG13G2 kit under `$PDK_ROOT` and
-signoff installed:
+On a fresh machine with ngspice, Magic, KLayout's Python module, the SG13G2
+kit under `$PDK_ROOT` and signoff installed:
 
 | What | Command |
 |---|---|
 | typical eye of the whole chain | `make eye` |
-| the tests (unit tests, then signoff on every configuration) | `make test` |
+| layout of the TIA pair | `make layout` |
+| the tests (unit tests, the layout, then signoff on every configuration) | `make test` |
 
 `.ci/run` installs what the tests use and runs `make test`. `make plots`
-redraws the datasheet plots in `doc/` from the last signoff run.
+redraws the datasheet plots in `doc/` from the last signoff run (it needs
+matplotlib from PyPI).
 
 ## Contents
 
 | Path | Contents |
 |---|---|
-| `ip/` | one block a file: tia, tia_pair, la_stage, cml_buffer, dcoc, bias, and the top level coclite_rx |
+| `ip/` | one block a file: tia, tia_pair, la_stage, cml_buffer, dcoc, bias, the wiring in coclite_core and the top level coclite_rx |
+| `layout/` | Magic Tcl script of the TIA pair, the EXTBlock step for its rppd, the layout picture |
 | `benches/` | ngspice decks, one a bench, and the generated PRBS7 stimulus |
 | `coclite/` | PRBS7 stimulus, bandwidth, loop and eye measurements, production trim, bench runner |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations of the chain and of the drawn pair, the locked limits and the pending list |
 | `tests/` | unit tests with known answers, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | design review, design notes, porting note, datasheet plots |
 
@@ -98,11 +138,11 @@ redraws the datasheet plots in `doc/` from the last signoff run.
 | trim0 to trim4 | input | feedback array code, trim4 the MSB, a 1 adds a branch and lowers Rf |
 | test | input | 1 turns the offset loop off and puts the TIA outputs on atestp and atestn |
 | atestp, atestn | output | main and replica TIA outputs for the production trim voltmeter |
-| outp, outn | output | CML, about 300 mV per side, light drives outp high |
+| outp, outn | output | CML, about 330 mV per side, light drives outp high |
 
 ## Datasheet plots
 
-Generated by `make plots` from the signoff run named above (schematic).
+Generated by `make plots` from the signoff run named above (extracted TIA pair).
 
 ![Eye at tt](doc/eye_tt.png)
 ![Chain response](doc/chain_ac.png)
