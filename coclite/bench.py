@@ -106,12 +106,6 @@ def run_dcoc_loop(point, code):
     _, margin = response.loop_margins(freq, {"offset": loop_gain})
     print(f"pm_deg = {margin:.2f}")
 
-    # An unstable loop has no settled point to acquire or corner to read, so
-    # those rows are left without a value and the margin is what gets judged.
-    if margin <= 0:
-        print("note: the offset loop is unstable, so corner_khz and acquire_us are not measured")
-        return
-
     freq, chain_re, chain_im = spice.read_table(point.folder / "dcoc_chain.txt", 3)
     corner = response.low_corner(freq, [complex(r, i) for r, i in zip(chain_re, chain_im)], 50e6)
     if corner is None:

@@ -217,7 +217,8 @@ input devices (20 fingers, ABBA). The capacitors sit at the left, beside
 Metal4 spines that carry the ports, with vss between iin and in_r. The MOS
 rows have no dummy fingers.
 
-Extraction (capacitance only) adds 1080 fF of wiring, of which 96 fF is on
+Extraction (capacitance only, `signoff extract signoff/tia_pair.toml
+tia_pair`) adds 1080 fF of wiring, of which 96 fF is on
 iin, 101 fF on in_r, 114 fF on out_m and 126 fF on out_r. At tt this costs
 the TIA loops about 9 deg (replica 74.9 to 65.6 deg, main 77.6 to 68.5 deg)
 and cost the chain 4% of bandwidth (443 to 425 MHz) with the buffer as it
@@ -233,8 +234,9 @@ figure is near zero by construction, because a capacitance-only extraction
 leaves the DC netlist equal to the schematic and gradients are not modelled.
 The row therefore catches wiring slips (an open or a crossed unit), not the
 quality of the matching. Under 30 mismatch samples at tt the same figure
-spreads from 0.02 to 1.48% (sigma 0.29%), which the production trim absorbs
-through the two test pins.
+spreads from 0.02 to 1.48% (sigma 0.29%, `signoff sim signoff/tia_pair.toml
+match --corner tt --samples 30` on the extracted pair, outside CI), which the
+production trim absorbs through the two test pins.
 
 Design failures
 ---------------
@@ -373,7 +375,9 @@ Eye height at the fast, hot, low-supply crossing
    gain, and every stage loses gain at that point: the tails carry fixed
    currents while the fast rppd lowers each load drop, and gm/Id falls to
    about 11 when hot (16 at ss_cold). The chain gave 28.0 kOhm from iin to
-   the output there against 58.8 kOhm at tt. More LA gain was tried first
+   the output there against 58.8 kOhm at tt (stage gains from .op and .ac
+   at 50 MHz on the schematic, run by hand outside CI). More LA gain was
+   tried first
    and rejected. LA loads, currents or widths that brought the eye to
    369 mV also raised the gain at the cold corners, and the offset-loop
    margin at ff, -40 C, 1.32 V with slow passives fell to 58.78 deg against
@@ -382,8 +386,8 @@ Eye height at the fast, hot, low-supply crossing
    (277 Ohm) to 4 um x 10 um (666 Ohm), its tail from 1.1 to 0.5 mA and its
    pair from 32 um to 48 um, so each side still swings about 0.33 V and the
    buffer gains 1.70 at the crossing (1.12 before). The eye there became
-   373 mV on the schematic, the supply current at tt fell from 4.41 to
-   3.84 mA, and the buffer's own bandwidth fell from about 4.7 to 1.9 GHz,
+   373 mV on the schematic (signoff sim on the crossing configuration,
+   outside CI), the supply current at tt fell from 4.41 to 3.84 mA, and the buffer's own bandwidth fell from about 4.7 to 1.9 GHz,
    which costs the chain about 8% (worst 360 MHz at ss_hot). The crossing
    stays in CI as the corner ff_hot_low.
 
@@ -392,8 +396,8 @@ LA1 tail at ss_cold
    close to the 120 mV rule. In this process the 0.25 um device has the
    lower threshold in the chain's bias, so the pair went to 0.25 um, which
    gives 148.8 mV at ss_cold and at least 150 mV at the other seven points
-   (operating point of the chain at each point's trim code). It costs about
-   3% of LA gain when hot.
+   (.op of the schematic chain at each point's trim code, run by hand
+   outside CI). It costs about 3% of LA gain when hot.
 
 Layout traps met while drawing the pair
    The generator's devices fail DRC on their own where pads stay unused
@@ -407,7 +411,14 @@ Layout traps met while drawing the pair
    Magic writes an rppd body on 128/0 with GatPoly only at its heads and
    reads the GDS cell by cell, so EXTBlock (111/0) has to go into every
    rppd cell and cover the body, not only the heads (layout/extblock.py).
-   Port labels off the middle of their track failed Pin.f_M3.
+   Port labels off the middle of their track failed Pin.f_M3. The first
+   GDS came out as out_r.gds, because a foreach loop reused the variable
+   that held the output path; the path is now gds_path. Under the planted
+   layout fault the replica input became a dangling node, since only nets
+   labelled in the top cell keep their names after extraction, and the
+   match figure could turn negative. in_r is now labelled in the top cell
+   and the figure uses the mean of both magnitudes. These came from
+   `make layout` and `signoff run signoff/tia_pair.toml` while drawing.
 
 Planted fault lost its catch when the loop bench grew strict
    The planted fault swapped_dcoc_sense was judged on dcoc_phase_margin.
@@ -422,5 +433,6 @@ Planted fault lost its catch when the loop bench grew strict
    integrator_headroom, and the input offset reads 8.8 to 5.2e5 uA (signoff
    sim of the offset bench at tt on a patched copy). The fault is now
    judged on integrator_headroom. A loop whose sign is positive at its
-   crossing is read as a negative margin, so it fails its row with a value
-   rather than voiding the run.
+   crossing is read as a negative margin, so it fails its row with a value.
+   dcoc_loop still fails the bench when an unstable loop's acquisition does
+   not settle, because every figure it prints must be measured.

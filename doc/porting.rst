@@ -44,13 +44,13 @@ table lists each change and the reason for it.
        to peak without it. In simulation the input pole (photodiode and
        input device through the array) dominates instead, so the loop has
        73 to 81 deg of margin bare on the schematic (65 to 75 deg with the
-       extracted pair), and a 20 fF cap_cmim only overdamped it (93 deg) and
-       cost bandwidth.
+       extracted pair in the clean-clone CI run), and a 20 fF cap_cmim only
+       overdamped it (93 deg, block testbench) and cost bandwidth.
    * - Limiting stages with diode loads and a gain of 2 each (section 3.4,
        equation 3.6, Table 3.3)
      - Two resistive-load (rppd, 1.35 kOhm) NMOS differential stages with a
        gain of about 3 each in the chain at tt and 2.5 at the fast, hot
-       corner
+       corner (schematic runs outside CI, design notes)
      - Diode loads lose a VSG of headroom and tie the gain to mobility. rppd
        loads drop about 0.25 V, which keeps the next tail in saturation at
        1.08 V. The gain of 3.5 that the plan asked for costs too much
@@ -60,7 +60,7 @@ table lists each change and the reason for it.
        (sections 3.4 and 4.5, Table 4.9)
      - Differential CML buffer, 0.5 mA into 666 Ohm rppd loads, about
        330 mV per side into 100 fF, with a gain of 1.7 at the fast, hot
-       corner
+       corner (schematic runs outside CI, design notes)
      - The load is a CDR input on the same chip, which wants a small
        differential swing. A rail-to-rail stage at 500 Mb/s would cost
        current and add supply noise. The buffer sits after the offset

@@ -80,15 +80,15 @@ def test_dcoc_loop_prints_every_figure(folder, capsys):
     assert "corner_khz" in found
 
 
-def test_unstable_dcoc_loop_prints_its_margin_alone(folder, capsys):
-    write_dcoc(folder, sign=-1)
-    assert bench.main(["bench", "dcoc_loop"]) == 0
+@pytest.mark.parametrize("settle, status", [(True, 0), (False, 1)])
+def test_unstable_dcoc_loop_prints_a_failing_margin(folder, capsys, settle, status):
+    write_dcoc(folder, sign=-1, settle=settle)
+    assert bench.main(["bench", "dcoc_loop"]) == status
     found = printed(capsys)
     assert found["pm_deg"] == pytest.approx(-90 - np.degrees(np.arctan(0.04)), abs=0.2)
-    assert "acquire_us" not in found and "corner_khz" not in found
+    assert ("acquire_us" in found) == settle
 
 
-@pytest.mark.parametrize("sign, settle", [(1, False)])
-def test_dcoc_loop_without_a_figure_fails(folder, capsys, sign, settle):
-    write_dcoc(folder, sign, settle)
+def test_unsettled_dcoc_loop_fails(folder, capsys):
+    write_dcoc(folder, settle=False)
     assert bench.main(["bench", "dcoc_loop"]) == 1
