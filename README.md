@@ -21,7 +21,9 @@ hand-written SPICE with sg13_lv MOS, rppd and cap_cmim (`ip/`).
 ## Results
 
 Figures come from `signoff run signoff/coclite.toml` in a clean-clone run of
-`.ci/run` on this tree (CI run time 1707 s). The TIA pair is simulated from
+`.ci/run` at commit adf0ff2 (1707 s). A rerun at 427842e, whose only code change is
+that dcoc_loop no longer prints a note in place of a figure, gave the same verdicts
+in 1812 s. The TIA pair is simulated from
 its layout, extracted by Magic with capacitance only
 (`build/signoff/coclite/netlists/tia_pair.spice`); LA1, LA2, the buffer, the
 offset loop and the bias are schematic netlists with estimated wire loads.
