@@ -3,7 +3,7 @@ Coclite chain ac response
 Iph 0 pd dc {iavg} ac 1
 
 .control
-ac dec 40 100k 20g
+ac dec 40 10k 20g
 let zt = v(outp) - v(outn)
 wrdata ac.txt zt
 .endc
