@@ -7,5 +7,7 @@ noise v(outp,outn) iph dec 40 1meg 500meg
 setplot noise2
 let in_rms_na = inoise_total * 1e9
 echo "in_rms_na = $&in_rms_na"
+setplot noise1
+wrdata noise_spectrum.txt inoise_spectrum onoise_spectrum
 .endc
 .end
