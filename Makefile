@@ -25,8 +25,11 @@ eye:
 stimulus:
 	$(PYTHON) -m coclite.prbs > benches/prbs7_photocurrent.spice
 
+# datasheet curves from the run folders of the last signoff run
+SPEC_RUN ?= build/signoff/coclite/spec
+
 plots:
-	$(PYTHON) -m coclite.plots
+	$(PYTHON) -m coclite.plots --run $(SPEC_RUN) --out doc
 
 clean:
 	rm -rf build
