@@ -166,6 +166,7 @@ def save(figure, out, name, run):
 def chain_response(plt, run, out):
     figure, axes = new_figure(plt)
     labels = set()
+    peak = -np.inf
     for corner in CORNERS:
         folder = point_folder(run, "ac", f"{corner} iavg=5u")
         labels.add(netlist_label(folder))
@@ -182,12 +183,13 @@ def chain_response(plt, run, out):
         if high is None:
             raise PlotError(f"{folder / 'ac.txt'}: the -3 dB bandwidth lies above the sweep")
         level = 20 * np.log10(reference / np.sqrt(2))
+        peak = max(peak, 20 * np.log10(np.abs(gain).max()))
         axes.semilogx(freq, 20 * np.log10(np.abs(gain)), color=COLORS[corner], linewidth=1,
                       label=f"{corner}: {low / 1e3:.0f} kHz to {high / 1e6:.0f} MHz")
         axes.plot([low, high], [level, level], "o", color=COLORS[corner], markersize=4,
                   markerfacecolor="none")
     axes.set_xlim(1e4, 2e10)
-    axes.set_ylim(40, 110)
+    axes.set_ylim(peak - 65, peak + 5)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("(outp - outn) / iin (dB Ohm)")
     axes.set_title(f"Chain response, 5 uA mean, 0.5 pF photodiode ({one(labels)})", fontsize=10)
@@ -208,7 +210,7 @@ def noise_density(plt, run, out):
             if not np.array_equal(freq, freq_out) or np.any(inoise <= 0):
                 raise PlotError(f"{path}: not a noise1 spectrum of two vectors")
             axes.semilogx(freq, inoise * 1e12, style, color=COLORS[corner], linewidth=1,
-                        label=corner if iavg == "5u" else None)
+                          label=corner if iavg == "5u" else None)
     axes.plot([], [], "-", color="gray", label="5 uA mean")
     axes.plot([], [], "--", color="gray", label="50 uA mean")
     axes.set_xlim(1e6, 5e8)
