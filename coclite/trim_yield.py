@@ -1,13 +1,4 @@
-"""Trim yield of the feedback array by Monte Carlo over the DC transimpedance.
-
-Each sample draws an rppd sheet shift, the mismatch of the base resistor and
-of every branch, a gain error of the TIA and the voltmeter errors of the test
-floor. The production search of coclite.trim picks the code at 27 C and 1.2 V
-from those noisy readings, and the part passes when the code, held, keeps the
-true transimpedance within 4.0 kOhm +-5% at all nine supply and temperature
-points. Main-to-replica mismatch is not drawn, because the replica output is
-the same at both test currents and so drops out of the two-point slope.
-"""
+"""Trim yield of the feedback array, a Monte Carlo over the DC transimpedance."""
 
 import math
 from dataclasses import dataclass
@@ -102,9 +93,11 @@ UNIT_SIGMA = rppd_mismatch_sigma(0.5, 55.7)
 # base w=1u l=19.77u: rsh 0.34%, w 0.22%, l 0.05%, body 98.6% gives 0.40%
 BASE_SIGMA = rppd_mismatch_sigma(1.0, 19.77)
 
-# A = gm / go goes as sqrt(beta / I) with go following the stage current, so
-# its sigma is half of the input beta (40u/0.2u, 1.02%) and the load current
-# (8.7/V times 1.72 mV of delvto, with 0.63% of beta, 1.63%) in quadrature: 0.96%
+# A = gm / go goes as sqrt(beta / I), because go follows the stage current.
+# Input beta at 40u/0.2u is 1.02%, mostly dl. The load current takes 8.7/V
+# times 1.72 mV of delvto and 0.63% of beta, so 1.63%. Half of both in
+# quadrature is 0.96%. This is local mismatch only, since the process spread
+# of A is already in the points measured at each corner.
 GAIN_SIGMA = 0.5 * math.hypot(
     _beta_sigma(NMOS_FACTUO_MM, NMOS_DW_UM, NMOS_DL_UM, 40.0, 0.2),
     _load_current_sigma(),
@@ -184,10 +177,10 @@ def _transimpedance(point, bits, sheet, branch_error, base_error, gain_error):
 def transimpedance(point, code, sheet=0.0, branch_error=(0.0,) * BRANCHES, base_error=0.0, gain_error=0.0):
     """Closed-loop DC transimpedance in ohms at a trim code.
 
-    Every rppd, base and units alike, scales by 1 + sheet. The switch is
-    scaled with its branch because it stays below 1/20 of it, so the error
-    is a small fraction of the sheet shift. gain_error is a relative change
-    of gm and so of A.
+    Every rppd, base and units alike, scales by 1 + sheet. The kit holds the
+    contacts fixed (0.5% of a unit, 1.4% of the base), and we ignore that.
+    The switch is scaled with its branch because it stays below 1/20 of it.
+    gain_error is a relative change of gm and so of A.
     """
     if len(branch_error) != BRANCHES:
         raise YieldError(f"{len(branch_error)} branch errors given, {BRANCHES} needed")
@@ -257,7 +250,12 @@ def trim_yield(
     gain_sigma=GAIN_SIGMA,
     meter_sigma_v=METER_SIGMA_V,
 ):
-    """Percentage of samples whose held code keeps Zt in the window at every point."""
+    """Share of parts whose held code keeps Zt within 3.8 to 4.2 kOhm at all nine points.
+
+    Each sample is trimmed by the production search at 27 C and 1.2 V on
+    voltmeter readings with their own errors, and then judged on its true
+    transimpedance. The untrimmed figures are taken at the mid code.
+    """
     if isinstance(samples, bool) or not isinstance(samples, (int, np.integer)) or samples < 1:
         raise YieldError(f"samples must be a whole count of at least 1, not {samples!r}")
     sigmas = dict(sheet=sheet_sigma, unit=unit_sigma, base=base_sigma, gain=gain_sigma, meter=meter_sigma_v)
@@ -268,7 +266,9 @@ def trim_yield(
     reference = ordered[keys.index(TRIM_POINT)]
     samples = int(samples)
 
-    # draws, all taken up front so the stream does not follow the search
+    # Draws are all taken up front, so the stream does not depend on the codes
+    # the search visits. Main-to-replica mismatch is not drawn, because the
+    # replica output is the same at both test currents and drops out of the slope.
     rng = np.random.default_rng(seed)
     sheet = rng.normal(0.0, sheet_sigma, samples)
     base_error = rng.normal(0.0, base_sigma, samples)
