@@ -3,7 +3,7 @@ Coclite input-referred noise, 1 to 500 MHz
 Iph 0 pd dc {iavg} ac 1
 
 .control
-noise v(outp,outn) iph dec 40 1meg 500meg
+noise v(outp,outn) iph lin 500 1meg 500meg
 setplot noise2
 let in_rms_na = inoise_total * 1e9
 echo "in_rms_na = $&in_rms_na"

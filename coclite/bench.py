@@ -128,8 +128,14 @@ def run_dcoc_loop(point, code):
     print(f"acquire_us = {max(times) * 1e6:.3f}")
 
 
+def run_model(point, code):
+    from . import model_bench
+    model_bench.run_model(point, code)
+
+
 RUNNERS = {
     "ac": run_ac,
+    "model": run_model,
     "eye": run_eye,
     "tia_loop": run_tia_loop,
     "dcoc_loop": run_dcoc_loop,
@@ -155,7 +161,7 @@ def main(argv):
                 if spice.FIGURE.match(line):
                     print(line.strip())
     except (spice.SimulationError, eye.EyeError, response.ResponseError,
-            trim.TrimError) as error:
+            trim.TrimError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,35 @@
+Coclite model: limiting stages and buffer alone, each loaded by the next
+.param v_cm=0.55 iavg=0
+
+Vsup vdd 0 {vdd}
+Ibias_la1 vdd ibn_la1 25u
+Ibias_la2 vdd ibn_la2 25u
+Ibias_buf vdd ibn_buf 25u
+
+* LA1 input at the TIA outputs' level, driven differentially
+Vcm cm 0 {v_cm}
+Vdrive inp cm dc 0 ac 1
+
+XLA1 inp cm la1p la1n ibn_la1 vdd 0 la_stage
+XLA2 la1p la1n la2p la2n ibn_la2 vdd 0 la_stage
+XBUF la2p la2n outp outn ibn_buf vdd 0 cml_buffer
+
+* estimated wire loads as in coclite_core, CDR inputs
+Cw_la1p la1p 0 10f
+Cw_la1n la1n 0 10f
+Cw_la2p la2p 0 10f
+Cw_la2n la2n 0 10f
+Cload_p outp 0 100f
+Cload_n outn 0 100f
+
+.control
+ac dec 20 1meg 20g
+let stage1 = (v(la1p) - v(la1n)) / v(inp, cm)
+let stage2 = (v(la2p) - v(la2n)) / (v(la1p) - v(la1n))
+let stage3 = (v(outp) - v(outn)) / (v(la2p) - v(la2n))
+wrdata model_stages.txt stage1 stage2 stage3
+noise v(outp, outn) vdrive dec 20 1meg 25g
+setplot noise1
+wrdata model_chain_noise.txt inoise_spectrum
+.endc
+.end

@@ -1,0 +1,24 @@
+Coclite model: TIA pair alone at DC, its gain and the array conductance by code
+.param drive_in=0 drive_fb=0 drive_out=0 bit0=0 bit1=0 bit2=0 bit3=0 bit4=0
+
+Vsup vdd 0 {vdd}
+Vtest test 0 0
+Ibias ibp 0 25u
+Vtrim0 trim0 0 {vdd*bit0}
+Vtrim1 trim1 0 {vdd*bit1}
+Vtrim2 trim2 0 {vdd*bit2}
+Vtrim3 trim3 0 {vdd*bit3}
+Vtrim4 trim4 0 {vdd*bit4}
+
+XDUT iin out_m fb_m out_r out_r trim0 trim1 trim2 trim3 trim4 test atestp atestn ibp vdd 0 tia_pair
+
+* The bias of the loop comes from a slow copy of out_m, so in and fb sit
+* where the closed loop puts them while every port is held for AC.
+Rslow out_m out_slow 1g
+Cslow out_slow 0 1
+Ein in_dc 0 out_slow 0 1
+Efb fb_dc 0 out_slow 0 1
+Vhold_in iin in_dc dc 0 ac {drive_in}
+Vhold_fb fb_m fb_dc dc 0 ac {drive_fb}
+Vhold_out out_m out_short dc 0 ac {drive_out}
+Cshort out_short 0 1
