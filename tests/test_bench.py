@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from coclite import bench
+from coclite.spice import ROOT
 
 FREQ = np.logspace(6, 11, 201)
 S = 2j * np.pi * FREQ
@@ -92,3 +93,12 @@ def test_unstable_dcoc_loop_prints_a_failing_margin(folder, capsys, settle, stat
 def test_unsettled_dcoc_loop_fails(folder, capsys):
     write_dcoc(folder, settle=False)
     assert bench.main(["bench", "dcoc_loop"]) == 1
+
+
+def test_noise_sweep_ends_on_the_band_edges():
+    # A dec sweep stops short of its stop frequency; lin ends on it.
+    line = next(line for line in (ROOT / "benches/noise.sp").read_text().splitlines()
+                if line.strip().startswith("noise "))
+    fields = line.split()
+    assert fields[3] == "lin"
+    assert fields[5:7] == ["1meg", "500meg"]

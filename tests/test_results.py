@@ -1,0 +1,42 @@
+import pytest
+
+from coclite import results
+
+ENTRIES = [("tt iavg=5u", 399.4, "MHz"), ("ss_hot iavg=5u", 339.5, "MHz"),
+           ("ff_cold iavg=50u", 418.9, "MHz")]
+
+
+@pytest.mark.parametrize("order", [ENTRIES, ENTRIES[::-1]])
+def test_worst_of_a_lower_limit_is_the_least(order):
+    assert results.worst({"min": 300}, order)[0] == "ss_hot iavg=5u"
+
+
+@pytest.mark.parametrize("order", [ENTRIES, ENTRIES[::-1]])
+def test_worst_of_an_upper_limit_is_the_greatest(order):
+    assert results.worst({"max": 500}, order)[0] == "ff_cold iavg=50u"
+
+
+def test_limit_text():
+    assert results.limit_text({"min": 3.8, "max": 4.2, "unit": "kOhm"}) == "3.8 to 4.2 kOhm"
+    assert results.limit_text({"max": 0}) == "at most 0"
+    assert results.limit_text({"stretch": True}) == "none"
+
+
+def test_status():
+    assert results.status({"min": 300}, ENTRIES) == "met"
+    assert results.status({"min": 350}, ENTRIES) == "missed"
+    assert results.status({"min": 350, "stretch": True}, ENTRIES) == "missed (stretch)"
+    assert results.status({"stretch": True}, ENTRIES) == "reported (stretch)"
+
+
+def test_missing_run_fails(tmp_path):
+    with pytest.raises(results.ResultsError):
+        results.values_of(tmp_path, "coclite")
+
+
+def test_garbled_value_fails(tmp_path):
+    folder = tmp_path / "coclite/spec"
+    folder.mkdir(parents=True)
+    (folder / "values.csv").write_text("row,where,value,unit,netlist\nnoise,tt,abc,nA,schematic\n")
+    with pytest.raises(results.ResultsError):
+        results.values_of(tmp_path, "coclite")
