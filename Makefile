@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest signoff eye stimulus plots clean layout layout-plot
+.PHONY: test pytest signoff eye stimulus plots clean layout layout-plot crossings results
 
 # the project's test command: unit tests, then sign-off of every configuration
 test: pytest layout signoff
@@ -17,6 +17,14 @@ signoff: | build
 	  signoff run $$config | tee build/signoff.$$(basename $$config .toml).log || exit 1; \
 	  tail -n 1 build/signoff.$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
+
+# every row at the crossings as well as the corners; longer than CI and not part of it
+crossings: layout | build
+	signoff run crossings/coclite.toml | tee build/signoff.coclite-crossings.log
+
+# results tables of the README and the datasheet from the last signoff run
+results:
+	$(PYTHON) -m coclite.results
 
 # typical eye of the whole chain
 eye:

@@ -95,11 +95,11 @@ def phase_margin(freq, loop_gain):
     last = _log_cross(freq, level, falling[-1])
     reference = min(int(np.searchsorted(freq, last / 10)), falling[-1])
     estimate = 90 * np.gradient(level, np.log(freq))[reference]
-    offset = (np.degrees(np.angle(loop_gain[reference])) - estimate + 180) % 360 - 180
-    if offset >= 90:
-        offset -= 360
+    departure = (np.degrees(np.angle(loop_gain[reference])) - estimate + 180) % 360 - 180
+    if departure >= 90:
+        departure -= 360
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
-    phase += estimate + offset - phase[reference]
+    phase += estimate + departure - phase[reference]
 
     margins = []
     for index in crossings:

@@ -238,6 +238,62 @@ spreads from 0.02 to 1.48% (sigma 0.29%, `signoff sim signoff/tia_pair.toml
 match --corner tt --samples 30` on the extracted pair, outside CI), which the
 production trim absorbs through the two test pins.
 
+The 1 pF stretch row
+--------------------
+
+The stretch row bandwidth_1pf (300 MHz with a 1 pF photodiode) misses at
+four of the five corners of CI. What sets it is the TIA's own closed loop.
+At ff_hot_low on the schematic the input device gives gm = 8.21 mS and
+gds = 0.572 mS at 1.166 mA (gm/Id 7.0), the TIA's own input capacitance is
+0.353 pF (ac with the loop opened, of which about 245 fF is the input device
+with its Miller part, 56 fF the trim switches, 30 fF the wire estimate and
+11 fF the sink), so the input node carries about 1.35 pF with the 1 pF
+photodiode. The output node has about 0.21 pF and 1.0 kOhm. The loop then
+crosses unity near 180 MHz with the output pole near 915 MHz, so the closed
+loop is overdamped (Q about 0.45, f0 about 408 MHz) and the TIA alone gives
+264 MHz. LA1, LA2 and the buffer (0.97, 1.13 and 2.37 GHz) take about 3% of
+that. With Zt held at 4.0 kOhm, a Q of 0.707 would give about 408 MHz, but
+it needs about twice the output resistance. Q scales as one over the root
+of the input capacitance, so the 0.5 pF loops sit 1.26 times higher in Q,
+and the fixed-current bias gives more gm when cold. The phase margin at
+0.5 pF and -40 C is therefore what limits any change. Three attempts were
+made on the schematic of the pair, with the ac, tia_loop, noise and current
+benches run by `signoff sim` on a configuration that drops the pair's layout
+key (schematic baseline at 1 pF: 255.6 MHz at ff_hot_low, 247.3 MHz at
+ss_hot, 281.2 MHz at tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - 1 pF bandwidth, worst
+     - Cost
+   * - Input device 0.3 um long instead of 0.2 um, for more gain
+     - 240.7 MHz (ss_hot), 249.4 MHz at ff_hot_low
+     - gm fell to 7.06 mS and gds only to 0.454 mS, so A rose 3% while the
+       gate capacitance grew
+   * - NMOS cascode (40 um / 0.13 um) on the input device, its gate from a
+       25 uA mirror of the load bias through a 15.6 kOhm rppd into a diode
+       at the input device's current density
+     - 295.5 MHz (ff_hot_low), 299.3 MHz at ss_hot
+     - replica TIA margin 51.6 deg at ff_cold (main 56.1 deg) on the
+       schematic, about 43 deg once the layout's 9 deg are taken; noise
+       181 nA at ss_hot; trim code 31 at ss_cold (end of range); both
+       stacked devices within 20 mV of saturation at ff_hot_low
+   * - The cascode with a 32 um input device and a 10 fF cap_cmim across
+       the array
+     - 254.8 MHz (ss_hot), 268.6 MHz at ff_hot_low
+     - replica margin 58.5 deg at ff_cold; noise 193 nA at ss_hot
+
+The best figure, 295.5 MHz, came with a margin that the drawn pair would
+not keep, and keeping about 59 deg on the schematic leaves 255 to 270 MHz.
+A constant-gm bias for the TIA (so the cold corners stop gaining Q) or a
+regulated-cascode input stage are the next steps, and both change the
+architecture. The row stays unmet at its best figure in CI (worst corner in
+the results table) and is listed in signoff/pending. The eye, offset and
+offset-loop benches were not run for these attempts, and no attempt was
+drawn.
+
 Design failures
 ---------------
 
@@ -436,3 +492,25 @@ Planted fault lost its catch when the loop bench grew strict
    crossing is read as a negative margin, so it fails its row with a value.
    dcoc_loop still fails the bench when an unstable loop's acquisition does
    not settle, because every figure it prints must be measured.
+
+Noise integrated to 473 MHz
+   The noise bench swept ``dec 40 1meg 500meg``. An ngspice noise sweep of
+   that kind stops at the last decade point below the stop frequency
+   (473.15 MHz) and, unlike ac, does not add the stop frequency itself, so
+   in_rms_na left out the top 27 MHz and read about 3.7% low (119.76
+   against 115.47 nA at tt and 5 uA, signoff sim of the noise bench with a
+   linear sweep). The bench now sweeps ``lin 500 1meg 500meg``, which ends
+   on both band edges, and a test checks the sweep line. The model's own
+   integral runs over exactly 1 to 500 MHz.
+
+Eye fraction of the model set by the sweep's lowest point
+   The model's inter-symbol interference first summed every cursor of the
+   single-bit response over 100 ns. The TIA admittances are measured in
+   place, so below a few MHz they carry the offset loop's droop, and the
+   model holds the response flat below 1 MHz. The sum then gave an eye
+   fraction of 0.893 at 50 uA against 0.927 at 5 uA at tt (signoff sim of
+   the model bench). The cursors now reach eight bits either side, past the
+   longest PRBS7 run, which gives 0.971 and 0.962 on the same netlists (the
+   bench's functions run by hand), and the droop stays with the dcoc_corner
+   row.
+
