@@ -155,6 +155,13 @@ def new_figure(plt):
     return plt.subplots(figsize=FIGURE_SIZE)
 
 
+def label_axes(axes, xlabel, ylabel, title, which="major", fontsize=10):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=fontsize)
+    axes.grid(True, which=which, alpha=0.3)
+
+
 def save(figure, out, name, run):
     figure.tight_layout()
     path = out / name
@@ -190,10 +197,8 @@ def chain_response(plt, run, out):
                   markerfacecolor="none")
     axes.set_xlim(1e4, 2e10)
     axes.set_ylim(peak - 65, peak + 5)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("(outp - outn) / iin (dB Ohm)")
-    axes.set_title(f"Chain response, 5 uA mean, 0.5 pF photodiode ({one(labels)})", fontsize=10)
-    axes.grid(True, which="both", alpha=0.3)
+    label_axes(axes, "frequency (Hz)", "(outp - outn) / iin (dB Ohm)",
+               f"Chain response, 5 uA mean, 0.5 pF photodiode ({one(labels)})", which="both")
     axes.legend(fontsize=7, title="-3 dB points (circles)", title_fontsize=7, loc="lower center")
     return save(figure, out, "chain_ac.png", run)
 
@@ -215,10 +220,8 @@ def noise_density(plt, run, out):
     axes.plot([], [], "--", color="gray", label="50 uA mean")
     axes.set_xlim(1e6, 5e8)
     axes.set_ylim(bottom=0)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("input noise (pA/sqrt(Hz))")
-    axes.set_title(f"Input-referred noise density ({one(labels)})", fontsize=10)
-    axes.grid(True, which="both", alpha=0.3)
+    label_axes(axes, "frequency (Hz)", "input noise (pA/sqrt(Hz))",
+               f"Input-referred noise density ({one(labels)})", which="both")
     axes.legend(fontsize=7, ncol=2)
     return save(figure, out, "noise_density.png", run)
 
@@ -248,11 +251,9 @@ def eye_diagram(plt, run, out, where, name, caption):
         axes.plot(piece_time * 1e9, piece_value * 1e3, color="tab:blue", linewidth=0.5)
     corner, *rest = where.split()
     iavg = dict(item.split("=", 1) for item in rest if "=" in item).get("iavg", "")
-    axes.set_xlabel("time (ns)")
-    axes.set_ylabel("outp - outn (mV)")
-    axes.set_title(f"Eye at {corner}, {iavg.replace('u', ' uA')} mean, {caption}\n"
-                   f"PRBS7 at 500 Mb/s ({netlist_label(folder)})", fontsize=9)
-    axes.grid(True, alpha=0.3)
+    label_axes(axes, "time (ns)", "outp - outn (mV)",
+               f"Eye at {corner}, {iavg.replace('u', ' uA')} mean, {caption}\n"
+               f"PRBS7 at 500 Mb/s ({netlist_label(folder)})", fontsize=9)
     return save(figure, out, name, run)
 
 
@@ -292,10 +293,8 @@ def model_zt_code(plt, run, out):
                   markersize=4, label=f"{', '.join(corners)} model")
     transimpedance_window(axes)
     axes.set_xlim(0, 31)
-    axes.set_xlabel("trim code")
-    axes.set_ylabel("DC transimpedance (kOhm)")
-    axes.set_title("Transimpedance against trim code at 27 C, 1.2 V (model)", fontsize=10)
-    axes.grid(True, alpha=0.3)
+    label_axes(axes, "trim code", "DC transimpedance (kOhm)",
+               "Transimpedance against trim code at 27 C, 1.2 V (model)")
     axes.legend(fontsize=7)
     return save(figure, out, "model_zt_code.png", run)
 
@@ -337,11 +336,9 @@ def held_transimpedance(plt, run, out):
                       markersize=4, label=f"{', '.join(corners)} {vdd} V")
     transimpedance_window(axes)
     axes.set_ylim(3.7, 4.3)
-    axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("DC transimpedance (kOhm)")
-    axes.set_title(f"Transimpedance with the code held from 27 C, 1.2 V ({one(labels)})",
-                   fontsize=9)
-    axes.grid(True, alpha=0.3)
+    label_axes(axes, "temperature (C)", "DC transimpedance (kOhm)",
+               f"Transimpedance with the code held from 27 C, 1.2 V ({one(labels)})",
+               fontsize=9)
     axes.legend(fontsize=6, ncol=3, loc="lower center")
     return save(figure, out, "transimpedance_held.png", run)
 
@@ -366,10 +363,8 @@ def model_ber(plt, run, out):
         axes.plot([crossing], [np.log10(BER_TARGET)], "o", color="tab:red", markersize=5,
                   markerfacecolor="none", label=f"{crossing:.2f} uA pp at 1e-12")
     axes.set_ylim(max(level.min(), -20) - 0.5, 0)
-    axes.set_xlabel("input swing (uA pp)")
-    axes.set_ylabel("log10 BER")
-    axes.set_title("Bit error ratio against input swing at tt (model)", fontsize=10)
-    axes.grid(True, alpha=0.3)
+    label_axes(axes, "input swing (uA pp)", "log10 BER",
+               "Bit error ratio against input swing at tt (model)")
     axes.legend(fontsize=7)
     return save(figure, out, "model_ber.png", run)
 

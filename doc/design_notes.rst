@@ -510,7 +510,7 @@ Eye fraction of the model set by the sweep's lowest point
    model holds the response flat below 1 MHz. The sum then gave an eye
    fraction of 0.893 at 50 uA against 0.927 at 5 uA at tt (signoff sim of
    the model bench). The cursors now reach eight bits either side, past the
-   longest PRBS7 run, which gives 0.971 and 0.962 on the same netlists (the
+   longest PRBS7 run, which gives 0.962 and 0.971 for the two currents on the same netlists (the
    bench's functions run by hand), and the droop stays with the dcoc_corner
    row.
 

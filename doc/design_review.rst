@@ -7,7 +7,8 @@ range, stability and start-up at the worst corner) and reported only faults
 they could show. A second reading of the plan added R13 and R14. After the
 first block simulations the changed plan was reviewed again in the same way,
 which gave R15 to R19. A review of the first whole chain (a clean-clone CI
-run, the netlists and runs outside CI) gave R20 to R22. The fixes of R18 and
+run, the netlists and runs outside CI) gave R20 to R22, and the work on the
+model of noise and errors gave R23 to R25. The fixes of R18 and
 R21 change sizes inside the planned blocks, not the architecture, so they
 were not reviewed again. Severity is serious where a row of the
 specification would fail, minor where a budget or a target would.
@@ -238,3 +239,35 @@ Tests are in ``tests/``.
        transimpedance_mismatch (30 samples at tt, at the four ends of
        temperature and supply), eye_height_mismatch and function_mismatch
        (10 samples at tt).
+   * - R23
+     - tt, 5 uA. The noise bench's ``dec`` sweep stopped at 473 MHz, so the
+       noise row integrated 1 to 473 MHz and read 3.7% low (115.5 against
+       119.8 nA). The margin to 200 nA hid it.
+     - minor
+     - A linear sweep that ends on 1 and 500 MHz. The model integrates the
+       same band.
+     - Row noise at every corner; ``tests/test_bench.py`` (the sweep line);
+       row model_noise_agreement compares the two integrals.
+   * - R24
+     - R11 again, with the model. The whole-band sigma at the decision
+       point is below the 1 to 500 MHz input noise, not above it as the
+       hand estimate of R11 had it, because the input-referred density
+       rises above the chain's bandwidth where the output no longer sees
+       it.
+     - minor
+     - None needed. The sensitivity uses the whole-band sigma, the offset
+       the loop cannot see and the ISI of the modelled response, and
+       meets 6 uA pp with margin.
+     - Row sensitivity at every corner, with both currents;
+       ``tests/test_model.py``; the planted fault short_la_loads (LA loads
+       1 um long) fails it.
+   * - R25
+     - ff_hot_low and ss_hot with a 1 pF photodiode. The TIA is overdamped
+       there (Q about 0.45) and gives 264 MHz on its own; more gain or a
+       cascode raises Q at 0.5 pF and -40 C until the TIA margin falls to
+       51.6 deg on the schematic.
+     - minor (stretch)
+     - None within this architecture at 1.2 V. Three attempts are in the
+       design notes, the best 295.5 MHz at a margin the drawn pair would
+       not keep.
+     - Row bandwidth_1pf (stretch, printed); signoff/pending.
