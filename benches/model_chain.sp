@@ -23,7 +23,7 @@ Cload_p outp 0 100f
 Cload_n outn 0 100f
 
 .control
-ac dec 20 1meg 20g
+ac dec 20 1meg 200g
 let stage1 = (v(la1p) - v(la1n)) / v(inp, cm)
 let stage2 = (v(la2p) - v(la2n)) / (v(la1p) - v(la1n))
 let stage3 = (v(outp) - v(outn)) / (v(la2p) - v(la2n))

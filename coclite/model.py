@@ -94,6 +94,18 @@ def one_pole(freq, gain, pole):
     return gain / (1 + 1j * np.asarray(freq) / pole)
 
 
+def resample(freq, response, grid):
+    """A measured response at other frequencies, log magnitude and phase interpolated."""
+    freq = checked("frequency", freq, positive=True)
+    response = checked("response", response)
+    if grid[0] < freq[0] * (1 - 1e-9) or grid[-1] > freq[-1] * (1 + 1e-9):
+        raise ModelError("the response does not cover the grid")
+    log_grid = np.log(grid)
+    magnitude = np.exp(np.interp(log_grid, np.log(freq), np.log(np.abs(response))))
+    phase = np.interp(log_grid, np.log(freq), np.unwrap(np.angle(response)))
+    return magnitude * np.exp(1j * phase)
+
+
 def fit_one_pole(freq, response):
     """Low-frequency gain and -3 dB frequency of a measured stage."""
     freq = checked("frequency", freq, positive=True)

@@ -127,11 +127,7 @@ def chain_stages(point, level):
     stages = [np.array(table[1 + 3 * k]) + 1j * np.array(table[2 + 3 * k]) for k in range(3)]
     noise_freq, noise = (np.array(column) for column in
                          spice.read_table(point.folder / "model_chain_noise.txt", 2))
-    # A noise sweep stops short of its stop frequency, so it runs past the ac one.
-    if noise_freq[0] > freq[0] * (1 + 1e-6) or noise_freq[-1] < freq[-1]:
-        raise spice.SimulationError("model_chain: the noise sweep does not cover the ac one")
-    density = np.exp(np.interp(np.log(freq), np.log(noise_freq), np.log(noise ** 2)))
-    return freq, stages, density
+    return freq, stages, noise_freq, noise ** 2
 
 
 def transistor_noise(point, code, current):
@@ -206,11 +202,21 @@ def tia_summary(freq, admittance, closed):
             "output_pole_mhz": (go + conductance) / (2 * math.pi * output_capacitance) / 1e6}
 
 
+def stage_figures(freq, stage):
+    """Low-frequency gain of a stage and its -3 dB point, None where it has none."""
+    try:
+        return model.fit_one_pole(freq, stage)
+    except model.ModelError:
+        return float(abs(stage[0])), None
+
+
 def evaluate(freq, admittance, replica_probe, op, chain, temp, tia, areas):
     """Input noise by source, chain response, and the sensitivity figures."""
-    stage_freq, stages, chain_noise = chain
-    if not np.allclose(stage_freq, freq, rtol=1e-6):
-        raise spice.SimulationError("the TIA and limiting-chain sweeps differ")
+    stage_freq, stages, noise_freq, noise = chain
+    # A noise sweep stops short of its stop frequency, so it runs past the TIA's.
+    if noise_freq[0] > freq[0] * (1 + 1e-6) or noise_freq[-1] < freq[-1]:
+        raise spice.SimulationError("model_chain: the noise sweep does not cover the TIA's")
+    chain_noise = np.exp(np.interp(np.log(freq), np.log(noise_freq), np.log(noise)))
     omega = 2 * math.pi * freq
     source_admittance, source_fraction = model.photodiode(
         freq, op["photodiode_ohm"], op["photodiode_f"])
@@ -261,15 +267,14 @@ def evaluate(freq, admittance, replica_probe, op, chain, temp, tia, areas):
     }
     total = sum(sources.values())
 
-    fits = [model.fit_one_pole(freq, stage) for stage in stages]
     response = -zt_main * source_fraction
-    for gain, pole in fits:
-        response = response * model.one_pole(freq, gain, pole)
+    for stage in stages:
+        response = response * model.resample(stage_freq, stage, freq)
     midband = float(np.exp(np.interp(math.log(model.MIDBAND), np.log(freq),
                                      np.log(np.abs(response)))))
     output = model.integrate(freq, total * np.abs(response) ** 2, *model.OUTPUT_BAND)
     sigma = math.sqrt(output) / midband
-    sense_gain = abs(zt_main[0] * source_fraction[0]) * fits[0][0] * fits[1][0]
+    sense_gain = abs(zt_main[0] * source_fraction[0] * stages[0][0] * stages[1][0])
     offset = 3 * model.offset_sigma(areas) / sense_gain
     eye = model.eye_fraction(freq, response, midband)
     figures = {
@@ -278,7 +283,8 @@ def evaluate(freq, admittance, replica_probe, op, chain, temp, tia, areas):
                       for name, density in sources.items()},
         "sigma": sigma, "offset": offset, "eye": eye,
         "sensitivity": model.sensitivity(sigma, offset, eye),
-        "fits": fits, "summary": tia_summary(freq, admittance, closed),
+        "stages": [stage_figures(stage_freq, stage) for stage in stages],
+        "summary": tia_summary(freq, admittance, closed),
         "density": total, "freq": freq,
     }
     return figures
@@ -309,9 +315,10 @@ def run_model(point, code):
         print(f"sensitivity_{tag}_uapp = {result['sensitivity'] * 1e6:.4f}")
         for name, value in result["summary"].items():
             print(f"tia_{name}_{tag} = {value:.5g}")
-        for stage, (gain, pole) in zip(("la1", "la2", "buffer"), result["fits"]):
+        for stage, (gain, pole) in zip(("la1", "la2", "buffer"), result["stages"]):
             print(f"{stage}_gain_{tag} = {gain:.4f}")
-            print(f"{stage}_pole_{tag}_mhz = {pole / 1e6:.2f}")
+            if pole is not None:
+                print(f"{stage}_pole_{tag}_mhz = {pole / 1e6:.2f}")
         errors[current] = error
         sensitivities[current] = result["sensitivity"]
         results[current] = result

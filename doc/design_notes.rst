@@ -118,6 +118,18 @@ Checks of the models
   libraries (mos_tt_mismatch, res_typ_mismatch) and seeded by
   ``.option seed=N`` in the deck. ``set rndseed`` and ``setseed`` did not
   repeat a draw between runs.
+- Two things were read in the kit's libraries while setting the yield's
+  sigmas and were not checked by simulation. In resistors_mod_mismatch.lib
+  the rppd's nsmm_rsh, nsmm_w and nsmm_l are drawn as gauss(1, 1, ...), so
+  every rppd of a mismatch run may carry a shift of one sigma on top of its
+  random draw (about +0.05% on an array unit by hand). In
+  sg13g2_moslv_stat.lib the line of mc_sg13g2_lv_pmos_muew lacks a comma
+  before num_sigmas.
+- The PSP operating point reports the drain current noise (``sid``, white,
+  and ``sfl``, flicker at 1 Hz, with efo = 1 in the kit's parameters), which
+  the model uses. The model takes the TIA's capacitances from ac with its
+  ports held, and the operating point's only for the drains of the sink and
+  the pedestal.
 
 Chain at the crossings
 ----------------------
@@ -514,3 +526,17 @@ Eye fraction of the model set by the sweep's lowest point
    bench's functions run by hand), and the droop stays with the dcoc_corner
    row.
 
+
+Model bench failed under the planted fault
+   The first clean-clone CI run with the model met all 24 items of the
+   specification, but the planted fault short_la_loads was counted as an
+   error, not a catch: at ff_hot_low the model bench exited with "stage has
+   no -3 dB point inside the sweep". With 1 um loads a limiting stage has a
+   gain near 0.35, and above its pole the gate-drain capacitance carries the
+   input straight across, so the response flattens near 0.24 and never falls
+   to 0.707 of its low-frequency gain. The model had fitted one pole to each
+   stage. It now multiplies the measured stage responses (swept to 200 GHz)
+   into the chain's response and prints each stage's -3 dB point only where
+   it has one. With the fault the sensitivity at ff_hot_low becomes 29.5 uA
+   pp against 1.8 uA pp at tt without it (the bench's functions run by hand
+   on the same netlists).

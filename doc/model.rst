@@ -64,8 +64,12 @@ photodiode (:math:`C_{pd}` behind :math:`R_{pd}`) adds its Norton admittance
    Z_t = -\frac{Y_{21}}{Y_{11}Y_{22} - Y_{12}Y_{21}}, \qquad
    H = -Z_t H_{pd} G_1 G_2 G_3,
 
-where :math:`G_k = A_k/(1 + jf/f_k)` is one pole fitted to each of LA1, LA2
-and the buffer. With :math:`Y_{11} = Y_g + Y_f`, :math:`Y_{12} = -Y_f`,
+where :math:`G_k` is the measured response of LA1, LA2 and the buffer, each
+loaded by the next. The bench prints each stage's gain and -3 dB point, the
+one-pole figure :math:`A_k/(1 + jf/f_k)` of the stage. The chain's response
+uses the measured curves, because a stage with little gain (a fault, for
+example) flattens out above its pole through its gate-drain capacitance and
+has no -3 dB point at all. With :math:`Y_{11} = Y_g + Y_f`, :math:`Y_{12} = -Y_f`,
 :math:`Y_{21} = g_m - Y_f` and :math:`Y_{22} = g_o + Y_f` this is the usual
 :math:`Z_t = -R_f A/(1 + A + sR_fC_{in})` with :math:`A = (g_m - Y_f)/(g_o +
 Y_f)`. The bench prints the lumped figures (Rf, A, Cin, Cout and the output

@@ -94,6 +94,17 @@ def test_one_pole_fit(pole):
     assert found == pytest.approx(pole, rel=0.01)
 
 
+def test_resample_keeps_a_pole():
+    grid = np.logspace(6, 10, 57)
+    moved = model.resample(FREQ, model.one_pole(FREQ, 3.2, 800e6), grid)
+    assert np.allclose(moved, model.one_pole(grid, 3.2, 800e6), rtol=2e-3)
+
+
+def test_resample_outside_the_sweep_fails():
+    with pytest.raises(model.ModelError):
+        model.resample(FREQ, model.one_pole(FREQ, 3.2, 800e6), np.array([1e5, 1e9]))
+
+
 def test_fit_without_a_corner_fails():
     with pytest.raises(model.ModelError):
         model.fit_one_pole(FREQ, model.one_pole(FREQ, 3.2, 1e12))

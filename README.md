@@ -45,16 +45,20 @@ and mismatch sample, and applies that code.
 
 The rows from integrator_headroom on are the project's own: the offset loop
 at the ends of its range (0 and 55 uA of light) and mismatch at the extremes
-and in the trim and the eye. Stretch rows gate nothing. The sensitivity and
-model-agreement rows wait for the Python model of errors and noise, which is
-not built yet, and stand in `signoff/pending` with the model and its planted
-circuit fault. The planted fault swapped_dcoc_sense (the offset loop's sense
-inputs swapped) is caught by integrator_headroom.
+and in the trim and the eye. tia_match is the row of the drawn pair's own
+configuration. Stretch rows gate nothing. The model rows come from the model
+of noise and errors (`doc/model.rst`), whose block runs use the same
+netlists as the chain benches. The planted fault swapped_dcoc_sense (the
+offset loop's sense inputs swapped) is caught by integrator_headroom, and
+short_la_loads (the limiting-stage loads drawn 1 um long instead of 10 um)
+by the model's sensitivity. The datasheet is `doc/datasheet.rst`.
 
 The crossings of process, supply, temperature and passives that the locked
 corners leave out were run once outside CI on the schematic; their figures
 are in `doc/design_notes.rst`. Only ff, 125 C, 1.08 V with fast passives
 failed there (eye height), and it is now the corner ff_hot_low.
+`make crossings` runs every row at the other three crossings as well, with
+`crossings/coclite.toml`; it was not run on this tree.
 
 ## Layout of the TIA pair
 
@@ -87,10 +91,13 @@ kit under `$PDK_ROOT` and signoff installed:
 | typical eye of the whole chain | `make eye` |
 | layout of the TIA pair | `make layout` |
 | the tests (unit tests, the layout, then signoff on every configuration) | `make test` |
+| the model at one corner | `signoff sim signoff/coclite.toml model --corner tt` |
+| every row at the crossings too (longer than CI) | `make crossings` |
+| results tables of this file and the datasheet from the last run | `make results` |
+| datasheet plots from the last run | `make plots` |
 
 `.ci/run` installs what the tests use and runs `make test`. `make plots`
-redraws the datasheet plots in `doc/` from the last signoff run (it needs
-matplotlib from PyPI).
+needs matplotlib from PyPI, which CI does not install.
 
 ## Contents
 
@@ -99,10 +106,11 @@ matplotlib from PyPI).
 | `ip/` | one block a file: tia, tia_pair, la_stage, cml_buffer, dcoc, bias, the wiring in coclite_core and the top level coclite_rx |
 | `layout/` | Magic Tcl script of the TIA pair, the EXTBlock step for its rppd, the layout picture |
 | `benches/` | ngspice decks, one a bench, and the generated PRBS7 stimulus |
-| `coclite/` | PRBS7 stimulus, bandwidth, loop and eye measurements, production trim, bench runner |
+| `coclite/` | PRBS7 stimulus, bandwidth, loop and eye measurements, production trim, bench runner, the model of noise and errors with its bench and trim yield, plots and results tables |
 | `signoff/` | the sign-off configurations of the chain and of the drawn pair, the locked limits and the pending list |
+| `crossings/` | the configuration of `make crossings` |
 | `tests/` | unit tests with known answers, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design review, design notes, porting note, datasheet plots |
+| `doc/` | datasheet, model, design review, design notes, porting note, plots |
 
 ## Ports of coclite_rx
 
