@@ -40,3 +40,21 @@ def test_garbled_value_fails(tmp_path):
     (folder / "values.csv").write_text("row,where,value,unit,netlist\nnoise,tt,abc,nA,schematic\n")
     with pytest.raises(results.ResultsError):
         results.values_of(tmp_path, "coclite")
+
+
+def test_table_names_bench_and_source(tmp_path, monkeypatch):
+    rows = {"coclite": [{"name": "sensitivity", "figure": "model.sensitivity_uapp", "max": 6},
+                        {"name": "bandwidth", "figure": "ac.bw_mhz", "min": 300}],
+            "tia_pair": [{"name": "tia_match", "figure": "match.zt_match_pct", "max": 0.5}]}
+    monkeypatch.setattr(results, "rows_of", rows.get)
+    records = {"coclite": "sensitivity,tt,1.8,uA\nbandwidth,tt,399.4,MHz\nbandwidth,ss_hot,339.5,MHz\n",
+               "tia_pair": "tia_match,tt,0.1,%\n"}
+    for config, text in records.items():
+        folder = tmp_path / config / "spec"
+        folder.mkdir(parents=True)
+        (folder / "values.csv").write_text("row,where,value,unit\n" + text)
+    lines = results.table(tmp_path)
+    assert [line[4:6] for line in lines] == [("model", "model"),
+                                             ("ac", "schematic with the extracted pair"),
+                                             ("match", "extracted pair")]
+    assert lines[1][3] == "339.5 MHz (ss_hot)"
