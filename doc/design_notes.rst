@@ -306,6 +306,194 @@ the results table) and is listed in signoff/pending. The eye, offset and
 offset-loop benches were not run for these attempts, and no attempt was
 drawn.
 
+Model against the transistors
+-----------------------------
+
+The model bench (``coclite/model_bench.py``, equations in ``doc/model.rst``)
+ran at the five corners and both currents in the clean-clone CI run of
+commit f48b39b (signoff run of ``signoff/coclite.toml``, 1285 s for the
+whole of ``.ci/run``). Its blocks run on the same netlists as the chain
+benches, with the TIA pair extracted from its layout. The table sets the
+model's input noise from 1 to 500 MHz against the transistors' (.noise on
+the whole chain), and gives the whole-band sigma at the decision point
+referred to the input, the offset the loop cannot see, the eye fraction
+left by inter-symbol interference and the sensitivity for a BER of 1e-12.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - iavg
+     - Model (nA)
+     - Transistors (nA)
+     - Error (%)
+     - Output sigma (nA)
+     - Offset (uA)
+     - Eye fraction
+     - Sensitivity (uA pp)
+   * - tt
+     - 5 uA
+     - 117.8
+     - 119.9
+     - 1.75
+     - 105.2
+     - 0.129
+     - 0.973
+     - 1.79
+   * - tt
+     - 50 uA
+     - 121.5
+     - 123.8
+     - 1.82
+     - 108.4
+     - 0.125
+     - 0.963
+     - 1.84
+   * - ss_hot
+     - 5 uA
+     - 153.3
+     - 159.2
+     - 3.72
+     - 119.7
+     - 0.180
+     - 0.985
+     - 2.07
+   * - ss_hot
+     - 50 uA
+     - 157.1
+     - 163.0
+     - 3.67
+     - 123.1
+     - 0.178
+     - 0.982
+     - 2.13
+   * - ss_cold
+     - 5 uA
+     - 106.4
+     - 111.3
+     - 4.38
+     - 89.7
+     - 0.090
+     - 0.979
+     - 1.47
+   * - ss_cold
+     - 50 uA
+     - 109.0
+     - 114.0
+     - 4.37
+     - 92.0
+     - 0.087
+     - 0.970
+     - 1.51
+   * - ff_cold
+     - 5 uA
+     - 100.7
+     - 102.5
+     - 1.73
+     - 93.2
+     - 0.101
+     - 0.960
+     - 1.58
+   * - ff_cold
+     - 50 uA
+     - 104.2
+     - 106.2
+     - 1.86
+     - 96.2
+     - 0.094
+     - 0.937
+     - 1.64
+   * - ff_hot_low
+     - 5 uA
+     - 146.7
+     - 149.0
+     - 1.52
+     - 122.8
+     - 0.230
+     - 0.979
+     - 2.23
+   * - ff_hot_low
+     - 50 uA
+     - 151.6
+     - 154.0
+     - 1.58
+     - 127.0
+     - 0.226
+     - 0.973
+     - 2.30
+
+The model reads 1.5 to 4.4% low at every point. What it leaves out is
+written in ``doc/model.rst``: the offset loop's OTA and low-pass, the noise
+of the bias mirrors, and flicker noise of the rppd resistors. The whole-band
+sigma sits below the in-band input noise because the input-referred density
+rises above the chain's bandwidth, where the output no longer sees it.
+
+The sources at 5 uA, each integrated alone from 1 to 500 MHz and referred
+to the input (nA rms; they add in quadrature to the model's figure):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - tt, 5 uA
+     - ss_hot, 5 uA
+     - ss_cold, 5 uA
+     - ff_cold, 5 uA
+     - ff_hot_low, 5 uA
+   * - main array
+     - 47.2
+     - 57.6
+     - 43.9
+     - 42.5
+     - 55.9
+   * - main devices
+     - 59.0
+     - 81.3
+     - 52.2
+     - 48.5
+     - 76.6
+   * - replica array
+     - 48.4
+     - 57.9
+     - 44.2
+     - 44.0
+     - 58.9
+   * - replica devices
+     - 59.1
+     - 83.3
+     - 53.8
+     - 46.4
+     - 74.8
+   * - photodiode
+     - 18.5
+     - 21.3
+     - 16.3
+     - 16.3
+     - 21.3
+   * - sink
+     - 27.8
+     - 29.5
+     - 25.9
+     - 26.3
+     - 29.8
+   * - pedestal
+     - 24.4
+     - 25.4
+     - 22.7
+     - 23.4
+     - 26.1
+   * - limiting
+     - 24.8
+     - 36.4
+     - 19.4
+     - 19.6
+     - 38.0
+
+The two TIAs carry 81 to 86% of the noise power, half of it in the replica,
+whose noise enters the pseudo-differential signal directly. Their devices
+lead at the hot corners, where gm/Id falls and the limiting stages' gain
+drops (36 to 38 nA from LA1 referred back at ss_hot and ff_hot_low).
+
 Design failures
 ---------------
 
@@ -415,9 +603,9 @@ Main TIA loop rejected by its start-of-sweep phase
    about 39 at +60 deg, the doublet of the nested offset loop. The
    start-of-sweep test above read that as positive feedback, so tia_loop
    printed only a note for the main loop at tt, ss_cold and ff_cold, and
-   the row was judged on the replica alone. Taking the phase where |T| is
+   the row was judged on the replica alone. Taking the phase where ``|T|`` is
    largest did not help either, because at ff_cold and 50 uA the nested
-   loop puts a resonance of |T| = 128 at -147 deg near 2.1 MHz. The routine
+   loop puts a resonance of ``|T|`` = 128 at -147 deg near 2.1 MHz. The routine
    now reads the loop's sign one decade below its highest falling unity
    crossing. There a negative-feedback loop lags by about 90 deg for every
    20 dB per decade of fall (Bode's gain-phase relation) and an inverted
@@ -509,9 +697,9 @@ Noise integrated to 473 MHz
    The noise bench swept ``dec 40 1meg 500meg``. An ngspice noise sweep of
    that kind stops at the last decade point below the stop frequency
    (473.15 MHz) and, unlike ac, does not add the stop frequency itself, so
-   in_rms_na left out the top 27 MHz and read about 3.7% low (119.76
-   against 115.47 nA at tt and 5 uA, signoff sim of the noise bench with a
-   linear sweep). The bench now sweeps ``lin 500 1meg 500meg``, which ends
+   in_rms_na left out the top 27 MHz and read about 3.7% low (115.47 nA
+   against 119.76 nA with a linear sweep, at tt and 5 uA, signoff sim of
+   the noise bench). The bench now sweeps ``lin 500 1meg 500meg``, which ends
    on both band edges, and a test checks the sweep line. The model's own
    integral runs over exactly 1 to 500 MHz.
 
@@ -522,10 +710,9 @@ Eye fraction of the model set by the sweep's lowest point
    model holds the response flat below 1 MHz. The sum then gave an eye
    fraction of 0.893 at 50 uA against 0.927 at 5 uA at tt (signoff sim of
    the model bench). The cursors now reach eight bits either side, past the
-   longest PRBS7 run, which gives 0.962 and 0.971 for the two currents on the same netlists (the
-   bench's functions run by hand), and the droop stays with the dcoc_corner
-   row.
-
+   longest PRBS7 run, which gives 0.962 and 0.971 for the two currents
+   on the same netlists (the bench's functions run by hand), and the droop
+   stays with the dcoc_corner row.
 
 Model bench failed under the planted fault
    The first clean-clone CI run with the model met all 24 items of the
@@ -539,4 +726,6 @@ Model bench failed under the planted fault
    into the chain's response and prints each stage's -3 dB point only where
    it has one. With the fault the sensitivity at ff_hot_low becomes 29.5 uA
    pp against 1.8 uA pp at tt without it (the bench's functions run by hand
-   on the same netlists).
+   on the same netlists). In the clean-clone CI run of f48b39b the fault
+   check read 11.3 to 29.9 uA pp over the five corners, all above the 6 uA
+   pp limit, and counted the fault as caught.

@@ -129,7 +129,8 @@ Tests are in ``tests/``.
        sensitivity is 3.7 to 4.2 uA pp, not 3.5.
      - minor
      - The model takes sigma from the whole-band output noise.
-     - Not built yet: the model and its sensitivity row are pending.
+     - Row sensitivity at every corner, with both currents: 1.47 to
+       2.30 uA pp (clean-clone CI run of f48b39b, model); see R24.
    * - R12
      - ss_hot. About 80 rppd instances make the eye run the longest.
      - minor
@@ -253,7 +254,8 @@ Tests are in ``tests/``.
        point is below the 1 to 500 MHz input noise, not above it as the
        hand estimate of R11 had it, because the input-referred density
        rises above the chain's bandwidth where the output no longer sees
-       it.
+       it (tt, 5 uA: 105.2 against 117.8 nA, clean-clone CI run of
+       f48b39b, model).
      - minor
      - None needed. The sensitivity uses the whole-band sigma, the offset
        the loop cannot see and the ISI of the modelled response, and
