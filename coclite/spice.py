@@ -19,6 +19,8 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted"
                    r"|no such vector|undefined parameter|unknown subckt",
                    re.IGNORECASE)
+# a figure line whose value ngspice left empty or not a number (an unset vector, a failed meas)
+UNNUMBERED = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S*)\s*$")
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
@@ -96,11 +98,17 @@ def run(text, folder, name):
         raise SimulationError(f"{name}: ngspice ran out of time") from timeout
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.splitlines() if ERROR.search(line)]
+    bad = failures(log)
     if result.returncode != 0 or bad:
         raise SimulationError(f"{name}: ngspice failed: " + "; ".join(bad[:3] or
                               [f"exit {result.returncode}"]))
     return figures(log), log
+
+
+def failures(log):
+    """Log lines that show a failed run: an error, or a figure printed without a number."""
+    return [line for line in log.splitlines()
+            if ERROR.search(line) or (UNNUMBERED.match(line) and not FIGURE.match(line))]
 
 
 def figures(log):

@@ -65,3 +65,12 @@ def test_no_bench_defines_the_trim_code():
     for path in spice.BENCHES.glob("*"):
         text = path.read_text().lower()
         assert ".param bit" not in text and "trim_code=" not in text, path.name
+
+
+def test_clean_log_has_no_failures():
+    assert spice.failures((CASES / "ngspice_log.txt").read_text()) == []
+
+
+def test_figure_without_a_number_fails():
+    bad = spice.failures((CASES / "ngspice_log_unset.txt").read_text())
+    assert bad == ["idd_ma = ", "in_rms_na = nan"]
