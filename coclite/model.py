@@ -60,6 +60,11 @@ def channel_noise(freq, white, flicker_1hz):
     return checked("white channel noise", white) + checked("flicker noise", flicker_1hz) / freq
 
 
+def log_interp(x, xp, fp):
+    """Positive values fp on the grid xp at x, interpolated linearly in log-log."""
+    return np.exp(np.interp(np.log(x), np.log(xp), np.log(fp)))
+
+
 def integrate(freq, density, low, high):
     """Integral of density over [low, high], log-interpolated on the grid."""
     freq = checked("frequency", freq, positive=True)
@@ -68,7 +73,7 @@ def integrate(freq, density, low, high):
         raise ModelError(f"band {low:.3g} to {high:.3g} Hz is outside the grid")
     inside = (freq > low) & (freq < high)
     grid = np.concatenate(([low], freq[inside], [high]))
-    values = np.exp(np.interp(np.log(grid), np.log(freq), np.log(np.maximum(density, 1e-300))))
+    values = log_interp(grid, freq, np.maximum(density, 1e-300))
     return float(np.sum((values[1:] + values[:-1]) * np.diff(grid)) / 2)
 
 
@@ -100,9 +105,8 @@ def resample(freq, response, grid):
     response = checked("response", response)
     if grid[0] < freq[0] * (1 - 1e-9) or grid[-1] > freq[-1] * (1 + 1e-9):
         raise ModelError("the response does not cover the grid")
-    log_grid = np.log(grid)
-    magnitude = np.exp(np.interp(log_grid, np.log(freq), np.log(np.abs(response))))
-    phase = np.interp(log_grid, np.log(freq), np.unwrap(np.angle(response)))
+    magnitude = log_interp(grid, freq, np.abs(response))
+    phase = np.interp(np.log(grid), np.log(freq), np.unwrap(np.angle(response)))
     return magnitude * np.exp(1j * phase)
 
 
@@ -193,10 +197,7 @@ def pulse_cursors(freq, response, bit_time=1 / BIT_RATE, reach=8, bins=4096, spa
     response = checked("chain response", response)
     step = span / bins
     grid = np.arange(bins + 1) * step
-    log_grid = np.log(np.clip(grid, freq[0], freq[-1]))
-    magnitude = np.exp(np.interp(log_grid, np.log(freq), np.log(np.abs(response))))
-    phase = np.interp(log_grid, np.log(freq), np.unwrap(np.angle(response)))
-    sampled = magnitude * np.exp(1j * phase) * (grid <= freq[-1])
+    sampled = resample(freq, response, np.clip(grid, freq[0], freq[-1])) * (grid <= freq[-1])
     pulse = bit_time * np.sinc(grid * bit_time) * np.exp(-1j * math.pi * grid * bit_time)
     time_step = 1 / (2 * span)
     waveform = np.fft.irfft(sampled * pulse, n=2 * bins) / time_step

@@ -15,8 +15,6 @@ PEDESTAL_DIODE = "xdut.xcore.xdcoc.xmpb"
 SINK_SOURCE = "xdut.xcore.xdcoc.ns"
 PORTS = ("in", "fb", "out")
 SWEEP = "dec 20 1meg 20g"
-YIELD_TEMPS = (-40, 27, 125)
-YIELD_SUPPLIES = (1.08, 1.2, 1.32)
 YIELD_SAMPLES = 2000
 YIELD_SEED = 7
 SWING_GRID = np.linspace(0.5e-6, 10e-6, 96)
@@ -52,11 +50,6 @@ def device_lines(path, kind):
 
 def device(found, path, run):
     return {figure: need(found, f"{label(path)}_{figure}", run) for figure in DEVICE_FIGURES}
-
-
-def summed(found, paths, run):
-    values = [device(found, path, run) for path in paths]
-    return {figure: sum(value[figure] for value in values) for figure in DEVICE_FIGURES}
 
 
 def operating_point(point, code, current, tia):
@@ -216,7 +209,7 @@ def evaluate(freq, admittance, replica_probe, op, chain, temp, tia, areas):
     # A noise sweep stops short of its stop frequency, so it runs past the TIA's.
     if noise_freq[0] > freq[0] * (1 + 1e-6) or noise_freq[-1] < freq[-1]:
         raise spice.SimulationError("model_chain: the noise sweep does not cover the TIA's")
-    chain_noise = np.exp(np.interp(np.log(freq), np.log(noise_freq), np.log(noise)))
+    chain_noise = model.log_interp(freq, noise_freq, noise)
     omega = 2 * math.pi * freq
     source_admittance, source_fraction = model.photodiode(
         freq, op["photodiode_ohm"], op["photodiode_f"])
@@ -234,9 +227,8 @@ def evaluate(freq, admittance, replica_probe, op, chain, temp, tia, areas):
     main_array, main_devices = model.tia_input_noise(
         freq, main, array_ports, drain(("main_input", "main_load")), temp)
 
-    sink = {figure: op[f"{label(SINK)}_{figure}"] for figure in DEVICE_FIGURES}
-    pedestal = {figure: op[f"{label(PEDESTAL)}_{figure}"] for figure in DEVICE_FIGURES}
-    diode = {figure: op[f"{label(PEDESTAL_DIODE)}_{figure}"] for figure in DEVICE_FIGURES}
+    sink, pedestal, diode = (device(op, path, "model_op")
+                             for path in (SINK, PEDESTAL, PEDESTAL_DIODE))
     source_resistance = op["v_sink_source"] / sink["ids"]
     sink_noise = model.degenerated_sink(freq, sink["gm"], sink["gmb"], sink["sid"], sink["sfl"],
                                         source_resistance, temp)
@@ -270,8 +262,7 @@ def evaluate(freq, admittance, replica_probe, op, chain, temp, tia, areas):
     response = -zt_main * source_fraction
     for stage in stages:
         response = response * model.resample(stage_freq, stage, freq)
-    midband = float(np.exp(np.interp(math.log(model.MIDBAND), np.log(freq),
-                                     np.log(np.abs(response)))))
+    midband = float(model.log_interp(model.MIDBAND, freq, np.abs(response)))
     output = model.integrate(freq, total * np.abs(response) ** 2, *model.OUTPUT_BAND)
     sigma = math.sqrt(output) / midband
     sense_gain = abs(zt_main[0] * source_fraction[0] * stages[0][0] * stages[1][0])
@@ -333,8 +324,9 @@ def run_model(point, code):
     print(f"q_ber = {model.q_for_ber(model.BER_TARGET):.4f}")
     print(f"sensitivity_uapp = {sensitivities[worst] * 1e6:.4f}")
 
-    points = [trim_point(point, temp_c, vdd) for temp_c in YIELD_TEMPS for vdd in YIELD_SUPPLIES]
-    nominal = next(item for item in points if item.temp == 27 and item.vdd == 1.2)
+    points = [trim_point(point, temp_c, vdd) for temp_c in trim_yield.TEMPERATURES
+              for vdd in trim_yield.SUPPLIES]
+    nominal = next(item for item in points if (item.temp, item.vdd) == trim_yield.TRIM_POINT)
     table = [(code_value, trim_yield.transimpedance(nominal, code_value))
              for code_value in range(1 << trim.CODE_BITS)]
     np.savetxt(point.folder / "model_zt_code.txt", np.array(table), fmt=["%d", "%.3f"])

@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import response
+from . import model, response, results, trim, trim_yield
 from .bench import BIT_TIME, LEAD_BITS
 from .spice import ROOT, SimulationError, read_table
 
@@ -26,18 +26,24 @@ CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot_low")
 PROCESS_CORNERS = {"tt": "tt", "ss_hot": "ss", "ss_cold": "ss", "ff_cold": "ff", "ff_hot_low": "ff"}
 COLORS = dict(zip(CORNERS, ("black", "tab:blue", "tab:cyan", "tab:red", "tab:orange")))
 SUPPLIES = ("1.08", "1.2", "1.32")
-TEMPERATURES = (-40.0, 27.0, 125.0)
-ZT_TARGET_KOHM = 4.0
-ZT_WINDOW_KOHM = (3.8, 4.2)
-BER_TARGET = 1e-12
-SENSITIVITY_UAPP = 6.0
-REFERENCE_HZ = 50e6
+TEMPERATURES = trim_yield.TEMPERATURES
+ZT_TARGET_KOHM = trim.TARGET_OHM / 1e3
+BER_TARGET = model.BER_TARGET
+REFERENCE_HZ = model.MIDBAND
 FIGURE_SIZE = (6, 3.6)
 DPI = 110
 
 
 class PlotError(RuntimeError):
     """A run folder lacks a file or figure that a curve needs."""
+
+
+def spec_row(name):
+    """A row of the specification, as locked in signoff/coclite.limits.toml."""
+    found = [row for row in results.rows_of("coclite") if row["name"] == name]
+    if len(found) != 1:
+        raise PlotError(f"the specification has no single row {name}")
+    return found[0]
 
 
 # run folder access
@@ -271,12 +277,14 @@ def eyes(plt, run, out):
 
 
 def transimpedance_window(axes):
-    axes.axhspan(*ZT_WINDOW_KOHM, color="tab:green", alpha=0.08)
-    for level in ZT_WINDOW_KOHM:
+    row = spec_row("transimpedance")
+    window = (row["min"], row["max"])
+    axes.axhspan(*window, color="tab:green", alpha=0.08)
+    for level in window:
         axes.axhline(level, color="tab:green", linestyle="--", linewidth=0.8)
     axes.axhline(ZT_TARGET_KOHM, color="tab:green", linewidth=0.8)
     axes.plot([], [], "s", color="tab:green", alpha=0.3,
-              label=f"target {ZT_TARGET_KOHM:.1f}, window {ZT_WINDOW_KOHM[0]} to {ZT_WINDOW_KOHM[1]}")
+              label=f"target {ZT_TARGET_KOHM:.1f}, window {window[0]} to {window[1]}")
 
 
 def model_zt_code(plt, run, out):
@@ -353,8 +361,9 @@ def model_ber(plt, run, out):
     axes.plot(swing_ua, level, ".-", color="black", linewidth=1, markersize=4, label="tt model")
     axes.axhline(np.log10(BER_TARGET), color="tab:red", linestyle="--", linewidth=0.8,
                  label="BER 1e-12")
-    axes.axvline(SENSITIVITY_UAPP, color="tab:green", linestyle="--", linewidth=0.8,
-                 label=f"limit {SENSITIVITY_UAPP:g} uA pp")
+    limit = spec_row("sensitivity")["max"]
+    axes.axvline(limit, color="tab:green", linestyle="--", linewidth=0.8,
+                 label=f"limit {limit:g} uA pp")
     below = np.nonzero(level <= np.log10(BER_TARGET))[0]
     if below.size and below[0] > 0:
         index = below[0]
