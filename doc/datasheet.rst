@@ -34,7 +34,9 @@ Ports
    * - iin
      - input
      - photodiode anode; the photocurrent flows in, and the node sits at the
-       VGS of the TIA input device (0.48 to 0.64 V)
+       VGS of the TIA input device (0.48 to 0.64 V over the corners: the
+       model bench's operating point, extracted pair, in the run named
+       under Results)
    * - ibias
      - input
      - 50 uA reference current, driven in from vdd
@@ -52,8 +54,9 @@ Ports
        (1 GOhm assumed)
    * - outp, outn
      - output
-     - CML, about 330 mV per side into 100 fF per side; light drives outp
-       up
+     - CML, 0.5 mA into about 670 Ohm per side by design (about 330 mV),
+       into 100 fF per side; a 635 mV differential eye at tt in the run
+       named under Results; light drives outp up
 
 Operating conditions
 --------------------
@@ -133,9 +136,11 @@ gives a bit error ratio of 1e-12 at the decision point after the buffer:
 
 Left out are the offset loop's droop over long runs (it has its own row,
 dcoc_corner), the noise of the bias mirrors and of the offset loop's OTA,
-and the limiting of the later stages. At tt the figure is 1.79 uA pp at
-5 uA and 1.84 uA pp at 50 uA mean photocurrent; the worst is 2.30 uA pp at
-ff_hot_low and 50 uA, against the limit of 6 uA pp.
+and the limiting of the later stages. In the run named under Results
+(model, on the extracted pair and the schematics of the other blocks) the
+figure at tt is 1.79 uA pp at 5 uA and 1.84 uA pp at 50 uA mean
+photocurrent; the worst is 2.30 uA pp at ff_hot_low and 50 uA, against the
+limit of 6 uA pp.
 
 Curves
 ------
@@ -152,15 +157,16 @@ draws the layout from the GDS that ``make layout`` builds.
 .. figure:: noise_density.png
 
    Input-referred noise density from 1 to 500 MHz, from .noise on the
-   whole chain.
+   whole chain, extracted TIA pair.
 
 .. figure:: eye_tt.png
 
-   Eye at tt, 5 uA mean photocurrent.
+   Eye at tt, 5 uA mean photocurrent, extracted TIA pair.
 
 .. figure:: eye_worst.png
 
-   Eye at the corner and current with the lowest eye height.
+   Eye at the corner and current with the lowest eye height, extracted TIA
+   pair.
 
 .. figure:: model_zt_code.png
 

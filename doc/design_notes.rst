@@ -2,11 +2,16 @@ Design notes
 ============
 
 These notes keep the first operating points of the blocks and every design
-failure met so far, with its cause and fix. Figures come from schematic
-simulations in ngspice with the SG13G2 models. Block figures were taken on
-block testbenches with ideal stand-ins for the neighbouring blocks (the
+failure met so far, with its cause and fix. Figures come from ngspice
+with the SG13G2 models. Block figures were taken on the schematic, on block
+testbenches with ideal stand-ins for the neighbouring blocks (the
 photodiode, the next stage's load, the 25 uA bias branches), which were run
-once outside CI. Chain figures name the signoff run that made them.
+once outside CI and whose commits were not recorded. Chain figures name the
+run that made them. From commit c2d200c on, ``signoff sim`` and the signoff
+runs of ``signoff/coclite.toml`` simulate the TIA pair from its extracted
+layout, so a chain figure taken since then is on the extracted pair unless
+it says "schematic"; the figures of the earlier notes were on the
+schematic netlists.
 
 Operating points at the cold corners
 ------------------------------------
@@ -65,14 +70,18 @@ testbenches, mid code 16 unless stated).
      - saturation
 
 The TIA level is lower than the plan's 0.75 V at ss_cold. It falls to
-0.48 V at the crossing ff, 125 C, 1.08 V.
+0.48 V at ff_hot_low (ff, 125 C, 1.08 V, fast passives; the model bench's
+operating point at 5 and 50 uA in the clean-clone CI run of f48b39b,
+extracted pair).
 
 Open-loop gain of the TIA against temperature
 ---------------------------------------------
 
 The gain must fall when hot so that it cancels the rppd drift (+2.05% from
 27 to 125 C, -0.96% at -40 C). The window is 10.4 to 13.6 at 125 C and 15.9
-to 23.8 at -40 C.
+to 23.8 at -40 C. The table comes from the TIA block testbench on the
+schematic (.op and .ac), run once outside CI; its commit was not recorded.
+The model bench now prints A at every corner (tia_gain_a).
 
 .. list-table::
    :header-rows: 1
@@ -255,15 +264,19 @@ The 1 pF stretch row
 
 The stretch row bandwidth_1pf (300 MHz with a 1 pF photodiode) misses at
 four of the five corners of CI. What sets it is the TIA's own closed loop.
-At ff_hot_low on the schematic the input device gives gm = 8.21 mS and
+At ff_hot_low on the schematic (runs outside CI whose commands and commit
+were not recorded) the input device gives gm = 8.21 mS and
 gds = 0.572 mS at 1.166 mA (gm/Id 7.0), the TIA's own input capacitance is
 0.353 pF (ac with the loop opened, of which about 245 fF is the input device
 with its Miller part, 56 fF the trim switches, 30 fF the wire estimate and
 11 fF the sink), so the input node carries about 1.35 pF with the 1 pF
-photodiode. The output node has about 0.21 pF and 1.0 kOhm. The loop then
+photodiode. The output node has about 0.21 pF and 1.0 kOhm. Worked by hand
+from these values, the loop
 crosses unity near 180 MHz with the output pole near 915 MHz, so the closed
 loop is overdamped (Q about 0.45, f0 about 408 MHz) and the TIA alone gives
-264 MHz. LA1, LA2 and the buffer (0.97, 1.13 and 2.37 GHz) take about 3% of
+264 MHz (same unrecorded runs). LA1, LA2 and the buffer (0.96, 1.13 and
+2.36 GHz, the model bench's stage responses at ff_hot_low in the
+clean-clone CI run of f48b39b) take about 3% of
 that. With Zt held at 4.0 kOhm, a Q of 0.707 would give about 408 MHz, but
 it needs about twice the output resistance. Q scales as one over the root
 of the input capacitance, so the 0.5 pF loops sit 1.26 times higher in Q,
@@ -497,6 +510,17 @@ drops (36 to 38 nA from LA1 referred back at ss_hot and ff_hot_low).
 Design failures
 ---------------
 
+Each note keeps the figures of the run that met the failure and of the run
+after its fix, as they were then, so they describe the design of that time
+and not the tree as it stands. The notes from "TIA trim switches too weak
+at ss_cold" to "Buffer offset with small loads", and "Offset-loop OTA gain
+and sink cut-off when hot" and "Bias cascode loop with a second operating
+point", come from block testbenches on the schematic, run once outside CI.
+The notes from "Offset-loop bench with the TIA loops left open" to "Main
+TIA loop rejected by its start-of-sweep phase" come from signoff runs of
+the chain on the schematic netlists. The commits of those runs were not
+recorded. Later notes name their run.
+
 TIA trim switches too weak at ss_cold
    The first binary switch sizes (an 8 um PMOS on the MSB branch) reached
    only 1/7.9 of their branch at ss, -40 C, 1.08 V. At a 0.64 V level the
@@ -537,8 +561,10 @@ Limiting-stage gain of 3.5 is out of reach at 1.2 GHz
    cap_cmim at 0.8 Cgd raised LA1's bandwidth by 14% but cut LA2's by 13%,
    and a 270 mV drop gave 3.08 at 1.25 GHz. The stages stay at a gain of
    2.6 at tt on the block testbench (2.0 at the hot crossings). In the
-   chain, with the real drive and load, LA1 and LA2 give 3.27 and 3.17 at
-   tt and 2.56 and 2.46 at ff, 125 C, 1.08 V with fast passives.
+   chain's loading (LA2 and the buffer after LA1, driven at the TIA
+   outputs' level), LA1 and LA2 give 3.21 and 3.23 at
+   tt and 2.46 and 2.46 at ff_hot_low (low-frequency gains from the model
+   bench's stage responses in the clean-clone CI run of f48b39b).
 
 Tail mirror error in weak inversion
    With the LA tails at l = 0.5 um the two stages ran at 0.38 and 0.47 mA,
@@ -552,15 +578,17 @@ Buffer offset with small loads
    48 um pair.
 
 Offset-loop bench with the TIA loops left open
-   The first chain run of the dcoc_loop bench gave margins of -128 to
-   -6 deg and no figure at ss_hot. The bench wired the blocks itself from a
-   copy of the top-level wiring that brought out_m and fb_m out as separate
-   nets for the TIA loop bench, and it never joined them. Both TIAs ran
-   open loop, which raised the gain from the sink to the LA2 output about
-   forty times. The bench now joins out to fb of both TIAs with 0 V
-   sources, and the margins are 66 to 84 deg. The copy has since gone: the
-   wiring is kept once in ip/coclite_core.spice, whose ports include the
-   loop nets, and coclite_rx and both loop benches instantiate it.
+   The first chain run of the dcoc_loop bench gave margins of -128 to -6 deg
+   and no figure at ss_hot. The bench wired the blocks itself from a copy of
+   the top-level wiring that brought out_m and fb_m out as separate nets for
+   the TIA loop bench, and it never joined them. Both TIAs ran open loop,
+   which raised the gain from the sink to the LA2 output about forty times.
+   The bench now joins out to fb of both TIAs with 0 V sources, and the
+   margins were 66 to 84 deg on the schematic (65.4 to 84.0 deg on the
+   extracted pair in the clean-clone CI run of f48b39b). The copy has since
+   gone: the wiring is kept once in ip/coclite_core.spice, whose ports
+   include the loop nets, and coclite_rx and both loop benches instantiate
+   it.
 
 Eye height at ss_hot
    The first chain run gave 255 mV of eye height at ss_hot against the
@@ -602,27 +630,27 @@ Main TIA loop rejected by its start-of-sweep phase
    With the offset loop closed, the main TIA's return ratio at 1 MHz is
    about 39 at +60 deg, the doublet of the nested offset loop. The
    start-of-sweep test above read that as positive feedback, so tia_loop
-   printed only a note for the main loop at tt, ss_cold and ff_cold, and
-   the row was judged on the replica alone. Taking the phase where ``|T|`` is
-   largest did not help either, because at ff_cold and 50 uA the nested
-   loop puts a resonance of ``|T|`` = 128 at -147 deg near 2.1 MHz. The routine
+   printed only a note for the main loop at tt, ss_cold and ff_cold, and the
+   row was judged on the replica alone. Taking the phase where ``|T|`` is
+   largest did not help either, because at ff_cold and 50 uA the nested loop
+   puts a resonance of ``|T|`` = 128 at -147 deg near 2.1 MHz. The routine
    now reads the loop's sign one decade below its highest falling unity
    crossing. There a negative-feedback loop lags by about 90 deg for every
-   20 dB per decade of fall (Bode's gain-phase relation) and an inverted
-   one sits 180 deg away, so a phase more than 90 deg from that estimate is
-   positive feedback. In every bench run the phase there was within 5 deg
-   of the estimate. tia_loop prints pm_main_deg, pm_replica_deg and pm_deg
-   (the worse). With the extracted pair the main loop gives 68.2 to
-   74.9 deg and the replica 65.0 to 71.0 deg over the five corners of CI
-   (clean-clone CI run). A loop without a falling unity crossing fails the
-   bench. A positive-feedback loop is read on the branch 180 deg behind the
-   estimate, so it prints a negative margin that fails the row. The main loop
-   measures 76 to 81 deg on the schematic and the replica, 73 to 79 deg, is
-   the worse one at every locked corner, so the row's figures did not
-   move. The method has one limit: a loop whose phase has already turned
-   more than 90 deg away from the slope estimate a decade below its
-   crossing (a large delay, for example) is judged positive feedback and
-   fails, which errs on the safe side (tests/test_response.py).
+   20 dB per decade of fall (Bode's gain-phase relation) and an inverted one
+   sits 180 deg away, so a phase more than 90 deg from that estimate is
+   positive feedback. In every bench run the phase there was within 5 deg of
+   the estimate. tia_loop prints pm_main_deg, pm_replica_deg and pm_deg (the
+   worse). With the extracted pair the main loop gives 68.2 to 74.9 deg and
+   the replica 65.0 to 71.0 deg over the five corners of CI (clean-clone CI
+   run of f48b39b). A loop without a falling unity crossing fails the bench.
+   A positive-feedback loop is read on the branch 180 deg behind the
+   estimate, so it prints a negative margin that fails the row. The main
+   loop measured 76 to 81 deg on the schematic and the replica, 73 to 79
+   deg, was the worse one at every locked corner, so the row's figures did
+   not move. The method has one limit: a loop whose phase has already turned
+   more than 90 deg away from the slope estimate a decade below its crossing
+   (a large delay, for example) is judged positive feedback and fails, which
+   errs on the safe side (tests/test_response.py).
 
 Eye height at the fast, hot, low-supply crossing
    The whole chain at ff, 125 C, 1.08 V with fast passives gave 261 mV of
@@ -631,21 +659,23 @@ Eye height at the fast, hot, low-supply crossing
    gain, and every stage loses gain at that point: the tails carry fixed
    currents while the fast rppd lowers each load drop, and gm/Id falls to
    about 11 when hot (16 at ss_cold). The chain gave 28.0 kOhm from iin to
-   the output there against 58.8 kOhm at tt (stage gains from .op and .ac
-   at 50 MHz on the schematic, run by hand outside CI). More LA gain was
-   tried first
-   and rejected. LA loads, currents or widths that brought the eye to
+   the output there against 58.8 kOhm at tt (stage gains from .op and .ac at
+   50 MHz on the schematic, run by hand outside CI). More LA gain was tried
+   first and rejected. LA loads, currents or widths that brought the eye to
    369 mV also raised the gain at the cold corners, and the offset-loop
    margin at ff, -40 C, 1.32 V with slow passives fell to 58.78 deg against
-   the 60 deg limit. The buffer takes the extra gain instead, because it
-   sits after the loop's sense point. Its loads went from 4 um x 4 um
-   (277 Ohm) to 4 um x 10 um (666 Ohm), its tail from 1.1 to 0.5 mA and its
-   pair from 32 um to 48 um, so each side still swings about 0.33 V and the
-   buffer gains 1.70 at the crossing (1.12 before). The eye there became
-   373 mV on the schematic (signoff sim on the crossing configuration,
-   outside CI), the supply current at tt fell from 4.41 to 3.84 mA, and the buffer's own bandwidth fell from about 4.7 to 1.9 GHz,
-   which costs the chain about 8% (worst 360 MHz at ss_hot). The crossing
-   stays in CI as the corner ff_hot_low.
+   the 60 deg limit (schematic, outside CI; the run was not recorded). The
+   buffer takes the extra gain instead, because it sits after the loop's
+   sense point. Its loads went from 4 um x 4 um (277 Ohm) to 4 um x 10 um
+   (666 Ohm), its tail from 1.1 to 0.5 mA and its pair from 32 um to 48 um,
+   so each side still swings about 0.33 V and the buffer gains 1.70 at the
+   crossing (1.12 before). The eye there became 373 mV on the schematic
+   (signoff sim on the crossing configuration, outside CI), the supply
+   current at tt fell from 4.41 to 3.84 mA (current bench, schematic, commit
+   not recorded), and the buffer's own bandwidth fell from about 4.7 to 1.9
+   GHz (schematic, run not recorded), which costs the chain about 8% (worst
+   360 MHz at ss_hot, ac bench, schematic, commit not recorded). The
+   crossing stays in CI as the corner ff_hot_low.
 
 LA1 tail at ss_cold
    The LA1 pair at 40 um / 0.2 um left 131 mV across its tail at ss_cold,
@@ -680,26 +710,27 @@ Planted fault lost its catch when the loop bench grew strict
    The planted fault swapped_dcoc_sense was judged on dcoc_phase_margin.
    Once the loop benches failed (non-zero exit) on a loop without a figure,
    signoff counted the patched runs as errors, not as a row that went from
-   pass to fail, and the fault check failed (first clean-clone CI run of
-   the extracted chain). With the sense inputs swapped, the operating point
+   pass to fail, and the fault check failed (first clean-clone CI run of the
+   extracted chain). With the sense inputs swapped, the operating point
    rails the integrator at vss (0.03 mV at tt, 5 uA), the sink is off and
    the return ratio stays below 0.03 at every frequency, so there is no
    crossing to judge. The offset bench sees the slip directly: the
    integrator sits 0.03 to 0.64 mV from vss against the 50 mV of
    integrator_headroom, and the input offset reads 8.8 to 5.2e5 uA (signoff
-   sim of the offset bench at tt on a patched copy). The fault is now
-   judged on integrator_headroom. A loop whose sign is positive at its
-   crossing is read as a negative margin, so it fails its row with a value.
-   dcoc_loop still fails the bench when an unstable loop's acquisition does
-   not settle, because every figure it prints must be measured.
+   sim of the offset bench at tt on a patched copy, extracted pair). The
+   fault is now judged on integrator_headroom. A loop whose sign is positive
+   at its crossing is read as a negative margin, so it fails its row with a
+   value. dcoc_loop still fails the bench when an unstable loop's
+   acquisition does not settle, because every figure it prints must be
+   measured.
 
 Noise integrated to 473 MHz
    The noise bench swept ``dec 40 1meg 500meg``. An ngspice noise sweep of
-   that kind stops at the last decade point below the stop frequency
-   (473.15 MHz) and, unlike ac, does not add the stop frequency itself, so
-   in_rms_na left out the top 27 MHz and read about 3.7% low (115.47 nA
-   against 119.76 nA with a linear sweep, at tt and 5 uA, signoff sim of
-   the noise bench). The bench now sweeps ``lin 500 1meg 500meg``, which ends
+   that kind stops at the last decade point below the stop frequency (473.15
+   MHz) and, unlike ac, does not add the stop frequency itself, so in_rms_na
+   left out the top 27 MHz and read about 3.7% low (115.47 nA against 119.76
+   nA with a linear sweep, at tt and 5 uA, signoff sim of the noise bench,
+   extracted pair). The bench now sweeps ``lin 500 1meg 500meg``, which ends
    on both band edges, and a test checks the sweep line. The model's own
    integral runs over exactly 1 to 500 MHz.
 
@@ -715,17 +746,19 @@ Eye fraction of the model set by the sweep's lowest point
    stays with the dcoc_corner row.
 
 Model bench failed under the planted fault
-   The first clean-clone CI run with the model met all 24 items of the
-   specification, but the planted fault short_la_loads was counted as an
-   error, not a catch: at ff_hot_low the model bench exited with "stage has
-   no -3 dB point inside the sweep". With 1 um loads a limiting stage has a
-   gain near 0.35, and above its pole the gate-drain capacitance carries the
-   input straight across, so the response flattens near 0.24 and never falls
-   to 0.707 of its low-frequency gain. The model had fitted one pole to each
-   stage. It now multiplies the measured stage responses (swept to 200 GHz)
-   into the chain's response and prints each stage's -3 dB point only where
-   it has one. With the fault the sensitivity at ff_hot_low becomes 29.5 uA
-   pp against 1.8 uA pp at tt without it (the bench's functions run by hand
-   on the same netlists). In the clean-clone CI run of f48b39b the fault
-   check read 11.3 to 29.9 uA pp over the five corners, all above the 6 uA
-   pp limit, and counted the fault as caught.
+   The first clean-clone CI run with the model (before commit d603a93; its
+   exact commit was not recorded) met all 24 items of the specification, but
+   the planted fault short_la_loads was counted as an error, not a catch: at
+   ff_hot_low the model bench exited with "stage has no -3 dB point inside
+   the sweep". With 1 um loads (the model bench's stage responses at
+   ff_hot_low on a patched copy, extracted pair, run by hand) a limiting
+   stage has a gain near 0.35, and above its pole the gate-drain capacitance
+   carries the input straight across, so the response flattens near 0.24 and
+   never falls to 0.707 of its low-frequency gain. The model had fitted one
+   pole to each stage. It now multiplies the measured stage responses (swept
+   to 200 GHz) into the chain's response and prints each stage's -3 dB point
+   only where it has one. With the fault the sensitivity at ff_hot_low
+   becomes 29.5 uA pp against 1.8 uA pp at tt without it (the bench's
+   functions run by hand on the same netlists). In the clean-clone CI run of
+   f48b39b the fault check read 11.3 to 29.9 uA pp over the five corners,
+   all above the 6 uA pp limit, and counted the fault as caught.

@@ -15,7 +15,10 @@ specification would fail, minor where a budget or a target would.
 
 Chain figures come from ``signoff run signoff/coclite.toml``, with the TIA
 pair extracted from its layout since R20 and on the schematic netlists
-before. Block figures come from block testbenches run once outside CI.
+before. Block figures come from block testbenches on the schematic run once
+outside CI. The commits of the runs behind R1 to R18 were not recorded;
+later entries name their run, most often the clean-clone CI run of
+f48b39b.
 Every "covered by" entry names a run or test that exists in this tree.
 Tests are in ``tests/``.
 
@@ -64,7 +67,8 @@ Tests are in ``tests/``.
        exit) when the loop has no falling unity crossing or no corner is
        found, and it runs acquisition transients from test = 1 and from
        the integrator near vdd. With the present wiring the operating point
-       of the swapped loop rails the integrator at vss (0.03 mV at tt), so
+       of the swapped loop rails the integrator at vss (0.03 mV at tt,
+       signoff sim of the offset bench on a patched copy, extracted pair), so
        the loop has no gain and the offset bench shows the slip.
      - Rows integrator_headroom (the planted fault swapped_dcoc_sense is
        judged on it), offset, dcoc_phase_margin, dcoc_corner and
@@ -113,10 +117,10 @@ Tests are in ``tests/``.
      - tt. With about 140 fF on the TIA output the loop was expected to have
        Q near 1.1 and 47 to 50 deg of margin.
      - minor
-     - The case did not hold in simulation. The input pole dominates, and
-       without a feedback capacitor the margin is 77 to 84 deg at every
-       corner and code. A 20 fF capacitor cut the TIA bandwidth to 378 MHz,
-       so it is left out.
+     - The case did not hold in simulation (TIA block testbench). The
+       input pole dominates, and without a feedback capacitor the margin
+       was 77 to 84 deg at every corner and code. A 20 fF capacitor cut
+       the TIA bandwidth to 378 MHz, so it is left out.
      - Rows tia_phase_margin and bandwidth at every corner.
    * - R10
      - ss_hot. The off branches of both arrays hang on the inputs as RC
@@ -164,7 +168,7 @@ Tests are in ``tests/``.
        300 mV eye height.
      - serious
      - The case held in simulation (255 mV at ss_hot). The LA loads were
-       raised to 1.35 kOhm, which gave 368 mV. The buffer gain of R21 adds
+       raised to 1.35 kOhm, which gave 369 mV. The buffer gain of R21 adds
        to it.
      - Rows eye_height, eye_height_ambient and eye_height_mismatch (10
        samples at tt) at ss_hot.
@@ -196,8 +200,9 @@ Tests are in ``tests/``.
      - The dcoc figures were taken with a 49 kOhm chain stand-in. At the
        real chain gain the corner could fall under the 20 kHz target.
      - minor
-     - Measured in the chain: corner 40 to 232 kHz, margin 66 to 84 deg,
-       acquisition at most 102 us.
+     - Measured in the chain: corner 38 to 232 kHz, margin 65.4 to
+       84.0 deg, acquisition at most 101.7 us (clean-clone CI run of
+       f48b39b, extracted pair).
      - Rows dcoc_corner, dcoc_phase_margin and dcoc_acquisition.
    * - R20
      - tt, ss_cold and ff_cold with the offset loop closed. The main TIA's
@@ -209,8 +214,10 @@ Tests are in ``tests/``.
      - The loop's sign is read one decade below its highest falling unity
        crossing against Bode's gain-phase estimate, both margins are printed
        every run, and a loop with no figure fails the bench. The main loop
-       measures 76 to 81 deg on the schematic and 68 to 75 deg on the
-       extracted pair, above the replica (65 to 71 deg).
+       measured 76 to 81 deg on the schematic (signoff runs before commit
+       c2d200c, commit not recorded) and measures 68.2 to 74.9 deg on the
+       extracted pair, above the replica (65.0 to 71.0 deg; clean-clone CI
+       run of f48b39b).
      - Row tia_phase_margin at every corner; ``tests/test_response.py``
        (doublet and resonance ahead of a clean crossing, positive feedback,
        no crossing, main and replica each the worse one) and
@@ -221,12 +228,13 @@ Tests are in ``tests/``.
        stage loses gain to the fast rppd and the hot gm/Id, and the eye
        height is 261 mV.
      - serious
-     - The case held on the whole chain (run outside CI). More LA gain
-       would cut the offset-loop margin at ff, -40 C, 1.32 V with slow
-       passives (58.78 deg), so the buffer, which sits after the loop's
-       sense point, takes a gain of 1.7 on 666 Ohm loads at 0.5 mA. The
-       crossing is kept as the corner ff_hot_low, where the eye height is
-       363.0 mV on the extracted pair (clean-clone CI run).
+     - The case held on the whole chain (schematic, run outside CI and not
+       recorded). More LA gain would cut the offset-loop margin at ff,
+       -40 C, 1.32 V with slow passives (58.78 deg, same kind of run), so
+       the buffer, which sits after the loop's sense point, takes a gain of
+       1.7 on 666 Ohm loads at 0.5 mA (design notes). The crossing is kept
+       as the corner ff_hot_low, where the eye height is 363.0 mV on the
+       extracted pair (clean-clone CI run of f48b39b).
      - Every row at the corner ff_hot_low, eye_height and
        eye_height_ambient in particular; the four crossings in the design
        notes.
@@ -265,9 +273,11 @@ Tests are in ``tests/``.
        1 um long) fails it.
    * - R25
      - ff_hot_low and ss_hot with a 1 pF photodiode. The TIA is overdamped
-       there (Q about 0.45) and gives 264 MHz on its own; more gain or a
-       cascode raises Q at 0.5 pF and -40 C until the TIA margin falls to
-       51.6 deg on the schematic.
+       there (Q about 0.45, worked by hand from the operating point in the
+       design notes) and gives 264 MHz on its own (schematic, run not
+       recorded); more gain or a cascode raises Q at 0.5 pF and -40 C until
+       the TIA margin falls to 51.6 deg (tia_loop by signoff sim on the
+       schematic configuration of the attempts, outside CI).
      - minor (stretch)
      - None within this architecture at 1.2 V. Three attempts are in the
        design notes, the best 295.5 MHz at a margin the drawn pair would

@@ -161,7 +161,8 @@ height. The half eye must hold Q sigma plus the offset, so
 and the BER at a swing :math:`I_{pp}` is
 :math:`\tfrac12\mathrm{erfc}((\eta I_{pp}/2 - I_{os})/(\sigma\sqrt2))`. The
 offset loop's slow droop over long runs is left out, because its corner
-(below 250 kHz) has its own row. The limiting of the later stages is also
+(at most 232 kHz in the clean-clone CI run of f48b39b, extracted pair) has
+its own row, dcoc_corner. The limiting of the later stages is also
 left out: the model is linear up to the decision.
 
 Trim yield

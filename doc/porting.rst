@@ -43,9 +43,11 @@ table lists each change and the reason for it.
        2016), sections 2 to 5, places one, and the plan expected the loop
        to peak without it. In simulation the input pole (photodiode and
        input device through the array) dominates instead, so the loop has
-       73 to 81 deg of margin bare on the schematic (65 to 75 deg with the
-       extracted pair in the clean-clone CI run), and a 20 fF cap_cmim only
-       overdamped it (93 deg, block testbench) and cost bandwidth.
+       73 to 81 deg of margin bare on the schematic (signoff runs before
+       the pair was drawn, commit not recorded; 65.0 to 74.9 deg with the
+       extracted pair in the clean-clone CI run of f48b39b), and a 20 fF
+       cap_cmim only overdamped it (93 deg, TIA block testbench on the
+       schematic) and cost bandwidth.
    * - Limiting stages with diode loads and a gain of 2 each (section 3.4,
        equation 3.6, Table 3.3)
      - Two resistive-load (rppd, 1.35 kOhm) NMOS differential stages with a

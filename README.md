@@ -79,7 +79,9 @@ and in the trim and the eye. tia_match is the row of the drawn pair's own
 configuration. Stretch rows gate nothing. The stretch row bandwidth_1pf
 (300 MHz with a 1 pF photodiode) is unmet at four of the five corners, down
 to 249.5 MHz at ff_hot_low; it stays in `signoff/pending`, and the three
-attempts to meet it are in `doc/design_notes.rst`. The model rows come from the model
+attempts to meet it are in `doc/design_notes.rst`. The programmable
+1.25 Gb/s rate that the specification names as later work is not built and
+is not part of this specification's rows. The model rows come from the model
 of noise and errors (`doc/model.rst`), whose block runs use the same
 netlists as the chain benches. The planted fault swapped_dcoc_sense (the
 offset loop's sense inputs swapped) is caught by integrator_headroom, and
@@ -150,12 +152,12 @@ needs matplotlib from PyPI, which CI does not install.
 | Port | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| iin | input | photodiode anode, photocurrent flows in, sits at about VGS of the TIA input device (0.48 to 0.64 V) |
+| iin | input | photodiode anode, photocurrent flows in, sits at about VGS of the TIA input device (0.48 to 0.64 V over the corners: the model bench's operating point, extracted pair, in the run named above) |
 | ibias | input | 50 uA reference driven in from vdd by the bench |
 | trim0 to trim4 | input | feedback array code, trim4 the MSB, a 1 adds a branch and lowers Rf |
 | test | input | 1 turns the offset loop off and puts the TIA outputs on atestp and atestn |
 | atestp, atestn | output | main and replica TIA outputs for the production trim voltmeter |
-| outp, outn | output | CML, about 330 mV per side, light drives outp high |
+| outp, outn | output | CML, 0.5 mA into about 670 Ohm per side by design (about 330 mV), a 635 mV differential eye at tt in the run named above; light drives outp high |
 
 ## Datasheet plots
 
