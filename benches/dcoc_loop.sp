@@ -1,7 +1,7 @@
 Coclite offset loop: return ratio, low corner and acquisition
 .include fixture.spice
 .include ../ip/coclite_core.spice
-XCORE iin out_m fb_m out_r fb_r senp senn la2p la2n ibias trim0 trim1 trim2 trim3 trim4 test atestp atestn outp outn vdd 0 coclite_core
+XCORE iin out_m fb_m out_r fb_r senp senn la2p la2n ibias trim0 trim1 trim2 trim3 trim4 test rate atestp atestn outp outn vdd 0 coclite_core
 .param vinj=0 iph_ac=0 test_start=0 high_start=0 release=2u
 .csparam release_s={release}
 Iph 0 pd dc {iavg} ac {iph_ac}

@@ -1,9 +1,12 @@
 * bench sources and loads around the receiver
-.param iavg=5u cpd=0.5p
+.param iavg=5u cpd=0.5p rate=0
 
 * supply and reference
 Vsup vdd 0 {vdd}
 Iref vdd ibias 50u
+
+* rate pin, 1 for 1.25 Gb/s
+Vrate rate 0 {vdd*rate}
 
 * trim code, set by the production trim
 Vtrim0 trim0 0 {vdd*bit0}

@@ -1,7 +1,8 @@
 Coclite model: limiting stages and buffer alone, each loaded by the next
-.param v_cm=0.55 iavg=0
+.param v_cm=0.55 iavg=0 rate=0
 
 Vsup vdd 0 {vdd}
+Vrate rate 0 {vdd*rate}
 Ibias_la1 vdd ibn_la1 25u
 Ibias_la2 vdd ibn_la2 25u
 Ibias_buf vdd ibn_buf 25u
@@ -10,9 +11,9 @@ Ibias_buf vdd ibn_buf 25u
 Vcm cm 0 {v_cm}
 Vdrive inp cm dc 0 ac 1
 
-XLA1 inp cm la1p la1n ibn_la1 vdd 0 la_stage
-XLA2 la1p la1n la2p la2n ibn_la2 vdd 0 la_stage
-XBUF la2p la2n outp outn ibn_buf vdd 0 cml_buffer
+XLA1 inp cm la1p la1n ibn_la1 rate vdd 0 la_stage
+XLA2 la1p la1n la2p la2n ibn_la2 rate vdd 0 la_stage
+XBUF la2p la2n outp outn ibn_buf rate vdd 0 cml_buffer
 
 * estimated wire loads as in coclite_core, CDR inputs
 Cw_la1p la1p 0 10f

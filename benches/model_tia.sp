@@ -1,7 +1,7 @@
 Coclite model: admittances of the main TIA in place, its ports held at the operating point
 .include fixture.spice
 .include ../ip/coclite_core.spice
-XCORE iin out_m fb_m out_r fb_r senp senn la2p la2n ibias trim0 trim1 trim2 trim3 trim4 test atestp atestn outp outn vdd 0 coclite_core
+XCORE iin out_m fb_m out_r fb_r senp senn la2p la2n ibias trim0 trim1 trim2 trim3 trim4 test rate atestp atestn outp outn vdd 0 coclite_core
 .param v_in=0.55 v_out=0.55 drive_in=0 drive_fb=0 drive_out=0
 Vtest test 0 0
 Iph 0 pd dc {iavg}

@@ -1,7 +1,7 @@
 Coclite TIA loops, Tian probes between out and fb of both TIAs
 .include fixture.spice
 .include ../ip/coclite_core.spice
-XCORE iin out_m fb_m out_r fb_r senp senn la2p la2n ibias trim0 trim1 trim2 trim3 trim4 test atestp atestn outp outn vdd 0 coclite_core
+XCORE iin out_m fb_m out_r fb_r senp senn la2p la2n ibias trim0 trim1 trim2 trim3 trim4 test rate atestp atestn outp outn vdd 0 coclite_core
 .param vm=0 im=0 vr=0 ir=0
 Vtest test 0 0
 Iph 0 pd dc {iavg}

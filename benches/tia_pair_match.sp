@@ -1,8 +1,9 @@
 Coclite TIA pair alone, main-to-replica match of the DC transimpedance
-.param itest=0
+.param itest=0 rate=0
 
 Vsup vdd 0 {vdd}
 Vtest test 0 0
+Vrate rate 0 {vdd*rate}
 
 * the 25 uA branch that the bias block sinks from the load bias
 Ibias ibp 0 25u
@@ -25,7 +26,7 @@ Cpd pd 0 0.5p
 Ireplica 0 xdut.in_r dc {itest}
 
 * loops closed as in coclite_rx
-XDUT iin out_m out_m out_r out_r trim0 trim1 trim2 trim3 trim4 test atestp atestn ibp vdd 0 tia_pair
+XDUT iin out_m out_m out_r out_r ref trim0 trim1 trim2 trim3 trim4 test rate atestp atestn ibp vdd 0 tia_pair
 
 * LA1's input, 70 fF a side (la_stage alone at tt, 100 MHz)
 Cla_m out_m 0 70f

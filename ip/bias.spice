@@ -1,6 +1,6 @@
 * bias: 50 uA reference split into 25 uA branches
 
-.subckt bias ibias ibp_tia ibn_la1 ibn_la2 ibn_buf ibn_dcoc ibp_dcoc vdd vss
+.subckt bias ibias rate ibp_tia ibn_la1 ibn_la2 ibn_buf ibn_dcoc ibp_dcoc vdd vss
 
 * reference input
 * The cascode gates hang on ibias and the bottom gates sit one resistor drop

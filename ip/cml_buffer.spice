@@ -1,5 +1,5 @@
 * Coclite CML output buffer
-.subckt cml_buffer inp inn outp outn ibn vdd vss
+.subckt cml_buffer inp inn outp outn ibn rate vdd vss
 
 * loads
 XR1 vdd outn vss rppd w=4u l=10u b=0    $ about 670 Ohm, so 0.5 mA swings about 0.33 V per side and the buffer adds gain outside the offset loop (1.7 at ff, 125 C, 1.08 V)

@@ -1,5 +1,5 @@
 * Coclite limiting stage, used as LA1 and LA2
-.subckt la_stage inp inn outp outn ibn vdd vss
+.subckt la_stage inp inn outp outn ibn rate vdd vss
 
 * loads
 XR1 vdd outn vss rppd w=2u l=10u b=0    $ about 1.33 kOhm, a 0.24 V drop for gain; more gain here would cut the offset-loop margin at ff, -40 C, 1.32 V

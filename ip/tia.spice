@@ -1,6 +1,6 @@
 * Common-source TIA with a trimmed rppd feedback array
 
-.subckt tia in out fb trim0 trim1 trim2 trim3 trim4 pbias vdd vss
+.subckt tia in out fb trim0 trim1 trim2 trim3 trim4 rate pbias vdd vss
 
 * amplifier
 XMN out in vss vss sg13_lv_nmos w=40u l=0.2u ng=10  ; 1.2 mA near 0.2 V overdrive, L=0.2u gives A near 16

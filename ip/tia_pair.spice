@@ -1,15 +1,19 @@
 * Main and replica TIA with their shared bias and test access
 
-.subckt tia_pair iin out_m fb_m out_r fb_r trim0 trim1 trim2 trim3 trim4 test atestp atestn ibp vdd vss
+.subckt tia_pair iin out_m fb_m out_r fb_r ref trim0 trim1 trim2 trim3 trim4 test rate atestp atestn ibp vdd vss
 
 * load bias
 XMD ibp ibp vdd vdd sg13_lv_pmos w=3.33u l=0.5u ng=1  ; 25 uA, 1/48 of each load
 XCB ibp vdd cap_cmim w=25.8u l=25.8u  ; 1 pF, keeps out_m from moving both loads through pbias
 
 * main and replica
-XMAIN iin out_m fb_m trim0 trim1 trim2 trim3 trim4 ibp vdd vss tia
-XREPLICA in_r out_r fb_r trim0 trim1 trim2 trim3 trim4 ibp vdd vss tia
+XMAIN iin out_m fb_m trim0 trim1 trim2 trim3 trim4 rate ibp vdd vss tia
+XREPLICA in_r out_r fb_r trim0 trim1 trim2 trim3 trim4 rate ibp vdd vss tia
 XCR in_r vss cap_cmim w=18.2u l=18.2u  ; 0.5 pF, stands in for the photodiode
+
+* replica low-pass to LA1
+XRF out_r ref vss rppd w=0.5u l=157u b=0  ; 80 kOhm
+XCF ref vss cap_cmim w=36.5u l=36.5u  ; 2 pF, about 1 MHz with the resistor
 
 * test access
 XMTN test_b test vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; minimum, static gates only
