@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest signoff eye stimulus plots clean layout layout-plot crossings results
+.PHONY: test pytest signoff eye model sim stimulus plots clean layout layout-plot crossings results
 
 # the project's test command: unit tests, then sign-off of every configuration
 test: pytest layout signoff
@@ -26,9 +26,22 @@ crossings: layout | build
 results:
 	$(PYTHON) -m coclite.results
 
-# typical eye of the whole chain
-eye:
-	signoff sim signoff/coclite.toml eye --corner tt
+# typical eye of the whole chain at 5 uA, on the extracted pair
+eye: layout
+	signoff sim signoff/coclite.toml eye --corner tt --samples 0 --at iavg=5u
+
+# the model of noise and errors at one corner
+CORNER ?= tt
+
+model: layout
+	signoff sim signoff/coclite.toml model --corner $(CORNER)
+
+# one bench at one corner while designing, e.g. make sim BENCH=ac CORNER=ss_hot VIEW=schematic
+BENCH ?= ac
+VIEW ?= layout
+
+sim: layout
+	signoff sim signoff/coclite.toml $(BENCH) --corner $(CORNER) --samples 0 $(if $(filter schematic,$(VIEW)),--schematic)
 
 stimulus:
 	$(PYTHON) -m coclite.prbs > benches/prbs7_photocurrent.spice

@@ -123,16 +123,21 @@ kit under `$PDK_ROOT` and signoff installed:
 
 | What | Command |
 |---|---|
-| typical eye of the whole chain | `make eye` |
+| typical eye of the whole chain (5 uA, tt, extracted pair) | `make eye` |
 | layout of the TIA pair | `make layout` |
+| one bench at one corner, e.g. the ac bench at ss_hot on the schematic | `make sim BENCH=ac CORNER=ss_hot VIEW=schematic` |
+| the model at one corner | `make model CORNER=tt` |
 | the tests (unit tests, the layout, then signoff on every configuration) | `make test` |
-| the model at one corner | `signoff sim signoff/coclite.toml model --corner tt` |
 | every row at the crossings too (longer than CI) | `make crossings` |
 | results tables of this file and the datasheet from the last run | `make results` |
 | datasheet plots from the last run | `make plots` |
 
-`.ci/run` installs what the tests use and runs `make test`. `make plots`
-needs matplotlib from PyPI, which CI does not install.
+Every target that simulates builds the layout of the TIA pair first,
+because the sign-off configuration simulates the pair from it.
+`requirements.txt` lists the Python packages that the project imports
+(`python3 -m pip install -r requirements.txt`).
+
+`.ci/run` installs what the tests use and runs `make test`.
 
 ## Contents
 
