@@ -129,8 +129,8 @@ kit under `$PDK_ROOT` and signoff installed:
 | the model at one corner | `make model CORNER=tt` |
 | the tests (unit tests, the layout, then signoff on every configuration) | `make test` |
 | every row at the crossings too (longer than CI) | `make crossings` |
-| results tables of this file and the datasheet from the last run | `make results` |
-| datasheet plots from the last run | `make plots` |
+| results tables of this file and the datasheet, from the last `make test` | `make results` |
+| datasheet plots, from the last `make test` | `make plots` |
 
 Every target that simulates builds the layout of the TIA pair first,
 because the sign-off configuration simulates the pair from it.
