@@ -78,4 +78,35 @@ XSN4 in trim4 branch4_0 vss sg13_lv_nmos w=4u l=0.13u ng=1  ; carries the branch
 XSP4 in trim4_b branch4_0 vdd sg13_lv_pmos w=28u l=0.13u ng=8  ; carries the branch alone at ss cold, below 1/22 of it there
 XR4_0 branch4_0 fb vss rppd w=0.5u l=55.7u b=0  ; 28.4 kOhm unit, 0.5u wide to keep the off branches light
 
+* rate inverter
+XMINR rate_b rate vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; minimum, static gates only
+XMIPR rate_b rate vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+
+* rate branch, 20 array units in parallel
+* The gate sits at the input end, whose level stays at the input device's VGS. Its PMOS
+* alone carries the branch at ss cold, so the rate 1 transimpedance spreads with it (0.94 to
+* 1.33 kOhm over the corners at code 16). Both devices hang about 30 fF on in at rate 0.
+XSNR in rate rate_0 vss sg13_lv_nmos w=6u l=0.13u ng=3
+XSPR in rate_b rate_0 vdd sg13_lv_pmos w=48u l=0.13u ng=12  ; twice this cost 6% of the rate 0 chain bandwidth
+XRR_0 rate_0 fb vss rppd w=0.5u l=55.7u b=0  ; 1.42 kOhm together
+XRR_1 rate_0 fb vss rppd w=0.5u l=55.7u b=0
+XRR_2 rate_0 fb vss rppd w=0.5u l=55.7u b=0
+XRR_3 rate_0 fb vss rppd w=0.5u l=55.7u b=0
+XRR_4 rate_0 fb vss rppd w=0.5u l=55.7u b=0
+XRR_5 rate_0 fb vss rppd w=0.5u l=55.7u b=0
+XRR_6 rate_0 fb vss rppd w=0.5u l=55.7u b=0
+XRR_7 rate_0 fb vss rppd w=0.5u l=55.7u b=0
+XRR_8 rate_0 fb vss rppd w=0.5u l=55.7u b=0
+XRR_9 rate_0 fb vss rppd w=0.5u l=55.7u b=0
+XRR_10 rate_0 fb vss rppd w=0.5u l=55.7u b=0
+XRR_11 rate_0 fb vss rppd w=0.5u l=55.7u b=0
+XRR_12 rate_0 fb vss rppd w=0.5u l=55.7u b=0
+XRR_13 rate_0 fb vss rppd w=0.5u l=55.7u b=0
+XRR_14 rate_0 fb vss rppd w=0.5u l=55.7u b=0
+XRR_15 rate_0 fb vss rppd w=0.5u l=55.7u b=0
+XRR_16 rate_0 fb vss rppd w=0.5u l=55.7u b=0
+XRR_17 rate_0 fb vss rppd w=0.5u l=55.7u b=0
+XRR_18 rate_0 fb vss rppd w=0.5u l=55.7u b=0
+XRR_19 rate_0 fb vss rppd w=0.5u l=55.7u b=0
+
 .ends tia
