@@ -13,4 +13,14 @@ XM2 outp inn tail vss sg13_lv_nmos w=48u l=0.2u ng=12
 XM3 tail ibn vss vss sg13_lv_nmos w=80u l=1u ng=20    $ 20 times the diode for 0.5 mA
 XM4 ibn ibn vss vss sg13_lv_nmos w=4u l=1u ng=1    $ takes the 25 uA branch from the bias block
 
+* rate inverter
+XMIN rate_b rate vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1    $ minimum, static gate only
+XMIP rate_b rate vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+
+* rate 1 loads, halving the load with the tail doubled
+XS3 switch_n rate_b vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+XR3 switch_n outn vss rppd w=4u l=8.2u b=0
+XS4 switch_p rate_b vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+XR4 switch_p outp vss rppd w=4u l=8.2u b=0
+
 .ends cml_buffer

@@ -13,4 +13,16 @@ XM2 outp inn tail vss sg13_lv_nmos w=40u l=0.25u ng=10
 XM3 tail ibn vss vss sg13_lv_nmos w=128u l=1u ng=16    $ 16 times the diode for 0.4 mA; 3 uA/um keeps it saturated with 0.15 V across it
 XM4 ibn ibn vss vss sg13_lv_nmos w=8u l=1u ng=1    $ takes the 25 uA branch from the bias block
 
+* rate inverter
+XMIN rate_b rate vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1    $ minimum, static gate only
+XMIP rate_b rate vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+
+* rate 1 loads
+* The switch sits at the vdd end, so at rate 0 its drain capacitance reaches the
+* output only through the rppd. Together they bring each load to about 0.45 of rate 0.
+XS3 switch_n rate_b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+XR3 switch_n outn vss rppd w=1u l=2.5u b=0
+XS4 switch_p rate_b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+XR4 switch_p outp vss rppd w=1u l=2.5u b=0
+
 .ends la_stage
