@@ -18,9 +18,13 @@ signoff: | build
 	  tail -n 1 build/signoff.$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
 
-# every row at the crossings as well as the corners; longer than CI and not part of it
+# every bench at the three crossings that the locked corners leave out, outside CI
+CROSSINGS := ss_cold_fast,ff_cold_slow,ss_hot_high
+BENCHES = $(shell $(PYTHON) -c "import tomllib; print(' '.join(b['name'] for b in tomllib.load(open('signoff/coclite.toml', 'rb'))['bench']))")
+
 crossings: layout | build
-	signoff run crossings/coclite.toml | tee build/signoff.coclite-crossings.log
+	signoff sim crossings/coclite.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 \
+	  --out build/signoff/crossings | tee build/signoff.crossings.log
 
 # results tables of the README and the datasheet from the last signoff run
 results:
