@@ -128,7 +128,7 @@ kit under `$PDK_ROOT` and signoff installed:
 | one bench at one corner, e.g. the ac bench at ss_hot on the schematic | `make sim BENCH=ac CORNER=ss_hot VIEW=schematic` |
 | the model at one corner | `make model CORNER=tt` |
 | the tests (unit tests, the layout, then signoff on every configuration) | `make test` |
-| every row at the crossings too (longer than CI) | `make crossings` |
+| every bench at the three crossings of process, supply, temperature and passives (outside CI) | `make crossings` |
 | results tables of this file and the datasheet, from the last `make test` | `make results` |
 | datasheet plots, from the last `make test` | `make plots` |
 
