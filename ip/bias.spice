@@ -25,8 +25,10 @@ XMN3C pref ibias n3 vss sg13_lv_nmos w=20u l=1u ng=4
 XMP0 pref pref vdd vdd sg13_lv_pmos w=64u l=4u ng=8
 
 * sources into the ibn pins
-XMP1 ibn_la1 pref vdd vdd sg13_lv_pmos w=64u l=4u ng=8
-XMP2 ibn_la2 pref vdd vdd sg13_lv_pmos w=64u l=4u ng=8
+* 31.25 uA for the limiting stages, for gain at ff, 125 C, 1.08 V; LA1's tail still keeps
+* 136 mV at ss, -40 C
+XMP1 ibn_la1 pref vdd vdd sg13_lv_pmos w=80u l=4u ng=10
+XMP2 ibn_la2 pref vdd vdd sg13_lv_pmos w=80u l=4u ng=10
 XMP3 ibn_buf pref vdd vdd sg13_lv_pmos w=64u l=4u ng=8
 XMP4 ibn_dcoc pref vdd vdd sg13_lv_pmos w=64u l=4u ng=8
 
@@ -35,8 +37,8 @@ XMIN rate_b rate vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMIP rate_b rate vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 * rate 1 branches, doubling LA2 and the buffer
-* LA1 keeps 25 uA at both rates, so its tail keeps its headroom at the cold corners.
-XMP5 source_la2 pref vdd vdd sg13_lv_pmos w=64u l=4u ng=8
+* LA1 keeps its current at both rates, so its tail keeps its headroom at the cold corners.
+XMP5 source_la2 pref vdd vdd sg13_lv_pmos w=80u l=4u ng=10
 XMS5 ibn_la2 rate_b source_la2 vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMP6 source_buf pref vdd vdd sg13_lv_pmos w=64u l=4u ng=8
 XMS6 ibn_buf rate_b source_buf vdd sg13_lv_pmos w=2u l=0.13u ng=1

@@ -17,8 +17,15 @@ XMT tail ibn vss vss sg13_lv_nmos w=0.5u l=2u
 
 * input pair
 * 80 um2 each for 0.6 mV sigma; long enough to keep VGS up so the pair stays saturated under its pmos diodes
-XM1 d1 senpf tail vss sg13_lv_nmos w=8u l=10u
-XM2 d2 sennf tail vss sg13_lv_nmos w=8u l=10u
+XM1 d1 senpf source1 vss sg13_lv_nmos w=8u l=10u
+XM2 d2 sennf source2 vss sg13_lv_nmos w=8u l=10u
+
+* pair degeneration
+* About 83 kOhm roughly halves the small-signal transconductance and so the crossover,
+* while the OTA's own mirror poles and its slew stay where they were. This holds the
+* margin at ff, -40 C, 1.32 V with slow passives once the limiting gain is raised.
+XRD1 source1 tail vss rppd w=0.5u l=160u b=0
+XRD2 source2 tail vss rppd w=0.5u l=160u b=0
 
 * pmos loads
 * wide, in weak inversion, so VSG stays low at ss and -40 C
