@@ -12,7 +12,7 @@ XCLN sennf vss cap_cmim w=26u l=26u
 * tail bias
 * diode wide enough to sit below 0.45 V at 25 uA
 XMNB ibn ibn vss vss sg13_lv_nmos w=16u l=2u ng=4
-* about 0.8 uA, which sets the OTA transconductance and the slew
+* about 0.8 uA, which sets the slew
 XMT tail ibn vss vss sg13_lv_nmos w=0.5u l=2u
 
 * input pair
@@ -50,7 +50,7 @@ XMN6 n6 d4 vss vss sg13_lv_nmos w=2u l=16u
 XMN6C vint d4 n6 vss sg13_lv_nmos w=48u l=4u ng=8
 
 * integrator
-* 29 pF with the OTA current sets the loop crossover near 120 kHz at tt
+* 29 pF with the degenerated pair puts the loop crossover at 70 to 110 kHz at tt
 XCI1 vint vss cap_cmim w=70u l=70u
 XCI2 vint vss cap_cmim w=70u l=70u
 XCI3 vint vss cap_cmim w=70u l=70u
