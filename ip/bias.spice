@@ -1,4 +1,4 @@
-* bias: 50 uA reference split into 25 uA branches
+* bias: 50 uA reference split into 25 uA and 31.25 uA branches
 
 .subckt bias ibias rate ibp_tia ibn_la1 ibn_la2 ibn_buf ibn_dcoc ibp_dcoc vdd vss
 
@@ -25,8 +25,8 @@ XMN3C pref ibias n3 vss sg13_lv_nmos w=20u l=1u ng=4
 XMP0 pref pref vdd vdd sg13_lv_pmos w=64u l=4u ng=8
 
 * sources into the ibn pins
-* 31.25 uA for the limiting stages, for gain at ff, 125 C, 1.08 V; LA1's tail still keeps
-* 136 mV at ss, -40 C
+* 31.25 uA for the limiting stages, for gain at ff, 125 C, 1.08 V. LA1's tail still
+* keeps 136 mV at ss, -40 C.
 XMP1 ibn_la1 pref vdd vdd sg13_lv_pmos w=80u l=4u ng=10
 XMP2 ibn_la2 pref vdd vdd sg13_lv_pmos w=80u l=4u ng=10
 XMP3 ibn_buf pref vdd vdd sg13_lv_pmos w=64u l=4u ng=8

@@ -11,7 +11,7 @@ XM2 outp inn tail vss sg13_lv_nmos w=48u l=0.2u ng=12
 
 * tail and bias diode
 XM3 tail ibn vss vss sg13_lv_nmos w=80u l=1u ng=20    $ 20 times the diode for 0.5 mA
-XM4 ibn ibn vss vss sg13_lv_nmos w=4u l=1u ng=1    $ takes the 25 uA branch from the bias block
+XM4 ibn ibn vss vss sg13_lv_nmos w=4u l=1u ng=1    $ takes 25 uA from the bias block, 50 uA at rate 1
 
 * rate inverter
 XMIN rate_b rate vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1    $ minimum, static gate only

@@ -11,7 +11,7 @@ XM2 outp inn tail vss sg13_lv_nmos w=40u l=0.25u ng=10
 
 * tail and bias diode
 XM3 tail ibn vss vss sg13_lv_nmos w=128u l=1u ng=16    $ 16 times the diode for 0.5 mA; 4 uA/um keeps it saturated with 0.13 V across it
-XM4 ibn ibn vss vss sg13_lv_nmos w=8u l=1u ng=1    $ takes the 25 uA branch from the bias block
+XM4 ibn ibn vss vss sg13_lv_nmos w=8u l=1u ng=1    $ takes its branch from the bias block (31.25 uA, and 62.5 uA for LA2 at rate 1)
 
 * rate inverter
 XMIN rate_b rate vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1    $ minimum, static gate only
