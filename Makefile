@@ -30,9 +30,9 @@ crossings: layout | build
 results:
 	$(PYTHON) -m coclite.results
 
-# typical eye of the whole chain at 5 uA, on the extracted pair
+# typical eye of the whole chain at 5 uA and rate 0, on the extracted pair
 eye: layout
-	signoff sim signoff/coclite.toml eye --corner tt --samples 0 --at iavg=5u
+	signoff sim signoff/coclite.toml eye --corner tt --samples 0 --at iavg=5u --at rate=0
 
 # the model of noise and errors at one corner
 CORNER ?= tt
