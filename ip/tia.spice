@@ -87,7 +87,7 @@ XMIPR rate_b rate vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 * alone carries the branch at ss cold, so the rate 1 transimpedance spreads with it (0.94 to
 * 1.33 kOhm over the corners at code 16). Both devices hang about 30 fF on in at rate 0.
 XSNR in rate rate_0 vss sg13_lv_nmos w=6u l=0.13u ng=3
-XSPR in rate_b rate_0 vdd sg13_lv_pmos w=48u l=0.13u ng=12  ; twice this cost 6% of the rate 0 chain bandwidth
+XSPR in rate_b rate_0 vdd sg13_lv_pmos w=48u l=0.13u ng=16  ; twice this cost 6% of the rate 0 chain bandwidth
 XRR_0 rate_0 fb vss rppd w=0.5u l=55.7u b=0  ; 1.42 kOhm together
 XRR_1 rate_0 fb vss rppd w=0.5u l=55.7u b=0
 XRR_2 rate_0 fb vss rppd w=0.5u l=55.7u b=0
