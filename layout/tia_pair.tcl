@@ -2,7 +2,7 @@
 
 # rows and tracks, bottom to top
 array set Y {
-    iin -1.2  inr -1.9  vss_n 5.8  outr_n 6.5  outm_n 7.2  outm_p 7.9  outr_p 8.6  vdd_p 9.3
+    iin -1.2  inr -1.9  vss_n 5.8  outm_n 6.5  shield 7.2  out_r 7.9  vdd_p 8.6  outm_p 9.3
     ibp 22.3  gn 23.1  ns 24.0  ps 46.25
     g1 51.6  g2 52.3  g3 53.0  rate_gate 53.6  fbm 54.2  rate_m 54.9  fbr 55.6  rate_r 56.3
     stack 57.8  array 58.25  base 58.29
@@ -41,13 +41,13 @@ proc input_row {} {
     global Y
     set pair_x 2.0
     for {set i 0} {$i < 20} {incr i} {
-        set d [mos nmos xmn_$i [expr {$pair_x + $i * 1.2}] 0 4 0.2 1 bottom]
+        set d [mos nmos xmn_$i [expr {$pair_x + $i * 1.2}] 0 4 0.2 1 bottom 30]
         if {[abba $i] eq "m"} {
             gate $d iin $Y(iin)
             strip $d 0 out_m $Y(outm_n)
         } else {
             gate $d in_r $Y(inr)
-            strip $d 0 out_r $Y(outr_n)
+            strip $d 0 out_r $Y(out_r)
         }
         strip $d 1 vss $Y(vss_n)
     }
@@ -60,12 +60,12 @@ proc load_row {} {
     global Y load_end
     set pair_x 2.0
     for {set i 0} {$i < 32} {incr i} {
-        set d [mos pmos xmp_$i [expr {$pair_x + $i * 1.5}] 10.43 10 0.5 1 top]
+        set d [mos pmos xmp_$i [expr {$pair_x + $i * 1.5}] 10.43 10 0.5 1 top 30]
         gate $d ibp $Y(ibp)
         if {[abba $i] eq "m"} {
             strip $d 0 out_m $Y(outm_p)
         } else {
-            strip $d 0 out_r $Y(outr_p)
+            strip $d 0 out_r $Y(out_r)
         }
         strip $d 1 vdd $Y(vdd_p)
     }
@@ -81,6 +81,7 @@ proc load_row {} {
     rect metal2 [expr {$xd - 0.15}] [expr {$cy - 0.3}] [expr {$xd + 0.15}] [expr {$cy + 0.3}] ibp
     rect metal1 [expr {$cx - 0.59}] [expr {$cy + 3.33 / 2 - 0.3}] [expr {$cx - 0.1}] [expr {$cy + 3.33 / 2 + 0.3}]
     set load_end [expr {$cx + 1.0}]
+    on vss $Y(shield) $load_end
     rect nwell 0.0 9.2 [expr {$load_end + 0.5}] 21.3
     tie n 0.6 $load_end 9.75
     tap vdd 1.0 9.75 $Y(vdd_p)
@@ -90,7 +91,7 @@ proc load_row {} {
 proc gate_capacitor {} {
     global Y load_end
     set x [expr {$load_end + 2.5}]
-    set d [mos pmos xcg $x 0.0 16 2 28 top]
+    set d [mos pmos xcg $x 1.5 16 2 28 top]
     gate $d ibp $Y(ibp)
     drains $d vdd $Y(vdd_p)
     sources $d vdd $Y(vdd_p)
@@ -388,7 +389,7 @@ proc column_risers {bit inverted p_end right} {
 # capacitors at the left, top plates brought out on TopMetal1
 proc capacitors {} {
     global Y y_ref cap_y
-    set cap_y(cr) [cap xcr -28.0 3.3 18.2 in_r vss]
+    set cap_y(cr) [cap xcr -28.0 3.5 18.2 in_r vss]
     set cap_y(cb) [cap xcb -36.0 26.5 25.8 ibp vdd]
     set cap_y(cf0) [cap xcf0 -36.0 57.5 25.8 ref vss]
     set cap_y(cf1) [cap xcf1 -36.0 86.0 25.8 ref vss]
@@ -398,16 +399,19 @@ proc capacitors {} {
     spine ref $x [list [lindex $cap_y(cf0) 0] [lindex $cap_y(cf1) 0] $y_ref]
 }
 
-# spines, vss between the two inputs to keep them apart
+# Spines, with a quiet one between iin and out_m and between the two outputs,
+# since coupling from iin to out_m is Miller feedback. The shield track
+# between the output tracks is the lower capacitor's vss track.
 proc spines {} {
     global Y cs cap_y
-    spine iin -1.0 [list $Y(iin) $cs(in_m)]
-    spine vss -1.8 [list $Y(vss_n) $cs(vss) [lindex $cap_y(cr) 1] [lindex $cap_y(cf0) 1] [lindex $cap_y(cf1) 1]]
-    spine in_r -2.6 [list $Y(inr) $cs(in_r) [lindex $cap_y(cr) 0]]
-    spine vdd -3.4 [list $Y(vdd_p) $cs(vdd) [lindex $cap_y(cb) 1]]
+    spine iin 0.6 [list $Y(iin) $cs(in_m)]
+    spine vss -0.2 [list $Y(vss_n) $Y(shield) $cs(vss)]
+    spine out_m -1.0 [list $Y(outm_n) $Y(outm_p) $cs(out_m)]
+    spine vdd -1.8 [list $Y(vdd_p) $cs(vdd) [lindex $cap_y(cb) 1]]
+    spine out_r -2.6 [list $Y(out_r) $cs(out_r)]
+    spine in_r -3.4 [list $Y(inr) $cs(in_r) [lindex $cap_y(cr) 0]]
     spine ibp -4.2 [list $Y(ibp) [lindex $cap_y(cb) 0]]
-    spine out_m 0.2 [list $Y(outm_n) $Y(outm_p) $cs(out_m)]
-    spine out_r -0.4 [list $Y(outr_n) $Y(outr_p) $cs(out_r)]
+    spine vss [expr {[lindex $cap_y(cr) 2] - 1.0}] [list $Y(shield) [lindex $cap_y(cf0) 1] [lindex $cap_y(cf1) 1]]
 }
 
 # ports, on metal3 in the top cell
@@ -416,7 +420,7 @@ proc ports {} {
     label_track iin $Y(iin)
     label_track out_m $Y(outm_n)
     label_track fb_m $Y(fbm)
-    label_track out_r $Y(outr_n)
+    label_track out_r $Y(out_r)
     label_track fb_r $Y(fbr)
     label_track ref $y_ref
     for {set k 0} {$k < 5} {incr k} {label_track trim$k $Y(gn) m}
