@@ -82,13 +82,13 @@ XR4_0 branch4_0 fb vss rppd w=0.5u l=55.7u b=0  ; 28.4 kOhm unit, 0.5u wide to k
 XMINR rate_b rate vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; minimum, static gates only
 XMIPR rate_b rate vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 
-* rate branch, 20 array units in parallel
+* rate branch, 22 array units in parallel
 * The gate sits at the input end, whose level stays at the input device's VGS. Its PMOS
-* alone carries the branch at ss cold, so the rate 1 transimpedance spreads with it (0.94 to
-* 1.33 kOhm over the corners at code 16). Both devices hang about 30 fF on in at rate 0.
+* alone carries the branch at ss cold, so the rate 1 transimpedance spreads with it (0.88 to
+* 1.27 kOhm over the corners at code 16). Both devices hang about 30 fF on in at rate 0.
 XSNR in rate rate_0 vss sg13_lv_nmos w=6u l=0.13u ng=3
 XSPR in rate_b rate_0 vdd sg13_lv_pmos w=48u l=0.13u ng=16  ; twice this cost 6% of the rate 0 chain bandwidth
-XRR_0 rate_0 fb vss rppd w=0.5u l=55.7u b=0  ; 1.42 kOhm together
+XRR_0 rate_0 fb vss rppd w=0.5u l=55.7u b=0  ; 1.29 kOhm together
 XRR_1 rate_0 fb vss rppd w=0.5u l=55.7u b=0
 XRR_2 rate_0 fb vss rppd w=0.5u l=55.7u b=0
 XRR_3 rate_0 fb vss rppd w=0.5u l=55.7u b=0
@@ -108,5 +108,7 @@ XRR_16 rate_0 fb vss rppd w=0.5u l=55.7u b=0
 XRR_17 rate_0 fb vss rppd w=0.5u l=55.7u b=0
 XRR_18 rate_0 fb vss rppd w=0.5u l=55.7u b=0
 XRR_19 rate_0 fb vss rppd w=0.5u l=55.7u b=0
+XRR_20 rate_0 fb vss rppd w=0.5u l=55.7u b=0
+XRR_21 rate_0 fb vss rppd w=0.5u l=55.7u b=0
 
 .ends tia

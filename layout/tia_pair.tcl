@@ -21,9 +21,9 @@ foreach name $cs_names {set cs($name) $y; set y [expr {$y + 0.7}]}
 set sizes {16 8 4 2 1}
 set low_first 0
 set rate_first 4
-set rate_units 40
-set branch_first 44
-set bars 107
+set rate_units 44
+set branch_first 48
+set bars 111
 
 proc floorplan {} {
     input_row
