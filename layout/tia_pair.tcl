@@ -17,7 +17,8 @@ set cs_names {vss rt_m rt_r tb_m tb_r test_b atestp atestn out_m out_r br0_m br0
 set y 29.7
 foreach name $cs_names {set cs($name) $y; set y [expr {$y + 0.7}]}
 
-# feedback row, left to right: replica low-pass, dummy, rate units, branches 0 to 4, dummy
+# feedback row, left to right: replica low-pass, dummy, rate units, branches 4 to 0, dummy
+# The small branches sit next to the rate units, nearest to their switches.
 set sizes {16 8 4 2 1}
 set low_first 0
 set rate_first 4
@@ -114,7 +115,7 @@ proc gate_capacitor {} {
 # side by side (A B), one pitch apart. The rate units are parallel, so each
 # bar drops to its own rate track below and rises to its own fb strap above.
 proc feedback_row {} {
-    global Y sizes rate_first rate_units branch_first bars acx pad_top pad_bottom array_right
+    global Y sizes rate_first rate_units branch_first bars acx pad_top pad_bottom
     set bb [place rppd xr_array 9.0 $Y(array) w 0.5 l 55.7 nx $bars bar 0 guard 1]
     lassign $bb ax1 ay1 ax2 ay2
     set acx [expr {($ax1 + $ax2) / 2.0}]
@@ -123,7 +124,6 @@ proc feedback_row {} {
     set pad_bottom [expr {$acy - 28.09}]
     set ring_top [expr {$acy + 28.84}]
     set ring_bottom [expr {$acy - 28.84}]
-    set array_right [expr {$acx + $bars * 0.49 + 0.32}]
 
     # Every pad gets enough Metal2 for the minimum area, wired or not.
     for {set i 0} {$i < $bars} {incr i} {
@@ -145,7 +145,7 @@ proc feedback_row {} {
 }
 
 proc rate_units {} {
-    global Y rate_first rate_units pad_top pad_bottom
+    global Y rate_first rate_units pad_top pad_bottom strap
     # fb_m and fb_r are the two outputs, so their straps keep apart
     set strap(m) [expr {$pad_top + 0.7}]
     set strap(r) [expr {$pad_top + 2.1}]
@@ -168,9 +168,9 @@ proc rate_units {} {
 }
 
 proc branches {} {
-    global Y sizes branch_first pad_top pad_bottom array_right
+    global Y sizes branch_first pad_top pad_bottom strap
     set first $branch_first
-    for {set k 0} {$k < 5} {incr k} {
+    foreach k {4 3 2 1 0} {
         set n [expr {2 * [lindex $sizes $k]}]
         if {$n >= 4} {
             for {set qd 0} {$qd < $n / 4} {incr qd} {
@@ -186,17 +186,11 @@ proc branches {} {
             drop fb_m [bar $last] $pad_bottom $Y(fbm)
             drop fb_r [bar [expr {$last - 1}]] $pad_bottom $Y(fbr)
         } else {
-            set index 0
-            foreach t {m r} {
-                set b [expr {$first + $index}]
-                set up [expr {$pad_top + 1.2 + 0.7 * $index}]
-                set down [expr {$array_right + 1.0 + 3.0 * $index}]
-                set y_fb [expr {$t eq "m" ? $Y(fbm) : $Y(fbr)}]
-                wv metal2 fb_$t [bar $b] $pad_top $up 0.1
-                via via2 fb_$t [bar $b] $up
-                wh metal3 fb_$t $up [bar $b] $down
-                riser fb_$t $down $y_fb $up
-                incr index
+            # one unit a side, ending at the top next to the rate units' straps
+            foreach t {m r} b [list $first [expr {$first + 1}]] {
+                wv metal2 fb_$t [bar $b] $pad_top $strap($t) 0.1
+                via via2 fb_$t [bar $b] $strap($t)
+                on fb_$t $strap($t) [bar $b]
             }
         }
         start br${k}_m [bar $first] $pad_bottom
