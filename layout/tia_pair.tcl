@@ -1,5 +1,19 @@
 # Main and replica TIA, drawn from the kit's generators (magic -dnull -noconsole)
 
+# Bottom to top: input pair, loads with the gate capacitor at their right,
+# switch rows, feedback row with the base resistors at its left. The
+# capacitors and the port spines sit at the far left.
+proc floorplan {} {
+    input_row
+    load_row
+    gate_capacitor
+    feedback_row
+    base_resistors
+    switch_rows
+    capacitors
+    spines
+}
+
 # rows and tracks, bottom to top
 array set Y {
     iin -1.2  inr -1.9  vss_n 5.8  outm_n 6.5  shield 7.2  out_r 7.9  vdd_p 8.6  outm_p 9.3
@@ -7,6 +21,7 @@ array set Y {
     g1 51.6  g2 52.3  g3 53.0  rate_gate 53.6  fbm 54.2  rate_m 54.9  fbr 55.6  rate_r 56.3
     stack 57.8  array 58.25  base 58.29
 }
+
 # Drain and source stubs of one switch must not run side by side, because the
 # coupling between them is Miller feedback around the TIA (29 fF of it cost
 # 15% of the chain bandwidth). The inputs therefore sit at the top of the
@@ -25,17 +40,6 @@ set rate_first 4
 set rate_units 44
 set branch_first 48
 set bars 111
-
-proc floorplan {} {
-    input_row
-    load_row
-    gate_capacitor
-    feedback_row
-    base_resistors
-    switch_rows
-    capacitors
-    spines
-}
 
 # input pair, ABBA finger by finger, gates on the two input tracks below
 proc input_row {} {
