@@ -18,7 +18,7 @@ proc floorplan {} {
 array set Y {
     iin -1.2  inr -1.9  vss_n 5.8  outm_n 6.5  shield 7.2  out_r 7.9  vdd_p 8.6  outm_p 9.3
     ibp 22.3  gn 23.1  ns 24.0  ps 46.25
-    g1 51.6  g2 52.3  g3 53.0  rate_gate 53.6  fbm 54.2  rate_m 54.9  fbr 55.6  rate_r 56.3
+    g1 51.6  g2 52.3  g3 53.0  rate_src 53.6  fbm 54.2  rate_m 54.9  fbr 55.6  rate_r 56.3
     stack 57.8  array 58.25  base 58.29
 }
 
@@ -92,7 +92,7 @@ proc load_row {} {
     tap vdd 1.0 9.75 $Y(vdd_p)
 }
 
-# gate capacitor on pbias, right of the loads, in its own well
+# gate capacitor on pbias, right of the loads in their well
 proc gate_capacitor {} {
     global Y load_end
     set x [expr {$load_end + 2.5}]
@@ -285,6 +285,7 @@ proc test_access {x} {
     strip $d 0 test_b $cs(test_b)
     strip $d 1 vdd $cs(vdd)
     set x [expr {[dict get $d x2] + 0.6}]
+
     foreach name {xtpm xtpr} out {out_m out_r} atest {atestp atestn} {
         set d [mos pmos $name $x $Y(ps) 1 0.13 1 top]
         gate $d test_b $Y(g2)
@@ -293,11 +294,13 @@ proc test_access {x} {
         set x [expr {[dict get $d x2] + 0.6}]
     }
     set p_end $x
+
     set d [mos nmos xmtn $x $Y(ns) 0.3 0.13 1 bottom]
     gate $d test $Y(gn)
     strip $d 0 test_b $cs(test_b)
     strip $d 1 vss $cs(vss)
     set x [expr {[dict get $d x2] + 0.6}]
+
     foreach name {xtnm xtnr} out {out_m out_r} atest {atestp atestn} {
         set d [mos nmos $name $x $Y(ns) 0.5 0.13 1 bottom]
         gate $d test $Y(gn)
@@ -305,6 +308,7 @@ proc test_access {x} {
         strip $d 1 $atest $cs($atest)
         set x [expr {[dict get $d x2] + 0.6}]
     }
+
     riser test [free4 [expr {($p_end + $x) / 2.0}] $Y(gn) $Y(g1)] $Y(gn) $Y(g1)
     riser test_b [free4 $p_end $cs(test_b) $Y(g2)] $cs(test_b) $Y(g2)
     return [expr {$x + 0.6}]
@@ -317,26 +321,30 @@ proc rate_gate {x} {
     set d [mos pmos xspr_$half $x $Y(ps) 3 0.13 16 top 20]
     gate $d rate_b_$half $Y(g1)
     drains $d $in $cs(in_$half)
-    sources $d rate_$half $Y(rate_gate)
-    riser rate_$half [free4 [dict get $d cx] $Y(rate_gate) $Y(rate_$half)] $Y(rate_gate) $Y(rate_$half)
+    sources $d rate_$half $Y(rate_src)
+    riser rate_$half [free4 [dict get $d cx] $Y(rate_src) $Y(rate_$half)] $Y(rate_src) $Y(rate_$half)
     set x [expr {[dict get $d x2] + 0.6}]
+
     set d [mos pmos xmipr_$half $x $Y(ps) 0.6 0.13 1 top]
     gate $d rate $Y(g3)
     strip $d 0 rate_b_$half $cs(tb_$half)
     strip $d 1 vdd $cs(vdd)
     set x [expr {[dict get $d x2] + 0.6}]
     set p_end $x
+
     set d [mos nmos xsnr_$half $x $Y(ns) 2 0.13 3 bottom 20]
     set n_centre [dict get $d cx]
     gate $d rate $Y(gn)
     drains $d $in $cs(in_$half)
     sources $d rate_$half $cs(rt_$half)
     set x [expr {[dict get $d x2] + 0.6}]
+
     set d [mos nmos xminr_$half $x $Y(ns) 0.3 0.13 1 bottom]
     gate $d rate $Y(gn)
     strip $d 0 rate_b_$half $cs(tb_$half)
     strip $d 1 vss $cs(vss)
     set x [expr {[dict get $d x2] + 0.6}]
+
     column_risers rate rate_b_$half $p_end $x
     riser rate_$half [free4 $n_centre $cs(rt_$half) $Y(rate_$half)] $cs(rt_$half) $Y(rate_$half)
     return [expr {$x + 0.6}]
@@ -355,22 +363,26 @@ proc trim_switch {k x} {
     drains $d $in $cs(in_$half)
     sources $d br${k}_$half $cs(br${k}_$half)
     set x [expr {[dict get $d x2] + 0.6}]
+
     set d [mos pmos xmip${k}_$half $x $Y(ps) 0.6 0.13 1 top]
     gate $d trim$k $Y(g3)
     strip $d 0 tb${k}_$half $cs(tb_$half)
     strip $d 1 vdd $cs(vdd)
     set x [expr {[dict get $d x2] + 0.6}]
     set p_end $x
+
     set d [mos nmos xsn${k}_$half $x $Y(ns) [lindex $n_width $k] 0.13 1 bottom 30]
     gate $d trim$k $Y(gn)
     strip $d 0 $in $cs(in_$half)
     strip $d 1 br${k}_$half $cs(br${k}_$half)
     set x [expr {[dict get $d x2] + 0.6}]
+
     set d [mos nmos xmin${k}_$half $x $Y(ns) 0.3 0.13 1 bottom]
     gate $d trim$k $Y(gn)
     strip $d 0 tb${k}_$half $cs(tb_$half)
     strip $d 1 vss $cs(vss)
     set x [expr {[dict get $d x2] + 0.6}]
+
     column_risers trim$k tb${k}_$half $p_end $x
     return [expr {$x + 0.6}]
 }
