@@ -7,9 +7,8 @@ XMD ibp ibp vdd vdd sg13_lv_pmos w=3.33u l=0.5u ng=1  ; 25 uA, 1/48 of each load
 XCB ibp vdd cap_cmim w=25.8u l=25.8u  ; 1 pF, keeps out_m from moving both loads through pbias
 XCG vdd ibp vdd vdd sg13_lv_pmos w=448u l=2u ng=28  ; about 10 pF of gate, 2u long so the channel still follows at 1 GHz
 
-* The replica no longer reaches LA1 above 1 MHz, so out_m moving pbias through the load's
-* Cgd is no longer cancelled and cost 10% of the chain bandwidth. The gate capacitor
-* above holds pbias instead.
+* XCG holds pbias still, because out_m moves it through the main load's Cgd and the
+* filtered replica cannot cancel that on LA1 above 1 MHz. Without it the chain lost 10%.
 
 * main and replica
 XMAIN iin out_m fb_m trim0 trim1 trim2 trim3 trim4 rate ibp vdd vss tia
