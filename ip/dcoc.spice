@@ -12,20 +12,13 @@ XCLN sennf vss cap_cmim w=26u l=26u
 * tail bias
 * diode wide enough to sit below 0.45 V at 25 uA
 XMNB ibn ibn vss vss sg13_lv_nmos w=16u l=2u ng=4
-* about 0.8 uA, which sets the slew
+* about 0.8 uA, which sets the OTA transconductance and the slew
 XMT tail ibn vss vss sg13_lv_nmos w=0.5u l=2u
 
 * input pair
 * 80 um2 each for 0.6 mV sigma; long enough to keep VGS up so the pair stays saturated under its pmos diodes
-XM1 d1 senpf source1 vss sg13_lv_nmos w=8u l=10u
-XM2 d2 sennf source2 vss sg13_lv_nmos w=8u l=10u
-
-* pair degeneration
-* About 83 kOhm roughly halves the small-signal transconductance and so the crossover,
-* while the OTA's own mirror poles and its slew stay where they were. This holds the
-* margin at ff, -40 C, 1.32 V with slow passives once the limiting gain is raised.
-XRD1 source1 tail vss rppd w=0.5u l=160u b=0
-XRD2 source2 tail vss rppd w=0.5u l=160u b=0
+XM1 d1 senpf tail vss sg13_lv_nmos w=8u l=10u
+XM2 d2 sennf tail vss sg13_lv_nmos w=8u l=10u
 
 * pmos loads
 * wide, in weak inversion, so VSG stays low at ss and -40 C
@@ -44,17 +37,20 @@ XMP4C d4 d2 p4 vdd sg13_lv_pmos w=16u l=1u ng=4
 * A lone nmos here loses 10 to 25% of its current between 0.3 and 0.9 V of
 * drain, so each side is a self-cascode with both gates on d4.
 * bottoms long for matching, tops wide so the bottoms need under 0.2 V
+* The tops are kept short to hold gate area off d4, whose pole sits near the loop crossover
+* at ff, -40 C, 1.32 V with slow passives.
 XMN5 n5 d4 vss vss sg13_lv_nmos w=2u l=16u
-XMN5C d4 d4 n5 vss sg13_lv_nmos w=48u l=4u ng=8
+XMN5C d4 d4 n5 vss sg13_lv_nmos w=24u l=2u ng=4
 XMN6 n6 d4 vss vss sg13_lv_nmos w=2u l=16u
-XMN6C vint d4 n6 vss sg13_lv_nmos w=48u l=4u ng=8
+XMN6C vint d4 n6 vss sg13_lv_nmos w=24u l=2u ng=4
 
 * integrator
-* 29 pF with the degenerated pair puts the loop crossover at 70 to 110 kHz at tt
+* 36 pF with the OTA current puts the loop crossover at 100 to 160 kHz at tt
 XCI1 vint vss cap_cmim w=70u l=70u
 XCI2 vint vss cap_cmim w=70u l=70u
 XCI3 vint vss cap_cmim w=70u l=70u
 XCI4 vint vss cap_cmim w=70u l=70u
+XCI5 vint vss cap_cmim w=70u l=70u
 
 * test switch
 * narrow and long, because its leakage at 125 C loads the integrator
