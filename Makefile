@@ -31,7 +31,8 @@ eye:
 	signoff sim signoff/coclite.toml eye --corner tt
 
 stimulus:
-	$(PYTHON) -m coclite.prbs > benches/prbs7_photocurrent.spice
+	$(PYTHON) -m coclite.prbs 0 > benches/prbs7_photocurrent.spice
+	$(PYTHON) -m coclite.prbs 1 > benches/prbs7_photocurrent_rate1.spice
 
 # datasheet curves from the run folders of the last signoff run
 SPEC_RUN ?= build/signoff/coclite/spec

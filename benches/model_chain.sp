@@ -3,9 +3,11 @@ Coclite model: limiting stages and buffer alone, each loaded by the next
 
 Vsup vdd 0 {vdd}
 Vrate rate 0 {vdd*rate}
-Ibias_la1 vdd ibn_la1 25u
-Ibias_la2 vdd ibn_la2 25u
-Ibias_buf vdd ibn_buf 25u
+
+* The stages take their currents from the bias block, which switches them with rate.
+* Its TIA and offset-loop branches end on the rails.
+Iref vdd ibias 50u
+XBIAS ibias rate vdd ibn_la1 ibn_la2 ibn_buf 0 vdd vdd 0 bias
 
 * LA1 input at the TIA outputs' level, driven differentially
 Vcm cm 0 {v_cm}

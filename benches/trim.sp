@@ -1,15 +1,11 @@
-Coclite trim test point: two test currents in test mode
+Coclite trim test points: two test currents in test mode, at every code asked for
 .include receiver.spice
 .param test_mode=1
+.csparam supply={vdd}
+.csparam itest_low={itest_low}
+.csparam itest_high={itest_high}
 Iph 0 pd dc {itest_low}
 
-.control
-op
-let vlow = v(atestp) - v(atestn)
-alter iph dc = itest_high
-op
-let vhigh = v(atestp) - v(atestn)
-echo "vtest_low = $&op1.vlow"
-echo "vtest_high = $&vhigh"
-.endc
-.end
+* Each op after an alter of the trim sources ends in gmin stepping anyway,
+* so the plain Newton try is skipped; the solutions are the same.
+.option noopiter

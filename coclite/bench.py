@@ -1,48 +1,26 @@
-"""Command benches: trim the part at 27 C and 1.2 V, then run one deck.
+"""Command benches: trim the part at 27 C, 1.2 V and rate 0, then run one deck.
 
 Every bench judges a trimmed part, so the production trim runs first on
 the same process, passive corner and mismatch sample, and its code is
-applied to the deck. Usage: python3 -m coclite.bench NAME
+applied to the deck, which then runs at the point's own rate. Usage:
+python3 -m coclite.bench NAME
 """
 
 import sys
 
-from . import eye, prbs, response, spice, trim
+from . import eye, model_bench, part, prbs, response, spice, trim
+from .part import code_params, production_trim
+from .rates import PRODUCTION
 
-TRIM_POINT = (".temp 27", ".param vdd=1.2")
-BIT_TIME = 2e-9
+BIT_TIME = PRODUCTION.bit_time
 DATA_BITS = 2 * prbs.PRBS7_PERIOD
-LEAD_BITS = 2
-
-
-def code_params(code):
-    bits = trim.code_bits(code)
-    return [".param " + " ".join(f"bit{index}={bit}" for index, bit in enumerate(bits)),
-            f".param trim_code={code}"]
-
-
-def test_point(point, code, extra, name):
-    """Transimpedance of a code from the two-current test on the test pins."""
-    low, high = trim.TEST_CURRENTS
-    lines = code_params(code) + [f".param itest_low={low} itest_high={high}",
-                                 f".csparam itest_high={high}", *extra]
-    found, _ = spice.run(spice.deck("trim", point, lines), point.folder, name)
-    try:
-        return trim.transimpedance(found["vtest_low"], found["vtest_high"])
-    except KeyError as missing:
-        raise spice.SimulationError(f"{name}: {missing} was not printed") from missing
-
-
-def production_trim(point):
-    """Code picked at 27 C and 1.2 V for this part."""
-    return trim.search(lambda code: test_point(point, code, TRIM_POINT, f"trim_code{code}"))
+LEAD_BITS = prbs.LEAD_BITS
 
 
 def run_trim(point, code):
-    held = test_point(point, code, (), "trim_held")
-    untrimmed = test_point(point, trim.MID_CODE, (), "trim_mid")
-    print(f"zt_kohm = {held / 1e3:.5f}")
-    print(f"zt_untrimmed_kohm = {untrimmed / 1e3:.5f}")
+    held = part.measure_codes(point, dict.fromkeys((code, trim.MID_CODE)), (), "trim_held")
+    print(f"zt_kohm = {held[code] / 1e3:.5f}")
+    print(f"zt_untrimmed_kohm = {held[trim.MID_CODE] / 1e3:.5f}")
     print(f"code = {code}")
 
 
@@ -64,11 +42,16 @@ def run_ac(point, code):
     return found
 
 
+def eye_deck(rate):
+    return "eye" if rate.pin == 0 else f"eye_rate{rate.pin}"
+
+
 def run_eye(point, code):
-    run_deck(point, "eye", code)
+    rate = point.rate
+    run_deck(point, eye_deck(rate), code)
     time, signal = spice.read_table(point.folder / "eye.txt", 2)
     bits = prbs.prbs7(DATA_BITS)
-    figures = eye.measure_eye(time, signal, bits, BIT_TIME, LEAD_BITS * BIT_TIME)
+    figures = eye.measure_eye(time, signal, bits, rate.bit_time, LEAD_BITS * rate.bit_time)
     print(f"height_mv = {figures['height'] * 1e3:.2f}")
     print(f"jitter_ui = {figures['jitter']:.4f}")
     print(f"bit_errors = {figures['bit_errors']}")
@@ -128,14 +111,9 @@ def run_dcoc_loop(point, code):
     print(f"acquire_us = {max(times) * 1e6:.3f}")
 
 
-def run_model(point, code):
-    from . import model_bench
-    model_bench.run_model(point, code)
-
-
 RUNNERS = {
     "ac": run_ac,
-    "model": run_model,
+    "model": model_bench.run_model,
     "eye": run_eye,
     "tia_loop": run_tia_loop,
     "dcoc_loop": run_dcoc_loop,

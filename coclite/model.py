@@ -8,10 +8,12 @@ import math
 
 import numpy as np
 
+from .rates import PRODUCTION
+
 BOLTZMANN = 1.380649e-23
 ZERO_CELSIUS = 273.15
-BIT_RATE = 500e6
-NOISE_BAND = (1e6, 500e6)
+BIT_RATE = PRODUCTION.bit_rate
+NOISE_BAND = PRODUCTION.noise_band
 OUTPUT_BAND = (1e6, 20e9)
 MIDBAND = 50e6
 BER_TARGET = 1e-12
@@ -208,13 +210,13 @@ def pulse_cursors(freq, response, bit_time=1 / BIT_RATE, reach=8, bins=4096, spa
     return float(waveform[peak]), np.delete(cursors, reach)
 
 
-def eye_fraction(freq, response, midband_gain):
+def eye_fraction(freq, response, midband_gain, bit_time=1 / BIT_RATE):
     """Vertical eye left after inter-symbol interference, as a share of the mid-band level.
 
     The cursors reach eight bits either side, past the longest PRBS7 run;
     the offset loop's slow droop is left to its own corner row.
     """
-    main, others = pulse_cursors(freq, response)
+    main, others = pulse_cursors(freq, response, bit_time)
     return (main - float(np.sum(np.abs(others)))) / midband_gain
 
 

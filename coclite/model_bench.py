@@ -5,9 +5,9 @@ import re
 
 import numpy as np
 
-from . import bench, model, netlist, spice, trim, trim_yield
+from . import model, netlist, part, spice, trim, trim_yield
+from .rates import PRODUCTION
 
-CURRENTS = ("5u", "50u")
 DEVICE_FIGURES = ("gm", "gmb", "gds", "sid", "sfl", "cdd", "cjd", "ids")
 SINK = "xdut.xcore.xdcoc.xmsk"
 PEDESTAL = "xdut.xcore.xdcoc.xmped"
@@ -72,7 +72,7 @@ def operating_point(point, code, current, tia):
         control += list(device_lines(path, kind))
     control += [".endc"]
     run = f"model_op_{current}"
-    lines = bench.code_params(code) + [f".param iavg={current}"] + control
+    lines = part.code_params(code) + [f".param iavg={current}"] + control
     found, _ = spice.run(spice.deck("model_op", point, lines), point.folder, run)
     names += ["v_in", "v_out_m", "v_out_r", "v_sink_source", "photodiode_ohm", "photodiode_f"]
     for name in names:
@@ -82,17 +82,23 @@ def operating_point(point, code, current, tia):
 
 
 def tia_ports(point, code, current, found):
-    """Admittance matrix of the main TIA's in, fb and out ports, and the replica stand-in."""
+    """Admittances of the main TIA's in, fb and out ports and of the replica stand-in,
+    and the replica's low-pass to LA1."""
     control = [".control"]
     columns = "i(vhold_in) i(vhold_fb) i(vhold_out) i(vprobe_replica)"
-    for index, port in enumerate(PORTS):
-        drive = f"drive_{port}"
+    drives = PORTS + ("replica", "ref")
+    for index, drive in enumerate(drives):
         if index:
-            control.append(f"alterparam drive_{PORTS[index - 1]}=0")
-        control += [f"alterparam {drive}=1", "reset", f"ac {SWEEP}",
-                    f"wrdata model_y_{port}_{current}.txt {columns}"]
+            control.append(f"alterparam drive_{drives[index - 1]}=0")
+        control += [f"alterparam drive_{drive}=1", "reset", f"ac {SWEEP}"]
+        if drive in PORTS:
+            control.append(f"wrdata model_y_{drive}_{current}.txt {columns}")
+        elif drive == "replica":
+            control.append(f"wrdata model_filter_{current}.txt v(xcore.ref) v(out_r)")
+        else:
+            control.append(f"wrdata model_ref_{current}.txt v(xcore.ref)")
     control.append(".endc")
-    lines = bench.code_params(code) + [
+    lines = part.code_params(code) + [
         f".param iavg={current}",
         f".param v_in={found['v_in']:.9g} v_out={found['v_out_m']:.9g}"] + control
     spice.run(spice.deck("model_tia", point, lines), point.folder, f"model_tia_{current}")
@@ -108,7 +114,16 @@ def tia_ports(point, code, current, found):
             admittance[:, row, column] = -currents[row]
         if port == "in":
             replica = -currents[3]
-    return freq, admittance, replica
+    filter_table = spice.read_table(point.folder / f"model_filter_{current}.txt", 6)
+    ref_table = spice.read_table(point.folder / f"model_ref_{current}.txt", 3)
+    for table in (filter_table, ref_table):
+        if len(table[0]) != len(freq) or not np.allclose(table[0], freq):
+            raise spice.SimulationError(f"model_tia_{current}: the low-pass sweep differs")
+    at_ref, at_out = (np.array(filter_table[1 + 3 * k]) + 1j * np.array(filter_table[2 + 3 * k])
+                      for k in range(2))
+    low_pass = {"transfer": at_ref / at_out,
+                "impedance": np.array(ref_table[1]) + 1j * np.array(ref_table[2])}
+    return freq, admittance, replica, low_pass
 
 
 def chain_stages(point, level):
@@ -125,7 +140,7 @@ def chain_stages(point, level):
 
 def transistor_noise(point, code, current):
     """The chain's own .noise figure, which the model is compared with."""
-    found, _ = spice.run(spice.deck("noise", point, bench.code_params(code)
+    found, _ = spice.run(spice.deck("noise", point, part.code_params(code)
                                     + [f".param iavg={current}"]),
                          point.folder, f"model_noise_{current}")
     return need(found, "in_rms_na", "noise") * 1e-9
@@ -203,8 +218,8 @@ def stage_figures(freq, stage):
         return float(abs(stage[0])), None
 
 
-def evaluate(freq, admittance, replica_probe, op, chain, temp, tia, areas):
-    """Input noise by source, chain response, and the sensitivity figures."""
+def evaluate(freq, admittance, replica_probe, low_pass, op, chain, temp, tia, areas, rate):
+    """Input noise by source, chain response, and the sensitivity figures at a rate."""
     stage_freq, stages, noise_freq, noise = chain
     # A noise sweep stops short of its stop frequency, so it runs past the TIA's.
     if noise_freq[0] > freq[0] * (1 + 1e-6) or noise_freq[-1] < freq[-1]:
@@ -243,15 +258,18 @@ def evaluate(freq, admittance, replica_probe, op, chain, temp, tia, areas):
     replica_array, replica_devices = model.tia_input_noise(
         freq, replica, array_ports, drain(("replica_input", "replica_load")), temp)
 
+    # The replica reaches LA1 through its low-pass, whose resistor adds 4kT Re(Z) at ref.
     zt_main = model.transimpedance(main)
     zt_replica = model.transimpedance(replica)
     to_source = 1 / np.abs(source_fraction) ** 2
-    replica_gain = np.abs(zt_replica / zt_main) ** 2 * to_source
+    replica_gain = np.abs(zt_replica * low_pass["transfer"] / zt_main) ** 2 * to_source
+    filter_noise = 4 * model.kt(temp) * np.real(low_pass["impedance"])
     sources = {
         "main_array": main_array * to_source,
         "main_devices": main_devices * to_source,
         "replica_array": replica_array * replica_gain,
         "replica_devices": replica_devices * replica_gain,
+        "replica_filter": filter_noise / np.abs(zt_main * source_fraction) ** 2,
         "photodiode": photodiode_noise * to_source,
         "sink": sink_noise * to_source,
         "pedestal": pedestal_noise * to_source,
@@ -267,10 +285,10 @@ def evaluate(freq, admittance, replica_probe, op, chain, temp, tia, areas):
     sigma = math.sqrt(output) / midband
     sense_gain = abs(zt_main[0] * source_fraction[0] * stages[0][0] * stages[1][0])
     offset = 3 * model.offset_sigma(areas) / sense_gain
-    eye = model.eye_fraction(freq, response, midband)
+    eye = model.eye_fraction(freq, response, midband, rate.bit_time)
     figures = {
-        "in_band": math.sqrt(model.integrate(freq, total, *model.NOISE_BAND)),
-        "by_source": {name: math.sqrt(model.integrate(freq, density, *model.NOISE_BAND))
+        "in_band": math.sqrt(model.integrate(freq, total, *rate.noise_band)),
+        "by_source": {name: math.sqrt(model.integrate(freq, density, *rate.noise_band))
                       for name, density in sources.items()},
         "sigma": sigma, "offset": offset, "eye": eye,
         "sensitivity": model.sensitivity(sigma, offset, eye),
@@ -282,16 +300,19 @@ def evaluate(freq, admittance, replica_probe, op, chain, temp, tia, areas):
 
 
 def run_model(point, code):
+    rate = point.rate
+    currents = rate.currents
     temp = header_temperature(point)
     cells = point.netlist.read_text()
     tia = netlist.tia_devices(point.netlist)
     areas = (pair_area(cells, "dcoc", "xm1"), pair_area(cells, "cml_buffer", "xm1"))
     errors, sensitivities, results = {}, {}, {}
-    for current in CURRENTS:
+    for current in currents:
         op = operating_point(point, code, current, tia)
-        freq, admittance, replica_probe = tia_ports(point, code, current, op)
+        freq, admittance, replica_probe, low_pass = tia_ports(point, code, current, op)
         chain = chain_stages(point, (op["v_out_m"] + op["v_out_r"]) / 2)
-        result = evaluate(freq, admittance, replica_probe, op, chain, temp, tia, areas)
+        result = evaluate(freq, admittance, replica_probe, low_pass, op, chain, temp, tia, areas,
+                          rate)
         measured = transistor_noise(point, code, current)
         error = 100 * abs(result["in_band"] - measured) / measured
         tag = current.replace("u", "ua")
@@ -316,13 +337,15 @@ def run_model(point, code):
         np.savetxt(point.folder / f"model_noise_density_{tag}.txt",
                    np.column_stack([freq, np.sqrt(result["density"])]))
 
-    worst = max(CURRENTS, key=lambda current: sensitivities[current])
+    worst = max(currents, key=lambda current: sensitivities[current])
     result = results[worst]
     ber = model.ber_curve(SWING_GRID, result["sigma"], result["offset"], result["eye"])
     np.savetxt(point.folder / "model_ber.txt", np.column_stack([SWING_GRID, ber]))
     print(f"noise_error_pct = {max(errors.values()):.3f}")
     print(f"q_ber = {model.q_for_ber(model.BER_TARGET):.4f}")
     print(f"sensitivity_uapp = {sensitivities[worst] * 1e6:.4f}")
+    if rate != PRODUCTION:
+        return
 
     points = [trim_point(point, temp_c, vdd) for temp_c in trim_yield.TEMPERATURES
               for vdd in trim_yield.SUPPLIES]

@@ -11,6 +11,8 @@ import re
 import subprocess
 from pathlib import Path
 
+from . import rates
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 NGSPICE_MINUTES = 30
@@ -22,6 +24,8 @@ ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) abor
 # a figure line whose value ngspice left empty or not a number (an unset vector, a failed meas)
 UNNUMBERED = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S*)\s*$")
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+PARAM_LINE = re.compile(r"^\s*\.param\s+(.*)$", re.IGNORECASE)
+ASSIGNMENT = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 
@@ -44,6 +48,25 @@ class Point:
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise SimulationError(f"{path} is missing")
+        self.params = header_params(self.header.read_text())
+
+    @property
+    def rate(self):
+        """The point's line rate; a header without rate leaves the deck's default of 0."""
+        try:
+            return rates.rate(self.params.get("rate", "0"))
+        except ValueError as error:
+            raise SimulationError(f"header: {error}") from error
+
+
+def header_params(text):
+    """The .param values of a header as strings; the last one of a name wins."""
+    found = {}
+    for line in text.splitlines():
+        match = PARAM_LINE.match(line)
+        if match:
+            found.update((name.lower(), value) for name, value in ASSIGNMENT.findall(match.group(1)))
+    return found
 
 
 def inline(path, seen=()):

@@ -95,10 +95,10 @@ def test_unsettled_dcoc_loop_fails(folder, capsys):
     assert bench.main(["bench", "dcoc_loop"]) == 1
 
 
-def test_noise_sweep_ends_on_the_band_edges():
+def test_noise_sweeps_end_on_the_band_edges():
     # A dec sweep stops short of its stop frequency; lin ends on it.
-    line = next(line for line in (ROOT / "benches/noise.sp").read_text().splitlines()
-                if line.strip().startswith("noise "))
-    fields = line.split()
-    assert fields[3] == "lin"
-    assert fields[5:7] == ["1meg", "500meg"]
+    lines = [line.split() for line in (ROOT / "benches/noise.sp").read_text().splitlines()
+             if line.strip().startswith("noise ")]
+    assert [fields[3] for fields in lines] == ["lin", "lin"]
+    assert sorted(tuple(fields[5:7]) for fields in lines) == [("1meg", "1250meg"),
+                                                              ("1meg", "500meg")]

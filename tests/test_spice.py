@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from coclite import bench, spice
+from coclite import bench, part, spice
+from coclite.rates import RATES
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -40,13 +41,39 @@ def test_deck_places_header_after_defaults(tmp_path):
     text = spice.deck("ac", point, [".param trim_code=7"])
     lines = text.splitlines()
     assert lines[0].startswith("Coclite")
-    assert lines.index(f".include {header}") > lines.index(".param iavg=5u cpd=0.5p")
+    defaults = next(index for index, line in enumerate(lines)
+                    if line.startswith(".param iavg=5u cpd=0.5p"))
+    assert lines.index(f".include {header}") > defaults
     assert lines[-2:] == [".param trim_code=7", ".end"]
     assert not any(line.lower().startswith(".include ../") for line in lines)
 
 
 def test_code_params():
-    assert bench.code_params(19)[0] == ".param bit0=1 bit1=1 bit2=0 bit3=0 bit4=1"
+    assert part.code_params(19)[0] == ".param bit0=1 bit1=1 bit2=0 bit3=0 bit4=1"
+
+
+def point_with(tmp_path, header_text):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text(header_text)
+    netlist.write_text("* cells\n")
+    return spice.Point({"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist),
+                        "SIGNOFF_DIR": str(tmp_path)})
+
+
+@pytest.mark.parametrize("text, pin", [
+    (".temp 27\n.param vdd=1.2\n", 0),
+    (".param iavg=25u\n.param rate=1.0\n", 1),
+    (".param rate=1 iavg=25u\n.param rate=0\n", 0),
+    (".param RATE=1\n", 1)])
+def test_rate_from_the_header(tmp_path, text, pin):
+    assert point_with(tmp_path, text).rate is RATES[pin]
+
+
+@pytest.mark.parametrize("text", [".param rate=2\n", ".param rate=fast\n", ".param rate=0.5\n"])
+def test_garbled_rate_fails(tmp_path, text):
+    with pytest.raises(spice.SimulationError):
+        point_with(tmp_path, text).rate
 
 
 @pytest.mark.parametrize("final, expected", [(1.0, 3e-6), (-1.0, 3e-6)])
