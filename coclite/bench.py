@@ -8,6 +8,8 @@ python3 -m coclite.bench NAME
 
 import sys
 
+import numpy as np
+
 from . import eye, model_bench, part, prbs, response, spice, trim
 from .part import code_params, production_trim
 from .rates import PRODUCTION
@@ -111,6 +113,64 @@ def run_dcoc_loop(point, code):
     print(f"acquire_us = {max(times) * 1e6:.3f}")
 
 
+SWITCH_DELAY = 20e-6
+
+
+def sink_transconductance(gm, gmb, ids, source_voltage):
+    """Drain current per volt of gate of the offset sink with its source resistor."""
+    if not ids > 0 or not source_voltage > 0 or not gm > 0:
+        raise response.ResponseError("the offset sink carries no current")
+    resistance = source_voltage / ids
+    return gm / (1 + (gm + gmb) * resistance)
+
+
+def switch_errors(found, time, la2, vint, delay=SWITCH_DELAY):
+    """Input-referred errors of LA2 and the integrator a delay after each rate toggle.
+
+    LA2's differential output is compared with its settled value at the new
+    rate and divided by the mid-band gain from iin; the integrator is compared
+    likewise and multiplied by the sink's transconductance. Returns amperes
+    and the raw deviations in volts, keyed up (0 to 1) and down (1 to 0).
+    """
+    names = ("rise_s", "fall_s") + tuple(
+        f"{name}_{rate}" for rate in (0, 1)
+        for name in ("la2_settled", "vint_settled", "la2_gain", "sink_gm", "sink_gmb",
+                     "sink_ids", "sink_source"))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise spice.SimulationError("rate_switch: " + ", ".join(missing) + " not printed")
+    time = np.asarray(time, dtype=float)
+    if time.size < 3 or np.any(np.diff(time) <= 0):
+        raise spice.SimulationError("rate_switch: the transient has no rising time axis")
+    errors, deviations = {}, {}
+    for label, start, rate in (("up", found["rise_s"], 1), ("down", found["fall_s"], 0)):
+        at = start + delay
+        if not time[0] <= at <= time[-1]:
+            raise spice.SimulationError(f"rate_switch: the run ends before {at * 1e6:g} us")
+        gain = found[f"la2_gain_{rate}"]
+        if not gain > 0:
+            raise response.ResponseError(f"rate_switch: no gain from iin to LA2 at rate {rate}")
+        sink = sink_transconductance(*(found[f"sink_{name}_{rate}"]
+                                       for name in ("gm", "gmb", "ids", "source")))
+        la2_off = float(np.interp(at, time, la2)) - found[f"la2_settled_{rate}"]
+        vint_off = float(np.interp(at, time, vint)) - found[f"vint_settled_{rate}"]
+        deviations[f"la2_{label}"], deviations[f"vint_{label}"] = la2_off, vint_off
+        errors[f"la2_{label}"] = abs(la2_off) / gain
+        errors[f"vint_{label}"] = abs(vint_off) * sink
+    return errors, deviations
+
+
+def run_rate_switch(point, code):
+    found = run_deck(point, "rate_switch", code)
+    time, la2, _, vint = spice.read_table(point.folder / "rate_switch.txt", 4)
+    errors, deviations = switch_errors(found, time, la2, vint)
+    for name, value in deviations.items():
+        print(f"{name}_mv = {value * 1e3:.4f}")
+    for name, value in errors.items():
+        print(f"error_{name}_ua = {value * 1e6:.4f}")
+    print(f"error_ua = {max(errors.values()) * 1e6:.4f}")
+
+
 RUNNERS = {
     "ac": run_ac,
     "model": model_bench.run_model,
@@ -118,6 +178,7 @@ RUNNERS = {
     "tia_loop": run_tia_loop,
     "dcoc_loop": run_dcoc_loop,
     "trim": run_trim,
+    "rate_switch": run_rate_switch,
 }
 
 
