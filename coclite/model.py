@@ -46,6 +46,11 @@ def resistor_noise(resistance, temp_c):
     return 4 * kt(temp_c) / checked("resistance", resistance, positive=True)
 
 
+def node_noise(impedance, temp_c):
+    """Voltage density 4kT Re(Z) at a node of a passive network with impedance Z."""
+    return 4 * kt(temp_c) * np.real(checked("node impedance", impedance))
+
+
 def network_noise(admittance, temp_c):
     """Current covariance 2kT (Y + Y^H) of a passive network, per frequency.
 
@@ -152,6 +157,15 @@ def transimpedance(admittance):
     determinant = admittance[..., 0, 0] * admittance[..., 1, 1] \
         - admittance[..., 0, 1] * admittance[..., 1, 0]
     return -admittance[..., 1, 0] / determinant
+
+
+def replica_referral(zt_main, zt_replica, low_pass):
+    """Power gain from a current at the replica's input to the same at the main input.
+
+    The replica's output reaches LA1 through its low-pass, so its noise is
+    shaped by that filter before it meets the main TIA's signal.
+    """
+    return np.abs(zt_replica * low_pass / zt_main) ** 2
 
 
 def output_referral(admittance):

@@ -262,8 +262,8 @@ def evaluate(freq, admittance, replica_probe, low_pass, op, chain, temp, tia, ar
     zt_main = model.transimpedance(main)
     zt_replica = model.transimpedance(replica)
     to_source = 1 / np.abs(source_fraction) ** 2
-    replica_gain = np.abs(zt_replica * low_pass["transfer"] / zt_main) ** 2 * to_source
-    filter_noise = 4 * model.kt(temp) * np.real(low_pass["impedance"])
+    replica_gain = model.replica_referral(zt_main, zt_replica, low_pass["transfer"]) * to_source
+    filter_noise = model.node_noise(low_pass["impedance"], temp)
     sources = {
         "main_array": main_array * to_source,
         "main_devices": main_devices * to_source,
