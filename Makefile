@@ -50,8 +50,11 @@ stimulus:
 # datasheet curves from the run folders of the last signoff run
 SPEC_RUN ?= build/signoff/coclite/spec
 
+SUPPLY_RUN := build/signoff/supply
+
 plots:
-	$(PYTHON) -m coclite.plots --run $(SPEC_RUN) --out doc
+	signoff sim signoff/coclite.toml supply --corner tt -j 2 --samples 0 --at iavg=25u --out $(SUPPLY_RUN)
+	$(PYTHON) -m coclite.plots --run $(SPEC_RUN) --supply $(SUPPLY_RUN)/spec --out doc
 
 clean:
 	rm -rf build

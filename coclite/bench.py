@@ -171,6 +171,28 @@ def run_rate_switch(point, code):
     print(f"error_ua = {max(errors.values()) * 1e6:.4f}")
 
 
+SUPPLY_POINTS = (1e6, 10e6, 100e6)
+
+
+def supply_rejection(path):
+    """Frequency and input-referred supply rejection (A/V) at rate 0 and rate 1."""
+    freq, rate_0, freq_again, rate_1 = (np.array(column) for column in spice.read_table(path, 4))
+    if not np.allclose(freq, freq_again):
+        raise spice.SimulationError(f"{path.name}: the two rates were swept differently")
+    if np.any(rate_0 <= 0) or np.any(rate_1 <= 0):
+        raise response.ResponseError(f"{path.name}: a rejection that is not positive")
+    return freq, rate_0, rate_1
+
+
+def run_supply(point, code):
+    run_deck(point, "supply", code)
+    freq, *rejection = supply_rejection(point.folder / "supply_rejection.txt")
+    for pin, values in enumerate(rejection):
+        for at in SUPPLY_POINTS:
+            value = response.magnitude_at(freq, values, at)
+            print(f"supply_rate{pin}_{at / 1e6:g}mhz_na_per_v = {value * 1e9:.3f}")
+
+
 RUNNERS = {
     "ac": run_ac,
     "model": model_bench.run_model,
@@ -179,6 +201,7 @@ RUNNERS = {
     "dcoc_loop": run_dcoc_loop,
     "trim": run_trim,
     "rate_switch": run_rate_switch,
+    "supply": run_supply,
 }
 
 

@@ -102,3 +102,19 @@ def test_noise_sweeps_end_on_the_band_edges():
     assert [fields[3] for fields in lines] == ["lin", "lin"]
     assert sorted(tuple(fields[5:7]) for fields in lines) == [("1meg", "1250meg"),
                                                               ("1meg", "500meg")]
+
+
+def test_supply_rejection_at_both_rates(folder, capsys):
+    freq = np.logspace(4, 10, 121)
+    rate_0 = 1e-7 * (1 + freq / 1e6)
+    rate_1 = 4e-7 * (1 + freq / 1e6)
+    np.savetxt(folder / "supply_rejection.txt", np.column_stack([freq, rate_0, freq, rate_1]))
+    assert bench.main(["bench", "supply"]) == 0
+    found = printed(capsys)
+    assert found["supply_rate0_1mhz_na_per_v"] == pytest.approx(200, rel=1e-3)
+    assert found["supply_rate1_1mhz_na_per_v"] == pytest.approx(800, rel=1e-3)
+    assert found["supply_rate1_100mhz_na_per_v"] == pytest.approx(4 * 101 * 100, rel=1e-3)
+
+
+def test_supply_rejection_without_its_table_fails(folder):
+    assert bench.main(["bench", "supply"]) == 1

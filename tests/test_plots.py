@@ -1,5 +1,6 @@
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from coclite import plots
@@ -65,3 +66,38 @@ def test_held_points_must_be_complete():
     assert len(plots.held_points(rows)["tt"]["1.2"]) == 3
     with pytest.raises(plots.PlotError, match="ff_cold at 1.32 V"):
         plots.held_points([row for row in rows if row["where"] != "ff_cold temp=125 vdd=1.32"])
+
+
+def write_supply(folder, freq, rate_0, rate_1, again=None):
+    folder.mkdir(parents=True)
+    again = freq if again is None else again
+    np.savetxt(folder / "supply_rejection.txt", np.column_stack([freq, rate_0, again, rate_1]))
+    (folder / "cells.spice").write_text("* tia_pair schematic\n")
+
+
+def test_supply_rejection_curve(tmp_path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    freq = np.logspace(4, 10, 61)
+    write_supply(tmp_path / "supply/tt_iavg_25u", freq, 1e-7 * freq / 1e4, 2e-7 * freq / 1e4)
+    path = plots.supply_rejection(plt, tmp_path, tmp_path)
+    assert path.name == "supply_rejection.png" and path.stat().st_size > 0
+
+
+@pytest.mark.parametrize("change", ["negative", "other_sweep", "missing"])
+def test_garbled_supply_rejection_fails(tmp_path, change):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    freq = np.logspace(4, 10, 61)
+    rate_1 = np.full(freq.shape, 1e-6)
+    if change == "negative":
+        rate_1[30] = -1e-6
+    again = freq * 1.1 if change == "other_sweep" else None
+    if change != "missing":
+        write_supply(tmp_path / "supply/tt_iavg_25u", freq, rate_1, rate_1, again)
+    with pytest.raises(plots.PlotError, match="supply"):
+        plots.supply_rejection(plt, tmp_path, tmp_path)
