@@ -3,7 +3,7 @@ Model of noise and errors
 
 The model refers every noise source of the chain to the photodiode current,
 integrates it, and turns the result into a sensitivity for a bit error ratio
-of 1e-12. It also runs the production trim on a Monte Carlo population of
+of 1e-12, at either setting of the rate pin. It also runs the production trim on a Monte Carlo population of
 parts to give the trim yield. Its code is ``coclite/model.py`` (equations),
 ``coclite/model_bench.py`` (the block runs that feed it) and
 ``coclite/trim_yield.py`` (the yield). The ``model`` bench of
@@ -13,9 +13,10 @@ as the transistor benches, so the TIA pair is the extracted one.
 Parameters from block runs
 --------------------------
 
-The bench first runs the production trim, as every bench does, and then
-makes these runs at the corner and the trimmed code, for 5 uA and 50 uA of
-mean photocurrent. None of them is the chain's own ``.noise`` run.
+The bench first runs the production trim at rate 0, as every bench does, and
+then makes these runs at the corner, the trimmed code and the point's rate,
+for 5 uA and 50 uA of mean photocurrent at rate 0 and for 25 uA and 50 uA at
+rate 1. None of them is the chain's own ``.noise`` run.
 
 .. list-table::
    :header-rows: 1
@@ -32,11 +33,13 @@ mean photocurrent. None of them is the chain's own ``.noise`` run.
    * - TIA ports held
      - ``benches/model_tia.sp``
      - the 3 x 3 admittance matrix of the main TIA's in, fb and out ports,
-       in place in the receiver, from 1 MHz to 20 GHz, and the admittance of
-       the replica's cap_cmim
+       in place in the receiver, from 1 MHz to 20 GHz, the admittance of
+       the replica's cap_cmim, and the replica's low-pass to LA1: its
+       transfer from out_r to ref and the impedance at ref
    * - limiting chain alone
      - ``benches/model_chain.sp``
-     - the gain of LA1, LA2 and the buffer, each loaded by the next, and the
+     - the gain of LA1, LA2 and the buffer, each loaded by the next and fed
+       by the bias block (which switches their currents with rate), and the
        noise of the three referred to the LA1 input
    * - TIA pair alone at DC
      - ``benches/model_trim.sp``
@@ -97,7 +100,11 @@ divided by :math:`|H_{pd}|^2`, and summed as a one-sided density in A^2/Hz.
    * - replica TIA
      - the same two terms with the replica's own input admittance (its
        cap_cmim in place of the photodiode, the wire and the sink), times
-       :math:`|Z_{t,r}/Z_t|^2`, because its output is the reference of LA1
+       :math:`|Z_{t,r}H_{lp}/Z_t|^2`, because its output reaches LA1 through
+       the low-pass :math:`H_{lp}` from out_r to ref
+   * - resistor of that low-pass
+     - :math:`4kT\,\mathrm{Re}(Z_{ref})/|Z_t H_{pd}|^2`, with :math:`Z_{ref}`
+       the impedance at ref
    * - photodiode series resistor
      - :math:`4kTR_{pd}|Y_N|^2`
    * - offset sink
@@ -108,6 +115,15 @@ divided by :math:`|H_{pd}|^2`, and summed as a one-sided density in A^2/Hz.
        :math:`(g_{m,ped}/g_{m,diode})^2`
    * - LA1, LA2 and buffer
      - their noise at the LA1 input over :math:`|Z_t H_{pd}|^2`
+
+The replica carries no signal, and its low-pass (about 85 kOhm and 2 pF,
+near 0.9 MHz) keeps its noise out of the band. Above the corner the
+replica's two terms fall with :math:`|H_{lp}|^2`, and what is left of the
+replica is mostly the kT/C tail of the filter resistor: 7.5 nA of the 87.2 nA
+total at tt, 5 uA and rate 0, against 1.6 nA for the replica's array and
+0.8 nA for its devices (``signoff sim`` of the model bench on the schematic
+pair, commit 6dedcc9). Before the model followed the low-pass it counted the
+replica unfiltered and read 26% above the transistors at the same point.
 
 The off branches of the array hang on fb as distributed RC lines, so their
 noise is in :math:`Y_a`. The model leaves out the offset loop's OTA (its
@@ -121,10 +137,13 @@ The integrated input noise is
 
 .. math::
 
-   i_{n} = \sqrt{\int_{1\,\mathrm{MHz}}^{500\,\mathrm{MHz}} S_{in}(f)\,df},
+   i_{n} = \sqrt{\int_{1\,\mathrm{MHz}}^{f_b} S_{in}(f)\,df},
 
-which is what the chain's ``.noise`` bench reports, and the model must agree
-with it within 15% (row model_noise_agreement, both currents, every corner).
+with :math:`f_b` the bit rate (500 MHz at rate 0, 1.25 GHz at rate 1). This
+is what the chain's ``.noise`` bench reports at the same rate. At rate 0 the
+model must agree with it within 15% (row model_noise_agreement, both
+currents, every corner). At rate 1 the bench prints the same comparison, but
+no row judges it.
 
 Sensitivity and BER
 -------------------
@@ -148,7 +167,7 @@ the gain from iin to the LA2 output:
 
 with :math:`A_{VT}` = 3.9 mV um from the kit's mismatch library and the pair
 sizes read from the netlist. Inter-symbol interference is taken from the
-response of :math:`H` to a single 2 ns bit: with :math:`h_0` its peak and
+response of :math:`H` to a single bit (2 ns at rate 0, 800 ps at rate 1): with :math:`h_0` its peak and
 :math:`h_k` the samples one to eight bits either side, the eye keeps the
 fraction :math:`\eta = (h_0 - \sum|h_k|)/|H(50\,\mathrm{MHz})|` of its
 height. The half eye must hold Q sigma plus the offset, so
@@ -182,7 +201,8 @@ picks the code at 27 C and 1.2 V from these readings, and the part passes
 when its true transimpedance stays within 3.8 to 4.2 kOhm at all nine
 temperature and supply points. Main-to-replica mismatch is not drawn: the
 replica's output is the same at both test currents, so it drops out of the
-slope.
+slope. The trim and the transimpedance rows belong to rate 0, so the bench
+computes the yield only there.
 
 Checks
 ------
@@ -191,6 +211,8 @@ Checks
 4kT/R of a lone resistor, the silence of a capacitor, the integral of one
 pole, Q for 1e-12, a one-pole fit, the closed-loop transimpedance and noise
 of an ideal TIA, the limits of the degenerated sink, the cursors of a
-one-pole chain and the sensitivity sum. ``tests/test_trim_yield.py`` checks
-the yield against the closed form of a known normal spread. Garbled or
-missing parameters fail in both.
+one-pole chain and the sensitivity sum. ``tests/test_rate.py`` adds the
+pieces of rate 1: kT/C from the noise at a node of R and C, the replica's
+noise falling with its low-pass, and the cursors of an 800 ps bit.
+``tests/test_trim_yield.py`` checks the yield against the closed form of a
+known normal spread. Garbled or missing parameters fail in all three.
