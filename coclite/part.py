@@ -1,10 +1,12 @@
 """The part under test: its trim code, and the production trim that picks it."""
 
+import re
+
 from . import spice, trim
 
 # The trim runs at 27 C, 1.2 V and rate 0 whatever the point, so these come after its header.
 TRIM_POINT = (".temp 27", ".param vdd=1.2", ".param rate=0")
-TABLE_CODES = tuple(range(1 << trim.CODE_BITS))
+MEASURED = re.compile(r"^vtest_low_(\d+)$")
 
 
 def code_params(code):
@@ -13,19 +15,49 @@ def code_params(code):
             f".param trim_code={code}"]
 
 
+def measure_lines(bits=trim.CODE_BITS):
+    """Control lines that set the trim pins to the vector trial and print its test voltages.
+
+    Every vector that outlives an op is kept in the const plot, because a
+    vector made after an op lands in that op's plot and the next op hides it.
+    """
+    lines = [f"let bit{bit} = floor(trial / {1 << bit}) - 2 * floor(trial / {2 << bit})"
+             for bit in range(bits)]
+    lines += [f"alter vtrim{bit} dc = bit{bit} * supply" for bit in range(bits)]
+    lines.append('set trial_text = "$&trial"')
+    for level in ("low", "high"):
+        lines += [f"alter iph dc = itest_{level}", "op",
+                  "let vtest = v(atestp) - v(atestn)",
+                  f'set {level}_text = "$&vtest"',
+                  f'echo "vtest_{level}_$trial_text = $&vtest"',
+                  "setplot const"]
+    lines.append("let zt = -($high_text - $low_text) / (itest_high - itest_low)")
+    return lines
+
+
 def control_lines(codes):
-    """Control lines that measure the test voltages of each code in one run."""
+    """A control block that measures the given codes."""
     lines = [".control"]
     for code in codes:
-        lines += [f"alter vtrim{index} dc = {bit}*supply"
-                  for index, bit in enumerate(trim.code_bits(code))]
-        for level in ("low", "high"):
-            lines += [f"alter iph dc = itest_{level}", "op",
-                      f"let vtest_{level}_{code} = v(atestp) - v(atestn)",
-                      f'echo "vtest_{level}_{code} = $&vtest_{level}_{code}"']
-        lines.append("destroy all")
-    lines.append(".endc")
-    return lines
+        trim.code_bits(code)
+        lines += [f"let trial = {code}", *measure_lines()]
+    return lines + [".endc"]
+
+
+def search_lines(target=trim.TARGET_OHM, bits=trim.CODE_BITS):
+    """A control block that runs the successive approximation of trim.search in ngspice.
+
+    It measures only the codes that the search visits, then the code it
+    reached and the next one, and prints the code it reached as
+    approximation_code; the nearer-neighbour choice is left to trim.search.
+    """
+    last = (1 << bits) - 1
+    return [".control", f"let target = {target:g}", "let code = 0", f"let step = {1 << (bits - 1)}",
+            "while step >= 1", "let trial = code + step", *measure_lines(bits),
+            "if zt >= target", "let code = trial", "end", "let step = step / 2", "end",
+            "let trial = code", *measure_lines(bits),
+            f"if code < {last}", "let trial = code + 1", *measure_lines(bits), "end",
+            'echo "approximation_code = $&code"', ".endc"]
 
 
 def transimpedances(found, codes, name):
@@ -40,18 +72,44 @@ def transimpedances(found, codes, name):
     return table
 
 
+def trim_deck(point, control, extra, name):
+    low, high = trim.TEST_CURRENTS
+    lines = code_params(0) + [f".param itest_low={low} itest_high={high}", *extra]
+    found, _ = spice.run(spice.deck("trim", point, lines + control), point.folder, name)
+    return found
+
+
 def measure_codes(point, codes, extra, name):
     """Transimpedance of several codes from the two-current test, in one ngspice run."""
     codes = list(codes)
     if not codes:
         raise trim.TrimError("no code to measure")
-    low, high = trim.TEST_CURRENTS
-    lines = code_params(codes[0]) + [f".param itest_low={low} itest_high={high}", *extra]
-    found, _ = spice.run(spice.deck("trim", point, lines + control_lines(codes)), point.folder, name)
-    return transimpedances(found, codes, name)
+    return transimpedances(trim_deck(point, control_lines(codes), extra, name), codes, name)
+
+
+def searched_code(found, name):
+    """The code that trim.search picks from the codes the deck measured.
+
+    The deck's own search must have measured every code that trim.search
+    asks for and must agree with it; anything else fails the trim.
+    """
+    measured = sorted(int(match.group(1)) for match in map(MEASURED.match, found) if match)
+    table = transimpedances(found, measured, name)
+
+    def lookup(code):
+        if code not in table:
+            raise spice.SimulationError(f"{name}: the deck did not measure code {code}")
+        return table[code]
+
+    code = trim.search(lookup)
+    reached = found.get("approximation_code")
+    if reached is None or code not in (reached, reached + 1):
+        raise spice.SimulationError(f"{name}: the deck's search reached code {reached}, "
+                                    f"which trim.search does not end beside ({code})")
+    return code
 
 
 def production_trim(point):
-    """Code picked at the trim point for this part, from one table of every code."""
-    table = measure_codes(point, TABLE_CODES, TRIM_POINT, "trim_table")
-    return trim.search(table.__getitem__)
+    """Code picked at the trim point for this part, in one ngspice run."""
+    name = "trim_search"
+    return searched_code(trim_deck(point, search_lines(), TRIM_POINT, name), name)

@@ -24,28 +24,66 @@ def printed(zt_of_code, codes, low=0.1):
     return found
 
 
-def fake_run(monkeypatch, zt_of_code):
+def deck_search(zt_of_code):
+    """What the deck's own search prints: the codes it visits, then the final one and the next."""
+    visited = []
+
+    def measure(code):
+        visited.append(code)
+        return zt_of_code(code)
+
+    code = 0
+    for bit in reversed(range(trim.CODE_BITS)):
+        if measure(code | (1 << bit)) >= trim.TARGET_OHM:
+            code |= 1 << bit
+    visited += [code] + ([code + 1] if code < 31 else [])
+    found = printed(zt_of_code, visited)
+    found["approximation_code"] = code
+    return found
+
+
+def fake_run(monkeypatch, zt_of_code, change=None):
     decks = []
 
     def run(text, folder, name):
         decks.append(text)
-        codes = [int(code) for code in re.findall(r'^echo "vtest_low_(\d+) =', text, re.MULTILINE)]
-        return printed(zt_of_code, codes), ""
+        if "approximation_code" in text:
+            found = deck_search(zt_of_code)
+        else:
+            codes = [int(code) for code in re.findall(r"^let trial = (\d+)$", text, re.MULTILINE)]
+            found = printed(zt_of_code, codes)
+        if change:
+            change(found)
+        return found, ""
 
     monkeypatch.setattr(spice, "run", run)
     return decks
 
 
-def test_control_sets_every_bit_of_each_code():
-    lines = part.control_lines([3, 16])
-    assert lines[0] == ".control" and lines[-1] == ".endc"
-    first = lines.index("alter vtrim0 dc = 1*supply")
-    assert lines[first:first + 5] == ["alter vtrim0 dc = 1*supply", "alter vtrim1 dc = 1*supply",
-                                      "alter vtrim2 dc = 0*supply", "alter vtrim3 dc = 0*supply",
-                                      "alter vtrim4 dc = 0*supply"]
-    assert "alter vtrim4 dc = 1*supply" in lines[first + 5:]
-    assert lines.count("op") == 4
+def test_measure_lines_set_every_bit_of_the_trial():
+    lines = part.measure_lines()
+    for bit in range(5):
+        assert f"let bit{bit} = floor(trial / {1 << bit}) - 2 * floor(trial / {2 << bit})" in lines
+        assert f"alter vtrim{bit} dc = bit{bit} * supply" in lines
+    assert lines.count("op") == 2
     assert lines.index("alter iph dc = itest_low") < lines.index("alter iph dc = itest_high")
+    # the bit formula itself, for a code with unlike neighbours
+    code = 0b10110
+    assert [code // (1 << bit) - 2 * (code // (2 << bit)) for bit in range(5)] == trim.code_bits(code)
+
+
+def test_search_block_starts_at_the_msb_and_targets_4_kohm():
+    lines = part.search_lines()
+    assert lines[:4] == [".control", "let target = 4000", "let code = 0", "let step = 16"]
+    assert "if zt >= target" in lines and "if code < 31" in lines
+
+
+def test_control_block_measures_each_code():
+    lines = part.control_lines([3, 16])
+    assert [line for line in lines if line.startswith("let trial")] == ["let trial = 3",
+                                                                      "let trial = 16"]
+    with pytest.raises(trim.TrimError):
+        part.control_lines([32])
 
 
 def test_transimpedance_of_each_code():
@@ -67,18 +105,45 @@ def test_reversed_test_voltages_fail():
         part.transimpedances(found, [5], "run")
 
 
-@pytest.mark.parametrize("zt_of_code", [lambda code: 4400.0 - 30.0 * code,
-                                        lambda code: 1 / (1 / 4700.0 + code / 397440.0),
-                                        lambda code: 3900.0 - code,
-                                        lambda code: 5000.0 - code])
+SLOPES = [lambda code: 4400.0 - 30.0 * code,
+          lambda code: 1 / (1 / 4700.0 + code / 397440.0),
+          lambda code: 3900.0 - code,
+          lambda code: 5000.0 - code,
+          lambda code: 4400.0 - 30.0 * code + (25.0 if code == 13 else 0.0)]
+
+
+@pytest.mark.parametrize("zt_of_code", SLOPES)
 def test_one_run_gives_the_code_of_the_search(point, monkeypatch, zt_of_code):
     decks = fake_run(monkeypatch, zt_of_code)
     assert part.production_trim(point) == trim.search(zt_of_code)
     assert len(decks) == 1
 
 
+def test_a_code_the_deck_did_not_measure_fails(point, monkeypatch):
+    def forget(found):
+        del found["vtest_low_12"], found["vtest_high_12"]
+
+    fake_run(monkeypatch, SLOPES[0], forget)
+    with pytest.raises(spice.SimulationError, match="code 12"):
+        part.production_trim(point)
+
+
+@pytest.mark.parametrize("deck_code", [None, 11, 14])
+def test_a_deck_that_disagrees_fails(point, monkeypatch, deck_code):
+    # the search of SLOPES[0] reaches 13 and keeps it
+    def disagree(found):
+        if deck_code is None:
+            del found["approximation_code"]
+        else:
+            found["approximation_code"] = deck_code
+
+    fake_run(monkeypatch, SLOPES[0], disagree)
+    with pytest.raises(spice.SimulationError, match="reached"):
+        part.production_trim(point)
+
+
 def test_trim_runs_at_27_c_1v2_and_rate_0_after_the_header(point, monkeypatch):
-    decks = fake_run(monkeypatch, lambda code: 4400.0 - 30.0 * code)
+    decks = fake_run(monkeypatch, SLOPES[0])
     part.production_trim(point)
     lines = decks[0].splitlines()
     header = lines.index(f".include {point.header}")
