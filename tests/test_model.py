@@ -272,3 +272,41 @@ def test_header_without_temperature_fails(tmp_path):
 def test_missing_figure_fails():
     with pytest.raises(spice.SimulationError):
         model_bench.need({"v_in": 0.5}, "v_out_m", "model_op_5u")
+
+
+# the model's runs against the netlists
+
+def cap_size(text, instance):
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == instance.lower():
+            return {key: value for key, value in (field.split("=") for field in fields if "=" in field)}
+    raise AssertionError(f"no {instance}")
+
+
+def test_replica_stand_in_is_the_replica_input_cap():
+    pair = (spice.ROOT / "ip/tia_pair.spice").read_text()
+    bench = (spice.ROOT / "benches/model_tia.sp").read_text()
+    stand_in = cap_size(bench, "XCreplica")
+    replica = cap_size(pair, "XCR")
+    assert (stand_in["w"], stand_in["l"]) == (replica["w"], replica["l"])
+
+
+def test_offset_loop_paths_name_devices_of_the_dcoc_cell():
+    cells = netlist.subcircuits((spice.ROOT / "ip/dcoc.spice").read_text())
+    ports, lines = cells["dcoc"]
+    instances = {line.split()[0].lower(): line.split()[1:] for line in lines}
+    for path in (model_bench.SINK, model_bench.PEDESTAL, model_bench.PEDESTAL_DIODE):
+        assert path.startswith("xdut.xcore.xdcoc.")
+        assert path.rsplit(".", 1)[1] in instances
+    sink_nodes = instances[model_bench.SINK.rsplit(".", 1)[1]]
+    assert sink_nodes[2] == model_bench.SINK_SOURCE.rsplit(".", 1)[1]
+
+
+def test_replica_low_pass_reaches_ref_in_the_core():
+    core = (spice.ROOT / "ip/coclite_core.spice").read_text()
+    tia = next(line for line in core.splitlines() if line.startswith("XTIA"))
+    la1 = next(line for line in core.splitlines() if line.startswith("XLA1"))
+    assert tia.split()[6] == "ref" and la1.split()[1] == "ref"
+    model_tia = (spice.ROOT / "benches/model_tia.sp").read_text()
+    assert "xcore.ref" in model_tia
