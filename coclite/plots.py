@@ -12,6 +12,7 @@ naming the file it lacked.
 
 import argparse
 import csv
+import re
 import sys
 from pathlib import Path
 
@@ -24,6 +25,7 @@ from .spice import ROOT, SimulationError, read_table
 
 RUN = ROOT / "build/signoff/coclite/spec"
 SUPPLY_RUN = ROOT / "build/signoff/supply/spec"
+RATE_1_FOLDER = re.compile(r"_rate_1(\.0)?(_|$)")
 SUPPLY_IAVG = "25u"
 DOC = ROOT / "doc"
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot_low")
@@ -96,7 +98,8 @@ def model_folders(run):
     base = run / "model"
     folders = {}
     for folder in sorted(base.glob("*")) if base.is_dir() else ():
-        if not folder.is_dir() or "_sample_" in folder.name:
+        # the datasheet curves of the model are those of rate 0
+        if not folder.is_dir() or "_sample_" in folder.name or RATE_1_FOLDER.search(folder.name):
             continue
         corner = max((c for c in CORNERS if folder.name == c or folder.name.startswith(c + "_")),
                      key=len, default=None)

@@ -101,3 +101,11 @@ def test_garbled_supply_rejection_fails(tmp_path, change):
         write_supply(tmp_path / "supply/tt_iavg_25u", freq, rate_1, rate_1, again)
     with pytest.raises(plots.PlotError, match="supply"):
         plots.supply_rejection(plt, tmp_path, tmp_path)
+
+
+def test_model_folders_take_rate_0(tmp_path):
+    for name in ("tt", "tt_rate_1", "ss_hot_rate_1.0", "ss_hot", "ff_cold_rate_1"):
+        (tmp_path / "model" / name).mkdir(parents=True)
+    folders = plots.model_folders(tmp_path)
+    assert {corner: folder.name for corner, folder in folders.items()} == {"tt": "tt",
+                                                                          "ss_hot": "ss_hot"}
