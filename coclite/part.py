@@ -47,16 +47,17 @@ def control_lines(codes):
 def search_lines(target=trim.TARGET_OHM, bits=trim.CODE_BITS):
     """A control block that runs the successive approximation of trim.search in ngspice.
 
-    It measures only the codes that the search visits, then the code it
-    reached and the next one, and prints the code it reached as
-    approximation_code; the nearer-neighbour choice is left to trim.search.
+    It measures only the codes that the search visits, and prints the code
+    it reached as approximation_code; the nearer-neighbour choice is left to
+    trim.search. That needs the reached code and the next one up, and the
+    search has measured both: the next one up is the trial that was refused
+    at the lowest bit still clear. Only code 0, when no bit was kept, is
+    measured after the search.
     """
-    last = (1 << bits) - 1
     return [".control", f"let target = {target:g}", "let code = 0", f"let step = {1 << (bits - 1)}",
             "while step >= 1", "let trial = code + step", *measure_lines(bits),
             "if zt >= target", "let code = trial", "end", "let step = step / 2", "end",
-            "let trial = code", *measure_lines(bits),
-            f"if code < {last}", "let trial = code + 1", *measure_lines(bits), "end",
+            "if code < 0.5", "let trial = 0", *measure_lines(bits), "end",
             'echo "approximation_code = $&code"', ".endc"]
 
 

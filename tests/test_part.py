@@ -25,7 +25,7 @@ def printed(zt_of_code, codes, low=0.1):
 
 
 def deck_search(zt_of_code):
-    """What the deck's own search prints: the codes it visits, then the final one and the next."""
+    """What the deck's own search prints: the codes it visits, and code 0 if it kept no bit."""
     visited = []
 
     def measure(code):
@@ -36,7 +36,8 @@ def deck_search(zt_of_code):
     for bit in reversed(range(trim.CODE_BITS)):
         if measure(code | (1 << bit)) >= trim.TARGET_OHM:
             code |= 1 << bit
-    visited += [code] + ([code + 1] if code < 31 else [])
+    if code == 0:
+        visited.append(0)
     found = printed(zt_of_code, visited)
     found["approximation_code"] = code
     return found
@@ -75,7 +76,7 @@ def test_measure_lines_set_every_bit_of_the_trial():
 def test_search_block_starts_at_the_msb_and_targets_4_kohm():
     lines = part.search_lines()
     assert lines[:4] == [".control", "let target = 4000", "let code = 0", "let step = 16"]
-    assert "if zt >= target" in lines and "if code < 31" in lines
+    assert "if zt >= target" in lines and "if code < 0.5" in lines
 
 
 def test_control_block_measures_each_code():
@@ -110,6 +111,12 @@ SLOPES = [lambda code: 4400.0 - 30.0 * code,
           lambda code: 3900.0 - code,
           lambda code: 5000.0 - code,
           lambda code: 4400.0 - 30.0 * code + (25.0 if code == 13 else 0.0)]
+
+
+def test_the_search_visits_the_next_code_up_itself():
+    for reached in range(31):
+        visited = [(reached >> bit | 1) << bit for bit in range(5) if not reached >> bit & 1]
+        assert reached + 1 in visited
 
 
 @pytest.mark.parametrize("zt_of_code", SLOPES)
