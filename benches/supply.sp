@@ -4,7 +4,7 @@ Iph 0 pd dc {iavg} ac 1
 .csparam supply={vdd}
 
 .control
-* light, then supply, at rate 0 and at rate 1
+* rate 0, light then supply; rate 1, supply then light
 alter vrate dc = 0
 ac dec 20 10k 10g
 alter @iph[acmag] = 0

@@ -1,4 +1,4 @@
-Coclite trim test points: two test currents in test mode, at every code asked for
+Coclite trim test: two test currents in test mode at each code measured
 .include receiver.spice
 .param test_mode=1
 .csparam supply={vdd}
