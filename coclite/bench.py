@@ -1,48 +1,28 @@
-"""Command benches: trim the part at 27 C and 1.2 V, then run one deck.
+"""Command benches: trim the part at 27 C, 1.2 V and rate 0, then run one deck.
 
 Every bench judges a trimmed part, so the production trim runs first on
 the same process, passive corner and mismatch sample, and its code is
-applied to the deck. Usage: python3 -m coclite.bench NAME
+applied to the deck, which then runs at the point's own rate. Usage:
+python3 -m coclite.bench NAME
 """
 
 import sys
 
-from . import eye, prbs, response, spice, trim
+import numpy as np
 
-TRIM_POINT = (".temp 27", ".param vdd=1.2")
-BIT_TIME = 2e-9
+from . import eye, model_bench, part, prbs, response, spice, trim
+from .part import code_params, production_trim
+from .rates import PRODUCTION
+
+BIT_TIME = PRODUCTION.bit_time
 DATA_BITS = 2 * prbs.PRBS7_PERIOD
-LEAD_BITS = 2
-
-
-def code_params(code):
-    bits = trim.code_bits(code)
-    return [".param " + " ".join(f"bit{index}={bit}" for index, bit in enumerate(bits)),
-            f".param trim_code={code}"]
-
-
-def test_point(point, code, extra, name):
-    """Transimpedance of a code from the two-current test on the test pins."""
-    low, high = trim.TEST_CURRENTS
-    lines = code_params(code) + [f".param itest_low={low} itest_high={high}",
-                                 f".csparam itest_high={high}", *extra]
-    found, _ = spice.run(spice.deck("trim", point, lines), point.folder, name)
-    try:
-        return trim.transimpedance(found["vtest_low"], found["vtest_high"])
-    except KeyError as missing:
-        raise spice.SimulationError(f"{name}: {missing} was not printed") from missing
-
-
-def production_trim(point):
-    """Code picked at 27 C and 1.2 V for this part."""
-    return trim.search(lambda code: test_point(point, code, TRIM_POINT, f"trim_code{code}"))
+LEAD_BITS = prbs.LEAD_BITS
 
 
 def run_trim(point, code):
-    held = test_point(point, code, (), "trim_held")
-    untrimmed = test_point(point, trim.MID_CODE, (), "trim_mid")
-    print(f"zt_kohm = {held / 1e3:.5f}")
-    print(f"zt_untrimmed_kohm = {untrimmed / 1e3:.5f}")
+    held = part.measure_codes(point, dict.fromkeys((code, trim.MID_CODE)), (), "trim_held")
+    print(f"zt_kohm = {held[code] / 1e3:.5f}")
+    print(f"zt_untrimmed_kohm = {held[trim.MID_CODE] / 1e3:.5f}")
     print(f"code = {code}")
 
 
@@ -64,11 +44,16 @@ def run_ac(point, code):
     return found
 
 
+def eye_deck(rate):
+    return "eye" if rate.pin == 0 else f"eye_rate{rate.pin}"
+
+
 def run_eye(point, code):
-    run_deck(point, "eye", code)
+    rate = point.rate
+    run_deck(point, eye_deck(rate), code)
     time, signal = spice.read_table(point.folder / "eye.txt", 2)
     bits = prbs.prbs7(DATA_BITS)
-    figures = eye.measure_eye(time, signal, bits, BIT_TIME, LEAD_BITS * BIT_TIME)
+    figures = eye.measure_eye(time, signal, bits, rate.bit_time, LEAD_BITS * rate.bit_time)
     print(f"height_mv = {figures['height'] * 1e3:.2f}")
     print(f"jitter_ui = {figures['jitter']:.4f}")
     print(f"bit_errors = {figures['bit_errors']}")
@@ -128,18 +113,95 @@ def run_dcoc_loop(point, code):
     print(f"acquire_us = {max(times) * 1e6:.3f}")
 
 
-def run_model(point, code):
-    from . import model_bench
-    model_bench.run_model(point, code)
+SWITCH_DELAY = 20e-6
+
+
+def sink_transconductance(gm, gmb, ids, source_voltage):
+    """Drain current per volt of gate of the offset sink with its source resistor."""
+    if not ids > 0 or not source_voltage > 0 or not gm > 0:
+        raise response.ResponseError("the offset sink carries no current")
+    resistance = source_voltage / ids
+    return gm / (1 + (gm + gmb) * resistance)
+
+
+def switch_errors(found, time, la2, vint, delay=SWITCH_DELAY):
+    """Input-referred errors of LA2 and the integrator a delay after each rate toggle.
+
+    LA2's differential output is compared with its settled value at the new
+    rate and divided by the mid-band gain from iin; the integrator is compared
+    likewise and multiplied by the sink's transconductance. Returns amperes
+    and the raw deviations in volts, keyed up (0 to 1) and down (1 to 0).
+    """
+    names = ("rise_s", "fall_s") + tuple(
+        f"{name}_{rate}" for rate in (0, 1)
+        for name in ("la2_settled", "vint_settled", "la2_gain", "sink_gm", "sink_gmb",
+                     "sink_ids", "sink_source"))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise spice.SimulationError("rate_switch: " + ", ".join(missing) + " not printed")
+    time = np.asarray(time, dtype=float)
+    if time.size < 3 or np.any(np.diff(time) <= 0):
+        raise spice.SimulationError("rate_switch: the transient has no rising time axis")
+    errors, deviations = {}, {}
+    for label, start, rate in (("up", found["rise_s"], 1), ("down", found["fall_s"], 0)):
+        at = start + delay
+        if not time[0] <= at <= time[-1]:
+            raise spice.SimulationError(f"rate_switch: the run ends before {at * 1e6:g} us")
+        gain = found[f"la2_gain_{rate}"]
+        if not gain > 0:
+            raise response.ResponseError(f"rate_switch: no gain from iin to LA2 at rate {rate}")
+        sink = sink_transconductance(*(found[f"sink_{name}_{rate}"]
+                                       for name in ("gm", "gmb", "ids", "source")))
+        la2_off = float(np.interp(at, time, la2)) - found[f"la2_settled_{rate}"]
+        vint_off = float(np.interp(at, time, vint)) - found[f"vint_settled_{rate}"]
+        deviations[f"la2_{label}"], deviations[f"vint_{label}"] = la2_off, vint_off
+        errors[f"la2_{label}"] = abs(la2_off) / gain
+        errors[f"vint_{label}"] = abs(vint_off) * sink
+    return errors, deviations
+
+
+def run_rate_switch(point, code):
+    found = run_deck(point, "rate_switch", code)
+    time, la2, _, vint = spice.read_table(point.folder / "rate_switch.txt", 4)
+    errors, deviations = switch_errors(found, time, la2, vint)
+    for name, value in deviations.items():
+        print(f"{name}_mv = {value * 1e3:.4f}")
+    for name, value in errors.items():
+        print(f"error_{name}_ua = {value * 1e6:.4f}")
+    print(f"error_ua = {max(errors.values()) * 1e6:.4f}")
+
+
+SUPPLY_POINTS = (1e6, 10e6, 100e6)
+
+
+def supply_rejection(path):
+    """Frequency and input-referred supply rejection (A/V) at rate 0 and rate 1."""
+    freq, rate_0, freq_again, rate_1 = (np.array(column) for column in spice.read_table(path, 4))
+    if not np.allclose(freq, freq_again):
+        raise spice.SimulationError(f"{path.name}: the two rates were swept differently")
+    if np.any(rate_0 <= 0) or np.any(rate_1 <= 0):
+        raise response.ResponseError(f"{path.name}: a rejection that is not positive")
+    return freq, rate_0, rate_1
+
+
+def run_supply(point, code):
+    run_deck(point, "supply", code)
+    freq, *rejection = supply_rejection(point.folder / "supply_rejection.txt")
+    for pin, values in enumerate(rejection):
+        for at in SUPPLY_POINTS:
+            value = response.magnitude_at(freq, values, at)
+            print(f"supply_rate{pin}_{at / 1e6:g}mhz_na_per_v = {value * 1e9:.3f}")
 
 
 RUNNERS = {
     "ac": run_ac,
-    "model": run_model,
+    "model": model_bench.run_model,
     "eye": run_eye,
     "tia_loop": run_tia_loop,
     "dcoc_loop": run_dcoc_loop,
     "trim": run_trim,
+    "rate_switch": run_rate_switch,
+    "supply": run_supply,
 }
 
 

@@ -8,10 +8,12 @@ import math
 
 import numpy as np
 
+from .rates import PRODUCTION
+
 BOLTZMANN = 1.380649e-23
 ZERO_CELSIUS = 273.15
-BIT_RATE = 500e6
-NOISE_BAND = (1e6, 500e6)
+BIT_RATE = PRODUCTION.bit_rate
+NOISE_BAND = PRODUCTION.noise_band
 OUTPUT_BAND = (1e6, 20e9)
 MIDBAND = 50e6
 BER_TARGET = 1e-12
@@ -42,6 +44,11 @@ def kt(temp_c):
 def resistor_noise(resistance, temp_c):
     """Current density 4kT/R of a resistor."""
     return 4 * kt(temp_c) / checked("resistance", resistance, positive=True)
+
+
+def node_noise(impedance, temp_c):
+    """Voltage density 4kT Re(Z) at a node of a passive network with impedance Z."""
+    return 4 * kt(temp_c) * np.real(checked("node impedance", impedance))
 
 
 def network_noise(admittance, temp_c):
@@ -152,6 +159,15 @@ def transimpedance(admittance):
     return -admittance[..., 1, 0] / determinant
 
 
+def replica_referral(zt_main, zt_replica, low_pass):
+    """Power gain from a current at the replica's input to the same at the main input.
+
+    The replica's output reaches LA1 through its low-pass, so its noise is
+    shaped by that filter before it meets the main TIA's signal.
+    """
+    return np.abs(zt_replica * low_pass / zt_main) ** 2
+
+
 def output_referral(admittance):
     """Factor that turns a current into out into the same current at in: -Y11 / Y21."""
     return -admittance[..., 0, 0] / admittance[..., 1, 0]
@@ -208,13 +224,13 @@ def pulse_cursors(freq, response, bit_time=1 / BIT_RATE, reach=8, bins=4096, spa
     return float(waveform[peak]), np.delete(cursors, reach)
 
 
-def eye_fraction(freq, response, midband_gain):
+def eye_fraction(freq, response, midband_gain, bit_time=1 / BIT_RATE):
     """Vertical eye left after inter-symbol interference, as a share of the mid-band level.
 
     The cursors reach eight bits either side, past the longest PRBS7 run;
     the offset loop's slow droop is left to its own corner row.
     """
-    main, others = pulse_cursors(freq, response)
+    main, others = pulse_cursors(freq, response, bit_time)
     return (main - float(np.sum(np.abs(others)))) / midband_gain
 
 
