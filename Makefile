@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest signoff eye model sim stimulus plots clean layout layout-plot crossings results
+.PHONY: test pytest signoff eye model sim rate-toggle stimulus plots clean layout layout-plot crossings results
 
 # the project's test command: unit tests, then sign-off of every configuration
 test: pytest layout signoff
@@ -25,6 +25,11 @@ BENCHES = $(shell $(PYTHON) -c "import tomllib; print(' '.join(b['name'] for b i
 crossings: layout | build
 	signoff sim crossings/coclite.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 \
 	  --out build/signoff/crossings | tee build/signoff.crossings.log
+
+# rate toggled 0 to 1 and back with 500 Mb/s data running, bit errors from 20 us after each
+rate-toggle: layout | build
+	signoff sim crossings/rate_toggle.toml rate_toggle --corner tt,ss_hot --samples 0 --at iavg=25u \
+	  --out build/signoff/rate_toggle | tee build/signoff.rate_toggle.log
 
 # results tables of the README and the datasheet from the last signoff run
 results:

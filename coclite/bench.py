@@ -10,7 +10,7 @@ import sys
 
 import numpy as np
 
-from . import eye, model_bench, part, prbs, response, spice, trim
+from . import eye, model_bench, part, prbs, response, spice, toggle, trim
 from .part import code_params, production_trim
 from .rates import PRODUCTION
 
@@ -202,6 +202,7 @@ RUNNERS = {
     "trim": run_trim,
     "rate_switch": run_rate_switch,
     "supply": run_supply,
+    "rate_toggle": toggle.run_rate_toggle,
 }
 
 

@@ -107,7 +107,7 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
-def run(text, folder, name):
+def run(text, folder, name, minutes=NGSPICE_MINUTES):
     """Run a deck in folder and return its printed figures and the log text."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -116,7 +116,7 @@ def run(text, folder, name):
     try:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
                                 capture_output=True, text=True,
-                                timeout=NGSPICE_MINUTES * 60)
+                                timeout=minutes * 60)
     except subprocess.TimeoutExpired as timeout:
         raise SimulationError(f"{name}: ngspice ran out of time") from timeout
     log = result.stdout + result.stderr

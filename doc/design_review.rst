@@ -8,9 +8,15 @@ they could show. A second reading of the plan added R13 and R14. After the
 first block simulations the changed plan was reviewed again in the same way,
 which gave R15 to R19. A review of the first whole chain (a clean-clone CI
 run, the netlists and runs outside CI) gave R20 to R22, and the work on the
-model of noise and errors gave R23 to R25. The fixes of R18 and
+model of noise and errors gave R23 to R25. The plan for the 1.25 Gb/s rate
+was reviewed in the same way before it was built, by one reviewer who read
+the specification, the changed plan and the netlists and worked by hand
+from the operating points; that gave R26 to R33. The fixes of R18 and
 R21 change sizes inside the planned blocks, not the architecture, so they
-were not reviewed again. Severity is serious where a row of the
+were not reviewed again, and neither were the changes of size made while
+the rate hardware was built (the gate capacitor on the TIA load bias, the
+limiting-stage currents, the offset loop's mirror and integrator), which
+the design notes record. Severity is serious where a row of the
 specification would fail, minor where a budget or a target would.
 
 Chain figures come from ``signoff run signoff/coclite.toml``, with the TIA
@@ -283,3 +289,93 @@ Tests are in ``tests/``.
        design notes, the best 295.5 MHz at a margin the drawn pair would
        not keep.
      - Row bandwidth_1pf (stretch, printed); signoff/pending.
+   * - R26
+     - ss_hot and ff_hot_low at rate 1, 0.5 pF. The built TIA is about
+       0.39 GHz at ss_hot at rate 0, not 0.8 GHz. With Rf at 1.63 kOhm a
+       two-pole hand model gives 0.61 to 0.73 GHz for the TIA and about
+       0.62 GHz for the chain, before the rate gate's capacitance, so
+       750 MHz is out of reach.
+     - serious
+     - Budgets rebased on the built TIA and taken at ss_hot. Rf near 1.3 kOhm
+       at rate 1 (22 array units in parallel with the array, 0.85 to
+       1.30 kOhm of transimpedance with the rate 0 code), stage loads
+       lowered and currents raised at rate 1, the buffer on half loads and
+       twice the tail. The row is 625 MHz with a 750 MHz target at tt.
+     - Row rate_bandwidth at every corner and both currents; the pair's own
+       row rate_tia_bandwidth (the main TIA alone at rate 1, extracted).
+   * - R27
+     - ss_hot at rate 1, 25 uA. The amplifier noise rises as f squared above
+       about 40 MHz, so the wider band multiplies each TIA's noise by about
+       4, and the two TIAs alone would reach about 460 nA.
+     - serious
+     - The replica reaches LA1 through an 85 kOhm and 2 pF low-pass
+       (0.93 MHz), which takes its noise out at both rates. Its kT/C adds
+       about 8 nA at rate 0 and 29 nA at rate 1 referred to the input. The
+       cost is supply rejection above the corner, which the datasheet
+       gives at both rates. Filtering the replica also removed the
+       cancellation of the main output's coupling onto the shared load
+       bias, which cost 11% of the rate 0 bandwidth until a 10 pF gate
+       capacitor was placed on that node (design notes).
+     - Rows noise and rate_noise at every corner; model_noise_agreement;
+       the supply bench. rate_noise is still missed at the hot corners
+       (signoff/pending).
+   * - R28
+     - ss_hot at rate 0, 5 uA. A rate gate of 1/20 of its branch hangs 120
+       to 130 fF on iin, and switched loads add 14 to 28 fF on each limiting
+       stage output, so the chain would fall near 295 MHz and fail
+       specification row 2.
+     - serious
+     - A 48 um PMOS and 6 um NMOS rate gate (about 1/9 of the branch at
+       ss_cold, its spread carried in rate_transimpedance), load switches at
+       the vdd end behind their rppd, and a redrawn pair with a shorter iin
+       net and the rate gate's drain and source tracks kept apart. The pair
+       still costs more than its share (8% against about 2.5%), because
+       the rate PMOS couples iin to the branch node by about 5 fF, which
+       acts as Miller feedback at rate 0; the row holds at 308.4 MHz at
+       ss_hot on the extracted pair.
+     - Rows bandwidth, noise, tia_phase_margin and bandwidth_1pf at rate 0
+       on the redrawn pair at every corner; the pair's own row
+       tia_bandwidth.
+   * - R29
+     - rate_switch at ss_hot. Two toggles with 20 us after each are at least
+       41 us of whole-chain transient at a 20 ps step, about 80 times the
+       eye run, over an hour a corner.
+     - serious
+     - In CI the toggle runs with a 25 uA DC input at 20 ns steps, and the
+       LA2 output and the integrator node, both referred to the input, are
+       held to 5 uA 20 us after each toggle (a quarter of the rate 1 eye's
+       half swing). The toggle with data is the make target ``rate-toggle``.
+     - Row rate_switch at tt and ss_hot; the recorded result of the make
+       target in the design notes.
+   * - R30
+     - ss_cold at rate 1. Doubling LA1's current in the same pair lowers its
+       source by about 36 mV, from 149 mV to about 113 mV, and its tail
+       device leaves saturation.
+     - serious
+     - LA1 keeps its current at both rates (31.25 uA into its pin) and only
+       its loads switch. LA2 and the buffer take twice their current at
+       rate 1.
+     - LA1's tail at both rates at ss_cold and ff_cold in the design notes
+       (136.4 / 141.9 mV and 146.4 / 150.6 mV); rows rate_eye_height at
+       ss_cold and ff_cold.
+   * - R31
+     - The drawn offset loop's own row was to be an OTA gain of 300, which
+       the built OTA misses at ff, 125 C, 1.08 V at the ends of its range.
+     - minor
+     - Its row will be the sink range once the block is drawn.
+     - Not built yet: the offset loop is not drawn (signoff/pending).
+   * - R32
+     - Each drawn block was to lose its estimated wire loads, but they sit
+       on nets between blocks, which no block's extraction holds.
+     - minor
+     - The wire loads stay in coclite_core until the top-level wiring is
+       drawn.
+     - ip/coclite_core.spice keeps them; every chain row.
+   * - R33
+     - The rate 1 eye needs a step near 8 ps for its 40 ps edges, so ten of
+       them roughly double the chain part of CI.
+     - minor
+     - The eyes run at a 40 ps (rate 0) and 16 ps (rate 1) step cap, and
+       the production trim runs in one ngspice run a point, with the
+       figures compared before and after in the design notes.
+     - The CI time and CPU time that .ci/run prints.

@@ -1,0 +1,28 @@
+Coclite rate toggle with 500 Mb/s data running, 0 to 1 and back
+.include ../ip/coclite_core.spice
+.include ../ip/coclite_rx.spice
+.include fixture.spice
+.param rise=1u fall=22u stop=43u edge=100p
+.csparam rise_s={rise}
+.csparam fall_s={fall}
+.csparam stop_s={stop}
+Vtest test 0 0
+Iph 0 pd dc {iavg}
+.option method=gear reltol=1e-4
+
+* The fixture's Vrate stays on its own node. The pin is driven through 100 Ohm by a
+* source with 100 ps edges. The runner adds the data around iavg as Idata.
+Vtoggle toggle 0 PWL(0 0 {rise} 0 {rise+edge} {vdd} {fall} {vdd} {fall+edge} 0)
+Rtoggle toggle rate_pin 100
+XDUT iin ibias trim0 trim1 trim2 trim3 trim4 test rate_pin atestp atestn outp outn vdd 0 coclite_rx
+
+.control
+save outp outn
+echo "rise_s = $&rise_s"
+echo "fall_s = $&fall_s"
+echo "stop_s = $&stop_s"
+tran 5p 43u 0 40p
+let vd = v(outp) - v(outn)
+wrdata rate_toggle.txt vd
+.endc
+.end
