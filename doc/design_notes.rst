@@ -225,30 +225,57 @@ The drawn TIA pair
 ------------------
 
 layout/tia_pair.tcl draws the pair from the kit's Magic generators in
-148.13 um x 116.48 um (17,254 um2). The two feedback arrays form one row of
-64 rppd bars (0.5 um x 55.7 um at a 0.98 um pitch) with a dummy at each
-end. Each branch of 16, 8, 4 and 2 units is placed as ABBA quads of main
-(A) and replica (B) units, so both arrays of a branch share one centroid.
-Branch 4 and the base resistors have one unit per TIA and sit as an A B
-pair (centroids 0.98 um and 1.48 um apart). Series links alternate between
-the top and the bottom of the row. Below the array lie the trim switches,
-a PMOS row over an NMOS row with one column per branch under its input end,
-then the PMOS loads (32 fingers, ABBA, with the bias diode) and the NMOS
-input devices (20 fingers, ABBA). The capacitors sit at the left, beside
-Metal4 spines that carry the ports, with vss between iin and in_r. The MOS
-rows have no dummy fingers.
+166.7 um x 119.5 um (19,922 um2). The script opens with its floorplan, and
+the drawing helpers follow, each written once. From the bottom up come the
+NMOS input devices (ABBA finger by finger), the PMOS loads (ABBA, with the
+bias diode) with the 10 pF gate capacitor on the load bias at their right
+in its own well, the switch rows, and the feedback row. All 0.5 um rppd
+units of both TIAs form that one row of 111 bars: from the left, the three
+bars of the replica low-pass and a dummy, the 44 rate units as 11 ABBA
+quads of main (A) and replica (B) units, then branches 4, 3, 2, 1 and 0 as
+ABBA quads (branch 4 as an A B pair), and a dummy at the right end. Main
+and replica rate units therefore share one centroid, like the branches of
+the array. The base resistors sit at the row's left. The switch rows are
+split into a main half and a replica half. The main half holds the test
+access and the rate gate first, next to the iin spine, and then the trim
+switches of branches 4 to 0, so iin runs over the main half only; trim0 to
+trim4 and rate join the two halves on Metal5. The capacitors (the replica
+input's 0.5 pF, the 1 pF on the load bias and the low-pass's two 1 pF) and
+the Metal4 port spines sit at the far left. The MOS rows have no dummy
+fingers.
 
-Extraction (capacitance only, `signoff extract signoff/tia_pair.toml
-tia_pair`) adds 1080 fF of wiring, of which 96 fF is on
-iin, 101 fF on in_r, 114 fF on out_m and 126 fF on out_r. At tt this costs
-the TIA loops about 9 deg (replica 74.9 to 65.6 deg, main 77.6 to 68.5 deg)
-and cost the chain 4% of bandwidth (443 to 425 MHz) with the buffer as it
-was before the crossing fix (signoff sim of ac and tia_loop at tt, with and
-without the layout key). The estimated wire loads of
-ip/coclite_core.spice stay on the pair's port nets, since the wires from the
-pair's edge to LA1, the sink and the pad are not drawn.
+Extraction (capacitance only, ``signoff extract signoff/tia_pair.toml
+tia_pair``) puts 68 fF of wiring on iin, against 96 fF in the first drawing,
+and 66 fF on out_m. The rate hardware made three couplings matter that the
+first drawing did not have, each of which the redraw had to remove (see
+the failure notes): iin to the rate branch node through the rate PMOS's
+drain and source metal, out_m to out_r along the load rows, and fb_m to
+fb_r along the feedback straps. At ss_hot and rate 0 the chain falls from
+343.5 MHz with the schematic pair to 311.9 MHz with the extracted one, and
+the main TIA alone at rate 1 from 942 to 804 MHz (signoff sim of ac and of
+the pair's bandwidth bench, with and without the layout key, on the pair
+of commit 0f92b68 and the limiting stages before their rate hardware). Of
+the rate 0 loss, about 5% is on the rate branch node (its wiring and its
+5.2 fF to iin, which acts as Miller feedback because the node follows the
+output through the units), 6% on the iin wiring, 2.4% on the branch nodes
+and 1% on out_m and fb_m, each measured by removing that net's parasitics
+from the extracted netlist in a run by hand. A gate at both ends of the
+rate branch would let the node float at rate 0; it was not tried.
 
-signoff/tia_pair.toml judges the pair alone. Its row tia_match compares the
+The estimated wire loads of ip/coclite_core.spice stay on the pair's port
+nets, since the wires from the pair's edge to LA1, the sink and the pad
+are not drawn.
+
+signoff/tia_pair.toml judges the pair alone. Its rows tia_bandwidth and
+rate_tia_bandwidth take the main TIA's -3 dB bandwidth on its own
+(benches/tia_pair_bandwidth.sp: code 16, the 0.5 pF photodiode with 50 Ohm,
+LA1's 70 fF input and the wire estimates of coclite_core) at rate 0 and
+rate 1, and are the rows that the layout's parasitics move. Their limits
+come from the chain: 340 MHz at rate 0 keeps the chain near 300 MHz at
+ss_hot (it is 3% above 300 MHz when the TIA gives 352 MHz), and 786 MHz at
+rate 1 is what lets the chain reach 625 MHz with both limiting stages at
+1.6 GHz and the buffer at 2.5 GHz, as a single-pole root-sum-square
+estimate. Its row tia_match compares the
 DC transimpedance of the main and the replica TIA at code 31 (every unit
 carrying current) with the loops closed. On the extracted netlist the
 figure is near zero by construction, because a capacitance-only extraction

@@ -58,3 +58,16 @@ def test_table_names_bench_and_source(tmp_path, monkeypatch):
                                              ("ac", "schematic with the extracted pair"),
                                              ("match", "extracted pair")]
     assert lines[1][3] == "339.5 MHz (ss_hot)"
+
+
+def test_rate_rows_stand_beside_their_rate_0_row():
+    lines = [("bandwidth", "at least 300 MHz", "399 MHz", "339.5 MHz (ss_hot)", "ac", "x", "met"),
+             ("rate_switch", "at most 5 uA", "0.02 uA", "0.09 uA (ss_hot)", "rate_switch", "x", "met"),
+             ("rate_bandwidth", "at least 625 MHz", "880 MHz", "676 MHz (ss_hot)", "ac", "x", "met")]
+    rate_0, rate_1 = results.by_rate(lines)
+    assert [line[0] for line in rate_0] == ["bandwidth"]
+    assert [(line[0], line[4]) for line in rate_1] == [("rate_switch", "-"),
+                                                      ("rate_bandwidth", "339.5 MHz (ss_hot)")]
+    assert all(len(line) == len(results.RATE_HEADER) for line in rate_1)
+    text = results.markdown(lines)
+    assert text.count("| Row") == 2 and "| rate_bandwidth | at least 625 MHz |" in text
