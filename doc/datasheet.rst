@@ -6,15 +6,17 @@ It takes the current of an external photodiode at iin and drives a CDR
 input with a limited differential CML signal at outp and outn. Its main
 figure is a transimpedance of 4.0 kOhm, trimmed once in production at 27 C
 and 1.2 V and then held within 5% from -40 to 125 C and from 1.08 to
-1.32 V.
+1.32 V. The rate pin selects a second line rate of 1.25 Gb/s, at about a
+quarter of the transimpedance.
 
 The photocurrent goes into a common-source NMOS TIA with a PMOS
 current-source load and a segmented rppd feedback array set by five trim
 pins. An identical replica TIA, whose input is held by a 0.5 pF cap_cmim,
-gives the reference of the pseudo-differential signal. Two resistive-load
+gives the reference of the pseudo-differential signal through a 0.93 MHz
+low-pass, so its noise stays out of the signal. Two resistive-load
 differential limiting stages (LA1, LA2) and a CML buffer follow. An offset
 loop senses the LA2 outputs through a passive low-pass, integrates the
-difference in an OTA on 29 pF, and sinks the mean photocurrent (ambient
+difference in an OTA on 36 pF, and sinks the mean photocurrent (ambient
 light and dark current, 0 to 55 uA) at iin. Every block is hand-written
 SPICE with sg13_lv MOS, rppd resistors and cap_cmim; the two TIAs and their
 arrays are drawn in Magic and simulated from the extracted layout.
@@ -48,15 +50,19 @@ Ports
      - input
      - 1 turns the offset loop off (integrator to vss) and puts the TIA
        outputs on atestp and atestn
+   * - rate
+     - input
+     - static CMOS; 0 for 500 Mb/s, 1 for 1.25 Gb/s. The production trim is
+       taken at 0, and the code holds at both rates
    * - atestp, atestn
      - output
      - main and replica TIA outputs for the production voltmeter
        (1 GOhm assumed)
    * - outp, outn
      - output
-     - CML, 0.5 mA into about 670 Ohm per side by design (about 330 mV),
-       into 100 fF per side; a 635 mV differential eye at tt in the run
-       named under Results; light drives outp up
+     - CML into 100 fF per side, light drives outp up; 0.5 mA into about
+       670 Ohm per side at rate 0 (about 330 mV), 1 mA into about 335 Ohm at
+       rate 1
 
 Operating conditions
 --------------------
@@ -73,8 +79,10 @@ Operating conditions
    * - photodiode
      - 0.5 pF with 50 Ohm in series (rows with a 1 pF photodiode are
        stretch rows)
-   * - mean photocurrent
+   * - mean photocurrent, rate 0
      - 0 to 55 uA, with 10 uA peak-to-peak of PRBS7 data at 500 Mb/s
+   * - mean photocurrent, rate 1
+     - 25 to 50 uA, with 40 uA peak-to-peak of PRBS7 data at 1.25 Gb/s
    * - load
      - 100 fF per side (CDR input)
    * - bias
@@ -93,6 +101,31 @@ final code and the next one up (lower Rf) is kept, so at most six codes are
 measured. The code is then held by the trim pins. ``coclite/trim.py`` is
 the procedure, and every bench of the signoff run runs it first on the same
 process, passive corner and mismatch sample.
+
+Operation at 1.25 Gb/s
+---------------------
+
+With rate at 1 each TIA switches a branch of 22 of its array's own units
+in parallel with the trimmed array, and the limiting stages and the buffer
+switch in lower loads and, in LA2 and the buffer, twice the current. The
+code of the production trim at rate 0 stays on the trim pins. The
+transimpedance at rate 1 follows the array's sheet resistance and the rate
+gate, and is not trimmed: row rate_transimpedance gives its spread over
+the corners and the temperature and supply ends. The offset loop is the
+same at both rates, and its corner falls with the transimpedance at
+rate 1.
+
+The rate 1 rows hold at 25 and 50 uA of mean photocurrent. Below that the
+offset loop acquires more slowly at rate 1, because the sink's
+transconductance falls with its current: 225.5 us at ss_hot and 5 uA
+against 141.8 us at 25 uA (signoff sim of the dcoc_loop bench at rate 1 on
+the extracted pair, commit 9154bee).
+
+Supply rejection
+   The replica's low-pass leaves supply noise above 0.93 MHz uncancelled.
+   The supply bench runs an ac from vdd to the differential output at both
+   rates and refers it to the input through the chain's transimpedance,
+   as the curve below shows. It is not a row.
 
 Results
 -------
@@ -183,6 +216,29 @@ draws the layout from the GDS that ``make layout`` builds.
 
    Bit error ratio against input swing at tt, from the model.
 
+.. figure:: chain_ac_rate1.png
+
+   Chain response at rate 1 (1.25 Gb/s), 25 uA mean, extracted TIA pair.
+
+.. figure:: noise_density_rate1.png
+
+   Input-referred noise density at rate 1 from 1 MHz to 1.25 GHz,
+   extracted TIA pair.
+
+.. figure:: eye_tt_rate1.png
+
+   Eye at rate 1 at tt, 25 uA mean, 40 uA peak-to-peak, extracted TIA pair.
+
+.. figure:: eye_worst_rate1.png
+
+   Eye at rate 1 at the corner and current with the lowest eye height,
+   extracted TIA pair.
+
+.. figure:: supply_rejection.png
+
+   Supply rejection at both rates at tt, 25 uA mean, referred to the input
+   (supply bench, extracted TIA pair).
+
 .. figure:: tia_pair_layout.png
 
-   Layout of the TIA pair.
+   Layout of the TIA pair, 166.7 um x 119.5 um (19,922 um2).

@@ -4,8 +4,10 @@ Coclite is a 500 Mb/s optical receiver front end for IHP SG13G2 at 1.2 V
 (1.08 to 1.32 V, -40 to 125 C). It takes the current of an external
 photodiode and drives a CDR input with a limited differential CML signal.
 Its main figure is a transimpedance of 4.0 kOhm, trimmed once at 27 C and
-1.2 V by a 5-bit rppd feedback array and then held within 5%. Every block is
-hand-written SPICE with sg13_lv MOS, rppd and cap_cmim (`ip/`).
+1.2 V by a 5-bit rppd feedback array and then held within 5%. A static
+rate pin selects 1.25 Gb/s, at about a quarter of the transimpedance, with
+the rate 0 trim code held. Every block is hand-written SPICE with sg13_lv
+MOS, rppd and cap_cmim (`ip/`).
 
 ```
  photodiode (Iph, 0.5 pF, 50 Ohm)          trim0..trim4
@@ -161,8 +163,9 @@ because the sign-off configuration simulates the pair from it.
 | ibias | input | 50 uA reference driven in from vdd by the bench |
 | trim0 to trim4 | input | feedback array code, trim4 the MSB, a 1 adds a branch and lowers Rf |
 | test | input | 1 turns the offset loop off and puts the TIA outputs on atestp and atestn |
+| rate | input | static CMOS, 0 for 500 Mb/s and 1 for 1.25 Gb/s; the production trim runs at 0 |
 | atestp, atestn | output | main and replica TIA outputs for the production trim voltmeter |
-| outp, outn | output | CML, 0.5 mA into about 670 Ohm per side by design (about 330 mV), a 635 mV differential eye at tt in the run named above; light drives outp high |
+| outp, outn | output | CML into 100 fF per side, light drives outp high; 0.5 mA into about 670 Ohm per side at rate 0 (about 330 mV), 1 mA into about 335 Ohm at rate 1 |
 
 ## Datasheet plots
 
