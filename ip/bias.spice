@@ -36,11 +36,11 @@ XMP4 ibn_dcoc pref vdd vdd sg13_lv_pmos w=64u l=4u ng=8
 XMIN rate_b rate vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMIP rate_b rate vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 
-* rate 1 branches, doubling LA2 and the buffer
+* rate 1 branches, LA2 doubled and the buffer at four times
 * LA1 keeps its current at both rates, so its tail keeps its headroom at the cold corners.
 XMP5 source_la2 pref vdd vdd sg13_lv_pmos w=80u l=4u ng=10
 XMS5 ibn_la2 rate_b source_la2 vdd sg13_lv_pmos w=2u l=0.13u ng=1
-XMP6 source_buf pref vdd vdd sg13_lv_pmos w=64u l=4u ng=8
+XMP6 source_buf pref vdd vdd sg13_lv_pmos w=192u l=4u ng=24
 XMS6 ibn_buf rate_b source_buf vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 .ends bias
