@@ -18,9 +18,9 @@ XMIN rate_b rate vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1    $ minimum, static g
 XMIP rate_b rate vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 * rate 1 loads
-* Each branch brings its load to 0.72 of rate 0. At 1.08 V the tail leaves
-* saturation at rate 1, so the buffer takes 1.3 mA at ss, 125 C against 1.7 to
-* 2.0 mA elsewhere. We keep it that way because the lower current is what holds
+* Each branch brings its load to 0.72 of rate 0. At rate 1 and 1.08 V the tail
+* leaves saturation, so the buffer takes 1.3 to 1.4 mA at ss against 1.7 to 2.0 mA
+* at tt and ff. We keep it that way because the lower current at ss is what holds
 * the rate 1 bandwidth at ss, 125 C.
 XS3 switch_n rate_b vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
 XR3 switch_n outn vss rppd w=2u l=12u b=0
