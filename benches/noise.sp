@@ -9,9 +9,8 @@ if rate_pin > 0.5
 else
   noise v(outp,outn) iph lin 500 1meg 500meg
 end
-setplot noise2
-let in_rms_na = inoise_total * 1e9
-echo "in_rms_na = $&in_rms_na"
+* The bench runner integrates the spectrum, because inoise_total can come back
+* as not a number while every point of the spectrum is finite.
 setplot noise1
 wrdata noise_spectrum.txt inoise_spectrum onoise_spectrum
 .endc

@@ -44,6 +44,11 @@ def run_ac(point, code):
     return found
 
 
+def run_noise(point, code):
+    run_deck(point, "noise", code)
+    print(f"in_rms_na = {model_bench.chain_noise(point.folder, point.rate) * 1e9:.3f}")
+
+
 def eye_deck(rate):
     return "eye" if rate.pin == 0 else f"eye_rate{rate.pin}"
 
@@ -195,6 +200,7 @@ def run_supply(point, code):
 
 RUNNERS = {
     "ac": run_ac,
+    "noise": run_noise,
     "model": model_bench.run_model,
     "eye": run_eye,
     "tia_loop": run_tia_loop,

@@ -5,7 +5,7 @@ import re
 
 import numpy as np
 
-from . import model, netlist, part, spice, trim, trim_yield
+from . import model, netlist, part, response, spice, trim, trim_yield
 from .rates import PRODUCTION
 
 DEVICE_FIGURES = ("gm", "gmb", "gds", "sid", "sfl", "cdd", "cjd", "ids")
@@ -138,12 +138,17 @@ def chain_stages(point, level):
     return freq, stages, noise_freq, noise ** 2
 
 
+def chain_noise(folder, rate):
+    """Input noise of the chain over the rate's band, from the noise bench's spectrum."""
+    freq, inoise, _, _ = spice.read_table(folder / "noise_spectrum.txt", 4)
+    return response.noise_rms(freq, inoise, *rate.noise_band)
+
+
 def transistor_noise(point, code, current):
     """The chain's own .noise figure, which the model is compared with."""
-    found, _ = spice.run(spice.deck("noise", point, part.code_params(code)
-                                    + [f".param iavg={current}"]),
-                         point.folder, f"model_noise_{current}")
-    return need(found, "in_rms_na", "noise") * 1e-9
+    spice.run(spice.deck("noise", point, part.code_params(code) + [f".param iavg={current}"]),
+              point.folder, f"model_noise_{current}")
+    return chain_noise(point.folder, point.rate)
 
 
 def trim_point(point, temp, vdd):

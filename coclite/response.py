@@ -1,4 +1,4 @@
-"""Frequency-response figures: bandwidth, low corner and phase margin."""
+"""Frequency-response figures: bandwidth, low corner, phase margin and integrated noise."""
 
 import numpy as np
 
@@ -120,3 +120,20 @@ def loop_margins(freq, loops):
     if not margins:
         raise ResponseError("no loop to judge")
     return margins, min(margins.values())
+
+
+def noise_rms(freq, density, low, high):
+    """RMS over [low, high] of a noise density per root hertz, by the trapezoid rule on its square.
+
+    ngspice's own integrated total can come back as not a number while its
+    spectrum is finite, so the figure is taken from the spectrum.
+    """
+    freq, density = _check(freq, density)
+    if np.iscomplexobj(density) or np.any(density < 0):
+        raise ResponseError("a noise density must be real and not negative")
+    if high <= low or low < freq[0] * (1 - 1e-9) or high > freq[-1] * (1 + 1e-9):
+        raise ResponseError(f"band {low:.4g} to {high:.4g} Hz is not inside the sweep")
+    inside = (freq > low) & (freq < high)
+    grid = np.concatenate(([low], freq[inside], [high]))
+    power = np.interp(grid, freq, density ** 2)
+    return float(np.sqrt(np.sum((power[1:] + power[:-1]) * np.diff(grid)) / 2))

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from coclite import response
 from coclite.response import (ResponseError, bandwidth, loop_margins, low_corner,
                               magnitude_at, phase_margin)
 
@@ -246,3 +247,41 @@ def test_worst_of_a_loop_pair(worse):
 def test_real_loop_gain_fails():
     with pytest.raises(ResponseError):
         phase_margin(FREQ, np.abs(integrator_with_pole(1e6, 3e6)))
+
+
+# integrated noise
+
+def test_flat_noise_integrates_to_the_root_of_the_band():
+    freq = np.linspace(1e6, 500e6, 500)
+    assert response.noise_rms(freq, np.full(freq.size, 1e-12), 1e6, 500e6) == pytest.approx(
+        1e-12 * np.sqrt(499e6), rel=1e-9)
+
+
+def test_rising_noise_follows_the_cube_of_the_band():
+    # density a f gives a sqrt((f2^3 - f1^3) / 3); the trapezoid stays within 1e-5 here
+    freq = np.linspace(1e6, 1.25e9, 1250)
+    value = response.noise_rms(freq, 1e-21 * freq, 1e6, 1.25e9)
+    assert value == pytest.approx(1e-21 * np.sqrt((1.25e9 ** 3 - 1e6 ** 3) / 3), rel=1e-5)
+
+
+def test_noise_band_inside_the_sweep_only_counts_itself():
+    freq = np.linspace(1e6, 1e9, 1000)
+    density = np.where(freq <= 500e6, 1e-12, 5e-12)
+    low_half = response.noise_rms(freq, density, 1e6, 500e6)
+    assert low_half == pytest.approx(1e-12 * np.sqrt(499e6), rel=1e-3)
+
+
+@pytest.mark.parametrize("low, high", [(0.5e6, 500e6), (1e6, 600e6), (400e6, 300e6)])
+def test_noise_band_outside_the_sweep_fails(low, high):
+    freq = np.linspace(1e6, 500e6, 500)
+    with pytest.raises(response.ResponseError):
+        response.noise_rms(freq, np.full(freq.size, 1e-12), low, high)
+
+
+@pytest.mark.parametrize("bad", [np.nan, -1e-12])
+def test_garbled_noise_fails(bad):
+    freq = np.linspace(1e6, 500e6, 500)
+    density = np.full(freq.size, 1e-12)
+    density[100] = bad
+    with pytest.raises(response.ResponseError):
+        response.noise_rms(freq, density, 1e6, 500e6)
