@@ -534,6 +534,350 @@ whose noise enters the pseudo-differential signal directly. Their devices
 lead at the hot corners, where gm/Id falls and the limiting stages' gain
 drops (36 to 38 nA from LA1 referred back at ss_hot and ff_hot_low).
 
+The 1.25 Gb/s rate
+------------------
+
+The static input rate selects 1.25 Gb/s when high. Every row of the
+specification is taken at rate 0 with all the rate hardware in place, and
+the rate rows of signoff/coclite.toml are the project's own. At rate 1 the
+TIA's feedback falls to about a quarter and the limiting chain trades gain
+for bandwidth, so 40 uA pp of light reaches the output as a limited signal
+at 800 ps a bit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - At rate 1
+     - Cost at rate 0
+   * - tia (main and replica)
+     - a branch of 22 array units in parallel (1.29 kOhm) switched in by a
+       transmission gate at the input end (48 um PMOS, 6 um NMOS, the TIA's
+       own inverter), so the transimpedance with the rate 0 code is 0.85 to
+       1.30 kOhm over the corners and the temperature and supply ends
+     - about 30 fF of gate junction on iin and the units' body capacitance
+       on out
+   * - tia_pair
+     - the replica reaches LA1 through 85.2 kOhm (three array units) and
+       2 pF, a low-pass at 0.93 MHz, at both rates, and a 10 pF PMOS gate
+       capacitor holds the load bias
+     - none; the low-pass lowers the rate 0 noise
+   * - la_stage (LA1 and LA2)
+     - a second rppd load on each side behind a PMOS switch at vdd, which
+       brings the load to about 0.42 of rate 0
+     - the switch's drain capacitance behind its rppd
+   * - cml_buffer
+     - a second load behind a PMOS switch at vdd (half load) and twice the
+       tail
+     - the same
+   * - bias
+     - switched PMOS branches raise LA2's pin from 31.25 to 62.5 uA and the
+       buffer's from 25 to 50 uA; LA1's pin stays at 31.25 uA
+     - none
+   * - dcoc
+     - unchanged; its loop gain falls with the transimpedance, so the
+       corner falls
+     - none
+
+The production trim always runs at rate 0, at 27 C and 1.2 V, and every
+bench applies its code before it sets the row's rate. The benches read the
+rate from the point's header, so a row's ``at = { rate = [1] }`` is all
+that moves a bench to 1.25 Gb/s: the eye takes the 1.25 Gb/s stimulus
+(two PRBS7 periods, 800 ps bits, 40 ps edges, 40 uA pp around 25 and
+50 uA, written by ``make stimulus``), the noise bench integrates from
+1 MHz to 1.25 GHz, and the model takes the bit rate, the band and the
+currents of the rate.
+
+Replica low-pass
+   The replica carries no signal, and at rate 0 half of the TIA noise power
+   was the replica's. Filtering it at 0.93 MHz takes that out at both
+   rates: the rate 0 noise at ss_hot is 118.6 / 123.4 nA at 5 / 50 uA on
+   the extracted pair (163 nA before). Its kT/C is about 32 uV on ref,
+   about 8 nA at rate 0 and 29 nA at rate 1 referred to the input (worked
+   by hand, a few nA in quadrature). The cost is supply rejection above the
+   corner, which the datasheet gives at both rates.
+
+Gate capacitor on the load bias
+   The low-pass removed a cancellation that the first design relied on
+   without saying so. out_m moves the shared load bias through the main
+   load's gate-drain capacitance (about 2.5% of its swing at 300 MHz), which
+   moves both loads. While LA1 took out_r directly the replica carried the
+   same disturbance and the pseudo-differential input cancelled it. With
+   ref filtered, it stayed on out_m and the chain lost 11% of its rate 0
+   bandwidth at tt on the schematic (403.8 to 359.9 MHz, signoff sim of the
+   ac bench before and after commit 372ba85). An ideal 1 nF from the bias
+   to vdd restored 402.6 MHz. A PMOS gate capacitor of 448 um x 2 um (about
+   10 pF, 2 um long so its channel still follows above 1 GHz) does it in
+   silicon; 640 um gave only 0.4% more at ss_hot.
+
+Limiting stages and buffer at rate 1
+   LA1 keeps its current (31.25 uA into its pin, 0.45 mA of tail) at both
+   rates, so its tail keeps its headroom at the cold corners, and only its
+   loads switch. LA2 takes twice its current at rate 1, and the buffer's
+   pin takes 100 uA at rate 1 against 25 uA at rate 0. At 1.08 V the
+   buffer's tail then leaves saturation, so the buffer carries 1.27 mA at
+   ss_hot and 1.42 mA at ss_cold against 1.74 to 1.97 mA at tt, ff_cold and
+   ff_hot_low. This is deliberate: the extra current arrives where the gain
+   is short (fast and hot corners) and stays out where the bandwidth is
+   short (ss_hot). Every operating point below comes from an .op of the
+   whole receiver at each point's trim code on the schematic pair, and the
+   stage figures from a testbench of LA1, LA2 and the buffer with the real
+   bias block, LA1 driven at the TIA's level and 100 fF on the buffer, both
+   run outside CI at commit 8c3938e.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Point
+        - LA1 tail, rate 0 / 1 (mV)
+        - LA1 gain, -3 dB at rate 1
+        - LA2 gain, -3 dB at rate 1
+        - buffer gain, -3 dB at rate 1
+        - after the TIA at rate 1
+      * - tt
+        - 154.5 / 160.2
+        - 1.89, 1.61 GHz
+        - 2.85, 1.46 GHz
+        - 3.40, 3.18 GHz
+        - 18.4, 0.85 GHz
+      * - ss_hot
+        - 170.1 / 177.9
+        - 1.71, 1.46 GHz
+        - 2.57, 1.51 GHz
+        - 2.62, 2.71 GHz
+        - 11.6, 0.81 GHz
+      * - ss_cold
+        - 136.4 / 141.4
+        - 2.31, 1.35 GHz
+        - 3.52, 1.25 GHz
+        - 3.74, 2.76 GHz
+        - 30.4, 0.72 GHz
+      * - ff_cold
+        - 146.4 / 150.1
+        - 1.95, 1.74 GHz
+        - 2.97, 1.56 GHz
+        - 3.60, 3.52 GHz
+        - 20.9, 0.91 GHz
+      * - ff_hot_low
+        - 172.3 / 178.6
+        - 1.46, 1.82 GHz
+        - 2.09, 1.81 GHz
+        - 2.53, 3.47 GHz
+        - 7.7, 1.00 GHz
+
+   LA1's tail keeps at least 136.4 mV at both rates at both cold corners
+   (120 mV needed). The tails at tt, ss_hot and ff_hot_low come from the
+   same run at commit 455b376; the later changes leave LA1's current and
+   input level as they were. LA1 and LA2 sit under the
+   plan's 1.6 GHz stage budget at ss_hot and the buffer above its 2.5 GHz:
+   the gain was moved into the LA loads because they buy more gain at
+   ff_hot_low for each MHz lost at ss_hot, and rate_bandwidth is the row
+   that holds (639.4 MHz at ss_hot on the extracted pair).
+
+Eye at rate 1
+   The gain after the TIA spreads from 7.7 at ff_hot_low to 30.4 at
+   ss_cold, mostly by the rppd corner (the LA load is 506 Ohm at ff_hot_low
+   against 650 Ohm at ss_hot at about the same current). Bandwidth is set
+   at ss_hot and gain at ff_hot_low, so every fixed load trades against
+   both, and rate_eye_height misses at ff_hot_low only. The attempts, each
+   run by signoff sim at rate 1 on the extracted pair (eye and ac at 25 uA):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Eye, ff_hot_low / ss_hot / tt (mV)
+        - Chain at ss_hot (MHz)
+        - Kept
+      * - first rate hardware (commit 4832b03)
+        - 117.9 / 246.1 / 288.4
+        - 676.3
+        - replaced
+      * - buffer rate load 0.72 of rate 0 in place of half, buffer pin
+          75 uA at rate 1
+        - 193.5 / 381.5 / 490.6
+        - 656.4
+        - replaced
+      * - the same with the buffer pin at 100 uA and the LA rate load
+          1 um x 2.5 um
+        - 234.4 / - / -
+        - 646.1
+        - kept (55b15f4)
+      * - LA rate load 1 um x 3 um
+        - 255.6 / 452.0 / 677.2
+        - 639.4
+        - kept (8c3938e)
+      * - LA rate load 1 um x 3.5 um
+        - - / - / -
+        - 633.4
+        - dropped, 1.3% left on rate_bandwidth
+
+   On the stage testbench, LA2 at 2.5 times its current took the buffer's
+   tail to 136 mV at ss_cold for no gain, a buffer tail twice as wide kept
+   it saturated but cost LA2 0.7% of its rate 0 bandwidth at ss_hot (where
+   the chain has 2.8% over 300 MHz), and 125 uA into the buffer gave 2.7%
+   more gain at ff_hot_low. A bias whose current tracks the rppd corner
+   (constant gm) would narrow the spread, and the pair change that meets
+   rate_noise (below) also raises the rate 1 eye at ss_hot from 252.3 to
+   304.8 mV on the schematic with the earlier stages. Neither is built.
+
+Offset at rate 1
+   The buffer's and the OTA's offsets sit after the loop's sense point and
+   divide by the gain from iin to the LA2 output, about 5.4 kOhm at tt at
+   rate 1 (a 1 kOhm TIA and an LA gain of 5.4) against about 36 kOhm at
+   rate 0. rate_offset is 1.496 uA worst of 30 samples at tt (7 of 60
+   values over 1.0 uA). It was 1.928 uA with the first rate hardware and
+   1.378 uA with the 3.5 um LA rate load, which was dropped for
+   rate_bandwidth (signoff sim of the offset bench at rate 1 with 30
+   samples at tt, extracted pair). Halving it needs twice that gain or
+   four times the area of the buffer pair and of the OTA pair; the buffer
+   pair loads LA2 at rate 0 (a 72 um pair cost LA2 28% of its bandwidth),
+   and the OTA's mirror poles set the offset loop's margin at ff_cold_slow,
+   so neither was tried.
+
+Offset loop at rate 1
+   The loop is the same at both rates. Its gain falls with the
+   transimpedance, so at rate 1 its margin is 88 to 90 deg, its corner 7 to
+   27 kHz and its acquisition at most 126.5 us at the rows' 25 and 50 uA
+   (signoff sim of dcoc_loop at rate 1, extracted pair, 2003d3d). Below
+   25 uA the sink's transconductance falls with its current and the
+   acquisition grows: 225.5 us at ss_hot and 5 uA (commit 9154bee), a point
+   that no row holds and that the datasheet states.
+
+Cost of CI
+   The rate rows add 163 bench points to the 506 of the rate 0 rows. Three
+   changes make the runs cheaper without moving a figure. The production
+   trim runs its successive approximation inside one ngspice run (alter of
+   the trim sources keeps the mismatch sample), measuring only the five or
+   six codes it visits, and trim.search then checks the run's code over
+   the printed table; before, each code was an ngspice run of its own,
+   and ngspice start-up and model loading take about 1.2 s of each. A table
+   of all 32 codes in one run was tried first and was no cheaper, because
+   every op after an alter of the trim sources ends in gmin stepping (64
+   ops took 3.4 s against 3.0 s for six separate runs). The eyes run with a
+   40 ps step cap at rate 0 (20 ps before) and 16 ps at rate 1, and the
+   offset loop's acquisition transients at 100 ns steps (50 ns before).
+   Each change was compared on the same schematic netlists (signoff sim
+   of each bench on copies of commits 6dd3454, before, and 9b90590 or
+   369413a, after):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Point
+        - Before
+        - After
+      * - trim, tt and ss_hot, 9 points and the mid code
+        - codes 16 and 27, 3.9924 to 4.0198 and 3.9890 to 4.0187 kOhm
+        - identical
+      * - offset, tt, 0 to 55 uA
+        - 0.0023292 to 0.010752 uA, headroom 348.65 to 530.98 mV
+        - identical
+      * - eye, tt, 5 uA
+        - 637.49 mV, 0.0083 UI, 0 errors
+        - 637.46 mV, 0.0084 UI, 0 errors
+      * - eye, ff_hot_low, 50 uA
+        - 365.86 mV, 0.0277 UI
+        - 365.81 mV, 0.0278 UI
+      * - eye, ss_hot, 5 uA
+        - 518.89 mV, 0.0196 UI, 56.8 s of CPU
+        - 518.89 mV, 0.0197 UI, 29.2 s of CPU
+      * - eye at 1.25 Gb/s, tt, 25 uA (8 to 16 ps)
+        - 687.16 mV, 0.0403 UI
+        - 687.23 mV, 0.0403 UI
+      * - dcoc_loop, tt, 5 uA
+        - 79.31 deg, 81.352 kHz, 32.711 and 62.383 us
+        - 79.31 deg, 81.352 kHz, 32.721 and 62.365 us
+
+   The eye at 1.25 Gb/s in that table ran on the circuit before the rate
+   hardware, so only its agreement between the two steps means anything.
+   Per point, the trim fell from 5.5 to 1.8 s of CPU, the offset bench from
+   4.7 to 2.5 s and the eye from about 55 to 29 s. The CPU time of the
+   whole of CI is the ``times`` line that .ci/run prints.
+
+Noise at rate 1
+   rate_noise is missed at the hot corners on the extracted pair (547.3 nA
+   at ss_hot and 583.3 nA at ff_hot_low at 25 uA, signoff sim of the noise
+   bench at rate 1 at commit 4832b03). Over 1 MHz to 1.25 GHz the
+   amplifier term dominates. Its density is S_v (2 pi f C_T)^2 with
+   S_v = 4kT Gamma (gm_n + gm_p) / gm_n^2, and it integrates to
+   sqrt(S_v) 2 pi C_T sqrt(B^3 / 3). At ss_hot the input device gives
+   gm_n = 8.0 mS and the load gm_p = 6.0 mS at 1.16 mA, and C_T is about
+   0.7 pF. The load cannot be made quieter, because at ss_cold only
+   0.44 V is left across it, and the rate gate, with about 0.5 V of drive,
+   adds 100 to 135 nA of its own and rules out a lower input level. Split
+   by device at ss_hot on the schematic (499 nA in all), the pair gives
+   417 nA: the input device and load 347, the feedback units, base resistor
+   and trim switches 170, the rate gate and its inverter 135, the load
+   bias (mostly the gate current of its PMOS capacitor at 125 C) 57, the
+   trim inverters 46. The rest of the chain gives 275 nA, LA1's input pair
+   the most of it.
+
+   Nine changes of the pair were tried on copies of its schematic
+   (signoff sim of noise, ac, tia_loop, trim and eye on a scratch
+   configuration that points tia_pair at each copy, rate 1 at 25 uA,
+   from commit 4832b03). Extraction adds about 9% to the schematic's
+   figure today.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Rate 1 noise, ss_hot / ff_hot_low (nA)
+        - Rate 1 Zt (kOhm)
+        - Rate 0 chain, ss_hot (MHz)
+      * - none (the schematic of the drawn pair)
+        - 499.2 / 535.6
+        - 0.849 to 1.233
+        - 339.2
+      * - 18 rate units
+        - 478.9 / 503.5
+        - 0.986 to 1.360
+        - 338.9
+      * - input device 80 um
+        - 424.1 / 487.8
+        - up to 2.165 (row missed)
+        - 328.1
+      * - the same, 18 units and a 120 um load
+        - 407.7 / 458.1
+        - up to 2.255 (row missed)
+        - 324.3
+      * - main core doubled (80/320 um), replica unchanged
+        - 407.4 / 442.2
+        - 0.902 to 1.274
+        - 319.0
+      * - the same with 18 units
+        - 393.1 / 418.8
+        - 1.038 to 1.400
+        - 317.5
+      * - main core 1.5 times, 18 units
+        - 417.3 / 441.9
+        - 1.023 to 1.388
+        - 341.1
+      * - main core doubled with a 64 um x 0.16 um input device
+        - 382.6 / 405.7 (chain saturated, see the failure notes)
+        - 1.032 to 1.297
+        - 337.5
+      * - the same, replica input device 32 um x 0.16 um
+        - 388.7 / 409.9
+        - 1.031 to 1.297
+        - 333.8
+      * - the same with 16 rate units
+        - 380.0 / 397.3
+        - 1.119 to 1.385
+        - 332.9
+
+   The last change meets the row on the schematic at every corner (tt
+   299.4, ss_cold 255.0, ff_cold 259.4 nA) and raises the rate 1 eye at
+   ss_hot from 252.3 to 304.8 mV and the chain from 676 to 754 MHz, with
+   65.9 deg of TIA margin at rate 1 and 66.9 deg at rate 0. It costs 1.9%
+   of the rate 0 bandwidth at ss_hot (up to 7.5% at tt), so the extracted
+   pair would fall near 306 MHz at ss_hot, and 1.3 mA more at tt. It was
+   not built. Its main and replica devices differ in size, so it needs a
+   main TIA cell of its own and a redraw of the pair with the main at twice
+   the replica's finger count, and its offset under mismatch, the offset
+   loop and the model were not run. It is the next step for the row.
+
 Design failures
 ---------------
 
@@ -789,3 +1133,138 @@ Model bench failed under the planted fault
    functions run by hand on the same netlists). In the clean-clone CI run of
    f48b39b the fault check read 11.3 to 29.9 uA pp over the five corners,
    all above the 6 uA pp limit, and counted the fault as caught.
+
+Replica low-pass removed a hidden cancellation
+   With the replica's output filtered to ref (commit 372ba85), the chain's
+   rate 0 bandwidth at tt fell from 403.8 to 359.9 MHz on the schematic and
+   the mid-band from 89.1 to 85.9 kOhm (signoff sim of the ac bench before
+   and after). out_m moves the shared load bias through the main load's
+   gate-drain capacitance, and the replica had cancelled that while LA1
+   took out_r directly. A 448 um x 2 um PMOS gate capacitor (about 10 pF)
+   on the load bias brought the chain back to 395.5 MHz at tt and
+   343.5 MHz at ss_hot on the schematic.
+
+Model counted the filtered replica's noise
+   After the low-pass, the model still added the replica's noise
+   unfiltered and read 28.9% (tt) and 31.3% (ss_hot) above the chain's
+   .noise, so model_noise_agreement failed (signoff sim of the model bench
+   on copies of 6dd3454). The model now measures the filter in place, its
+   transfer from out_r to ref and the impedance at ref, and applies it:
+   1.8% at both corners, 1.5 to 3.5% at rate 1.
+
+Rate gate too wide for the rate 0 bandwidth
+   A 96 um PMOS in the rate gate cost 6% of the rate 0 chain at ss_hot on
+   the schematic (323.8 against 344.8 MHz with 48 um). Its drain junction
+   sits on iin (about 25 fF per 48 um) and its source junction on the
+   branch, which follows out through the units. It was halved to 48 um,
+   which still carries the branch alone at ss_cold and keeps the rate 1
+   transimpedance inside its row (0.85 to 1.30 kOhm).
+
+Rate PMOS metal coupled iin to the branch
+   The first redraw of the pair cost the rate 0 chain 22% at ss_hot on
+   extraction (266 MHz). The rate PMOS's interdigitated drain and source
+   metal coupled iin to the rate branch node by 29 fF, and that node
+   follows out through the units at rate 0, so the coupling was Miller
+   feedback around the TIA; removing it alone in the extracted netlist
+   gave 311 MHz. One strip via per finger, contacts over 20 to 30% of each
+   wide finger, the inputs at the top of the switch channel with the rate
+   tracks at its bottom, and the rate PMOS sources on a track of their own
+   bring it to 5.2 fF, which still costs about 3% (309.5 against
+   319.1 MHz without it, a run by hand on the extracted netlist).
+
+Output and feedback tracks coupled main to replica
+   Adjacent load-row tracks coupled out_m to out_r by 14.6 fF, and adjacent
+   fb tracks, straps and risers coupled fb_m to fb_r by 37 fF, in the first
+   redraw. A vss and a vdd track now run between the output tracks (2.2 fF)
+   and the rate track between the fb tracks, with the straps 1.4 um apart
+   and branch 4 ending on the rate units' straps (about 9.5 fF).
+
+Rate 1 TIA lost 17% on extraction
+   The main TIA alone at rate 1 fell from 923 to 762 MHz at ss_hot on the
+   first extraction, 5% of it on out_m and 4% on fb_m wiring. 22 rate units
+   in place of 20 (2.3% on the schematic) and the wiring fixes above bring
+   it to 803.9 MHz (pair configuration, bandwidth bench at rate 1).
+
+Capacitor generator stops at 30 um
+   The kit's Magic cap_cmim generator draws no side above 30 um, so the
+   low-pass's 2 pF (36.5 um) could not be drawn as one capacitor. It is two
+   1 pF capacitors of 25.8 um in the schematic and the layout.
+
+Latch-up rule on the wide gate capacitor
+   The 67 um wide PMOS gate capacitor had P+ more than 20 um from an n tie
+   (LU.a). A tie along its bottom as well as its left side clears it.
+
+Minimum metal area on short strip stubs
+   Metal2 strip stubs under 0.7 um (the bias diode's drain, the capacitor's
+   strips) broke M2.d. A Metal2 patch on the diode and a 1.5 um move of
+   the capacitor clear it.
+
+Buffer rate switch too wide
+   A first 80 um buffer load switch cost the buffer 12% of its own rate 0
+   bandwidth (1.93 to 1.70 GHz, block testbench on the schematic). At 16 um
+   with a longer rppd (4 um x 8.2 um) the rate 1 load stays within 0.485 to
+   0.52 of rate 0 over the corners, and the stages' switched parts cost the
+   chain 1.37% at ss_hot (322.84 to 318.42 MHz, signoff sim of the ac
+   bench, schematic).
+
+LA2 at three times its current starved the buffer
+   LA1 and LA2 are one cell and share the rate 1 load ratio. LA2 at three
+   times its rate 0 current dropped half as much again across its loads,
+   left the buffer's tail 77 mV at ss_cold and lowered the chain gain (3.54
+   against 4.82, block testbench with ideal bias currents). LA2 takes
+   twice its current at rate 1.
+
+Offset loop's margin with more limiting gain
+   Raising the limiting stages from 25 to 31.25 uA branches (for the rate 0
+   eye at ff_hot_low) took the offset loop's margin at the crossing ff,
+   -40 C, 1.32 V, slow passives from 63.88 to 62.25 deg at 50 uA (signoff
+   sim of dcoc_loop on crossings/coclite.toml). The excess phase is mostly
+   the OTA's own mirror poles, which move with its current, so scaling the
+   OTA current does not help. Halved output mirrors gave 75.03 deg but
+   138 us of acquisition there, which would pass 200 us at ss_cold; 83 kOhm
+   of degeneration in the OTA pair gave 73.73 deg but doubled the weight
+   of the mirror mismatch (rate 1 offset at tt 0.311 to 0.403 uA over 30
+   samples). Shorter NMOS mirror tops (24 um x 2 um) and a fifth integrator
+   capacitor (36 pF) give 68.40 deg with 127 us of worst acquisition
+   (ss_cold) and leave the offset as it was.
+
+Trim table of every code was no cheaper
+   Measuring all 32 trim codes in one ngspice run cost 3.4 s against 3.0 s
+   for the six separate runs of the old search, because every op after an
+   alter of the trim sources ends in gmin stepping. The search now runs
+   inside the deck (five or six codes, 1.06 s), and trim.search checks it
+   over the printed table. A known-answer test then showed that a table
+   without code 0 breaks when every trial is under 4.0 kOhm, so code 0 is
+   measured in that case.
+
+Vectors across ops in an ngspice control loop
+   A vector made after an op lands in that op's plot, and the next op hides
+   it behind a stale copy in the const plot. The trim loop keeps its state
+   in the const plot (setplot const after each op) and carries the test
+   voltages as text variables.
+
+Wider input device starved the rate gate
+   An 80 um input device in the TIA lowers the input level by about 60 mV.
+   The rate gate's PMOS then has only about 0.58 V of drive at ss_cold and
+   is nearly off, so the rate 1 transimpedance rose to 2.17 kOhm against
+   the 1.6 kOhm row (scratch copies of the pair, schematic). A core scaled
+   at the same current density keeps the input level instead.
+
+Main and replica input devices of different length
+   With the main input device at 0.16 um and the replica's at 0.2 um,
+   out_m sat 28 mV above out_r at ss_cold and 5 uA. The offset loop can
+   only sink, so the chain saturated (mid-band 10.8 kOhm at ss_cold
+   against 182 kOhm; scratch copy of the pair, schematic). The replica's
+   input device must keep the main's length and current density.
+
+Noise total of not a number
+   ngspice's integrated input noise (inoise_total) came back as -NAN on a
+   scratch copy of the pair, and then in the model bench's own noise run
+   at ff_cold, rate 1 and 50 uA (signoff sim at commit 2003d3d), while
+   every point of the written spectrum was finite; the bench failed, as it
+   must. The noise bench and the model now integrate the written .noise
+   spectrum over the band by the trapezoid rule on its square
+   (response.noise_rms, with known-answer tests). Where ngspice's total is
+   a number, the two agree within 0.08%: 546.86 against 547.29 nA at
+   ss_hot and 396.10 against 396.30 nA at tt, rate 1, 25 uA (the runs of
+   4832b03), and the failed point reads 337.4 nA.

@@ -127,7 +127,7 @@ replica unfiltered and read 26% above the transistors at the same point.
 
 The off branches of the array hang on fb as distributed RC lines, so their
 noise is in :math:`Y_a`. The model leaves out the offset loop's OTA (its
-noise reaches the sink gate through 29 pF, and a hand estimate puts it below
+noise reaches the sink gate through 36 pF, and a hand estimate puts it below
 2 nA from 1 MHz up),
 the bias block's noise into the TIA loads and LA tails (common to both
 sides, so it cancels in the pseudo-differential signal) and the flicker
