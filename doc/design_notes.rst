@@ -221,6 +221,28 @@ hot, low-supply crossing, where the chain gain to the LA2 output is lowest
 (6.0 times the TIA's), and the offset-loop margin at ff, -40 C, 1.32 V with
 slow passives, where it is highest (16.7 times).
 
+Limiting at ff_hot_low
+----------------------
+
+At ff_hot_low the chain did not limit: at 10 uA pp the output swung about
++-190 mV against +-335 mV for a fully switched buffer, so the worst eye of
+the specification's rows (363 mV in the clean-clone CI run of f48b39b) was
+linear gain. Raising the limiting stages' branches from 25 to 31.25 uA
+lifted the chain's mid-band at ss_hot from 57.7 to 70.9 kOhm at no cost in
+bandwidth and the rate 0 eye at ff_hot_low from 357 to 426 mV (signoff sim
+of ac and eye on the schematic pair, commits 10ad803 and 7267c03). The
+offset loop's margin at the crossing ff, -40 C, 1.32 V, slow passives fell
+with the gain, and the loop was re-compensated by its NMOS mirror and a
+fifth integrator capacitor rather than by giving the gain back (see the
+failure note "Offset loop's margin with more limiting gain"). Going
+further ran into LA1's tail (116 mV at ss_cold with 1.4 times the
+current), the buffer's tail (70 to 166 mV at ss_cold with LA2 at 1.5 to
+2 times) or the bandwidth at ss_hot, where the rate 0 chain has 2.8% over
+300 MHz. The target is therefore not reached: with +-20 mV at LA1's input
+(10 uA pp on 4 kOhm) the buffer gives 230 mV per side at ff_hot_low against
+313 mV when fully switched, and 306 mV against 363 mV at ss_hot (DC
+transfer of the three stages on the schematic, commit 455b376).
+
 The drawn TIA pair
 ------------------
 
