@@ -40,13 +40,13 @@ wrdata dcoc_chain.txt chain
 alterparam iph_ac=0
 alterparam test_start=1
 reset
-tran 100n 250u
+tran 200n 250u
 wrdata dcoc_acquire_test.txt v(xcore.xdcoc.vint)
 
 alterparam test_start=0
 alterparam high_start=1
 reset
-tran 100n 250u
+tran 200n 250u
 wrdata dcoc_acquire_high.txt v(xcore.xdcoc.vint)
 .endc
 .end

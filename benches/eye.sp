@@ -5,7 +5,7 @@ Coclite whole-chain eye, two PRBS7 periods at 500 Mb/s
 
 .control
 save outp outn
-tran 5p 516n 0 40p
+tran 5p 516n 0 80p
 let vd = v(outp) - v(outn)
 wrdata eye.txt vd
 .endc

@@ -5,7 +5,7 @@ Coclite whole-chain eye, two PRBS7 periods at 1.25 Gb/s
 
 .control
 save outp outn
-tran 4p 206.4n 0 16p
+tran 4p 206.4n 0 32p
 let vd = v(outp) - v(outn)
 wrdata eye.txt vd
 .endc

@@ -776,9 +776,10 @@ Cost of CI
    and ngspice start-up and model loading take about 1.2 s of each. A table
    of all 32 codes in one run was tried first and was no cheaper, because
    every op after an alter of the trim sources ends in gmin stepping (64
-   ops took 3.4 s against 3.0 s for six separate runs). The eyes run with a
-   40 ps step cap at rate 0 (20 ps before) and 16 ps at rate 1, and the
-   offset loop's acquisition transients at 100 ns steps (50 ns before).
+   ops took 3.4 s against 3.0 s for six separate runs). The eyes run with an
+   80 ps step cap at rate 0 (20 ps before) and 32 ps at rate 1, and the
+   offset loop's acquisition transients at 100 ns steps (50 ns before, and
+   200 ns after the comparison below).
    Each change was compared on the same schematic netlists (signoff sim
    of each bench on copies of commits 6dd3454, before, and 9b90590 or
    369413a, after):
@@ -813,6 +814,33 @@ Cost of CI
 
    The eye at 1.25 Gb/s in that table ran on the circuit before the rate
    hardware, so only its agreement between the two steps means anything.
+   The first clean-clone CI run with the rate rows (commit ffabb76) took
+   2091 s for the coclite configuration's rows alone, with two toggle runs
+   beside it; its eyes cost about 215 s a point on the redrawn extracted
+   pair, half of all the bench time. The step caps were then doubled once
+   more, compared at ff_hot_low on the extracted pair (signoff sim of the
+   eye bench, one core each, commit ffabb76 and copies with the new caps):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Point
+        - Before
+        - After
+      * - rate 0, 5 uA, 40 to 80 ps
+        - 434.47 mV, 0.0304 UI, 0 errors, 138.5 s of CPU
+        - 434.21 mV, 0.0307 UI, 0 errors, 86.6 s of CPU
+      * - rate 1, 25 uA, 16 to 32 ps
+        - 255.58 mV, 0.0624 UI, 0 errors, 135.8 s of CPU
+        - 255.24 mV, 0.0631 UI, 0 errors, 82.5 s of CPU
+
+   A relative tolerance of 1e-3 in place of 1e-4 saved little (142.2 and
+   123.9 s) and was not taken. The offset loop's acquisition transients
+   went from 100 to 200 ns steps on the same comparison (ss_cold, rate 0,
+   dcoc_loop on the extracted pair): margin and corner were identical
+   (79.58 and 74.88 deg, 100.89 and 140.14 kHz at 5 and 50 uA), the
+   acquisition moved from 85.329 to 85.465 us and from 127.11 to
+   127.15 us, and the bench's CPU fell from 214.3 to 159.2 s.
    Per point, the trim fell from 5.5 to 1.8 s of CPU, the offset bench from
    4.7 to 2.5 s and the eye from about 55 to 29 s. The CPU time of the
    whole of CI is the ``times`` line that .ci/run prints.

@@ -375,7 +375,7 @@ Tests are in ``tests/``.
      - The rate 1 eye needs a step near 8 ps for its 40 ps edges, so ten of
        them roughly double the chain part of CI.
      - minor
-     - The eyes run at a 40 ps (rate 0) and 16 ps (rate 1) step cap, and
+     - The eyes run at an 80 ps (rate 0) and 32 ps (rate 1) step cap, and
        the production trim runs in one ngspice run a point, with the
        figures compared before and after in the design notes.
      - The CI time and CPU time that .ci/run prints.
