@@ -219,15 +219,18 @@ def chain_response(plt, run, out, pin=0):
             low = response.low_corner(freq, gain, REFERENCE_HZ)
         except response.ResponseError as error:
             raise PlotError(f"{folder / 'ac.txt'}: {error}") from error
-        if low is None:
+        # At rate 1 the offset loop's corner can fall below the sweep's 10 kHz.
+        if low is None and pin == 0:
             raise PlotError(f"{folder / 'ac.txt'}: the low -3 dB point lies below the sweep")
         if high is None:
             raise PlotError(f"{folder / 'ac.txt'}: the -3 dB bandwidth lies above the sweep")
         level = 20 * np.log10(reference / np.sqrt(2))
         peak = max(peak, 20 * np.log10(np.abs(gain).max()))
+        low_text = f"{low / 1e3:.0f} kHz" if low is not None else f"below {freq[0] / 1e3:.0f} kHz"
         axes.semilogx(freq, 20 * np.log10(np.abs(gain)), color=COLORS[corner], linewidth=1,
-                      label=f"{corner}: {low / 1e3:.0f} kHz to {high / 1e6:.0f} MHz")
-        axes.plot([low, high], [level, level], "o", color=COLORS[corner], markersize=4,
+                      label=f"{corner}: {low_text} to {high / 1e6:.0f} MHz")
+        axes.plot([point for point in (low, high) if point is not None],
+                  [level] * (1 if low is None else 2), "o", color=COLORS[corner], markersize=4,
                   markerfacecolor="none")
     axes.set_xlim(1e4, 2e10)
     axes.set_ylim(peak - 65, peak + 5)
