@@ -20,10 +20,11 @@ signoff: | build
 
 # every bench at the three crossings that the locked corners leave out, outside CI
 CROSSINGS := ss_cold_fast,ff_cold_slow,ss_hot_high
+JOBS ?=
 BENCHES = $(shell $(PYTHON) -c "import tomllib; print(' '.join(b['name'] for b in tomllib.load(open('signoff/coclite.toml', 'rb'))['bench']))")
 
 crossings: layout | build
-	signoff sim crossings/coclite.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 \
+	signoff sim crossings/coclite.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 $(JOBS) \
 	  --out build/signoff/crossings | tee build/signoff.crossings.log
 
 # rate toggled 0 to 1 and back with 500 Mb/s data running, bit errors from 20 us after each
