@@ -10,29 +10,35 @@ the rate 0 trim code held. Every block is hand-written SPICE with sg13_lv
 MOS, rppd and cap_cmim (`ip/`).
 
 ```
- photodiode (Iph, 0.5 pF, 50 Ohm)          trim0..trim4
+ photodiode (Iph, 0.5 pF, 50 Ohm)          trim0..trim4, rate
         |     +-------------------------------+
  iin ---+-----| tia main     out_m            |--+   +-----+   +-----+   +------------+
-        |     | tia replica  out_r (0.5 pF in)|--+---| LA1 |---| LA2 |-+-| cml_buffer |--> outp, outn
+        |     | tia replica  out_r (0.5 pF in)|  |   |     |   |     |   |            |
+        |     |   0.93 MHz low-pass --> ref   |--+---| LA1 |---| LA2 |-+-| cml_buffer |--> outp, outn
         |     +-------------------------------+      +-----+   +-----+ |  +------------+   (100 fF each)
         |                  out_m, out_r --> atestp, atestn while test = 1 |
         +--< sink + pedestal <-- OTA integrator <-- low-pass <----------+  (offset loop, off while test = 1)
- bias: ibias (50 uA from the bench) mirrored into 25 uA branches for every block
+ bias: ibias (50 uA from the bench) mirrored into 25 and 31.25 uA branches, more at rate 1
+ rate: 1 switches a branch into each TIA's array and lower loads into LA1, LA2 and the buffer
 ```
 
 ## Results
 
 Figures come from `signoff run signoff/coclite.toml` and
-`signoff run signoff/tia_pair.toml` in a clean-clone run of `.ci/run` at
-commit f48b39b (1285 s), which ended SIGNOFF PASS on both configurations.
-`python3 -m coclite.results` wrote the table below from that run. The TIA
+`signoff run signoff/tia_pair.toml` in a clean-clone run of `.ci/run` with
+an empty HOME at commit e929ac3 (@@CITIME@@). signoff/tia_pair.toml ended
+SIGNOFF PASS. signoff/coclite.toml ended SIGNOFF OPEN, because three rows of
+the 1.25 Gb/s rate are missed and stand in `signoff/pending` with their best
+figures and attempts; every row of the specification is met.
+`python3 -m coclite.results` wrote the tables below from that run. The TIA
 pair is simulated from its layout, extracted by Magic with capacitance only
 (`build/signoff/coclite/netlists/tia_pair.spice`); LA1, LA2, the buffer, the
 offset loop and the bias are schematic netlists with estimated wire loads.
 signoff's own table words every row "on the schematic" in a configuration of
 kind models, whichever netlist a cell uses. Every bench first runs the
-production trim at 27 C and 1.2 V on the same process corner, passive corner
-and mismatch sample, and applies that code.
+production trim at 27 C, 1.2 V and rate 0 on the same process corner,
+passive corner and mismatch sample, applies that code, and then sets the
+row's rate.
 
 | Corner | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|
@@ -77,41 +83,47 @@ and mismatch sample, and applies that code.
 
 The rows from integrator_headroom on are the project's own: the offset loop
 at the ends of its range (0 and 55 uA of light) and mismatch at the extremes
-and in the trim and the eye. tia_match is the row of the drawn pair's own
-configuration. Stretch rows gate nothing. The stretch row bandwidth_1pf
-(300 MHz with a 1 pF photodiode) is unmet at four of the five corners, down
-to 249.5 MHz at ff_hot_low; it stays in `signoff/pending`, and the three
-attempts to meet it are in `doc/design_notes.rst`. The programmable
-1.25 Gb/s rate that the specification names as later work is not built and
-is not part of this specification's rows. The model rows come from the model
-of noise and errors (`doc/model.rst`), whose block runs use the same
-netlists as the chain benches. The planted fault swapped_dcoc_sense (the
-offset loop's sense inputs swapped) is caught by integrator_headroom, and
-short_la_loads (the limiting-stage loads drawn 1 um long instead of 10 um)
-by the model's sensitivity. The datasheet is `doc/datasheet.rst`.
+and in the trim and the eye. tia_match, tia_bandwidth and rate_tia_bandwidth
+are the rows of the drawn pair's own configuration. The second table holds
+the rows of the 1.25 Gb/s rate, which are the project's own too, each beside
+the worst figure of its 500 Mb/s row. Three of them are missed:
+rate_eye_height at ff_hot_low, rate_noise at the hot corners and rate_offset
+at tt; `doc/design_notes.rst` gives their attempts and the change that
+would meet rate_noise. Stretch rows gate nothing. The stretch row
+bandwidth_1pf (300 MHz with a 1 pF photodiode) is unmet at four of the five
+corners; it stays in `signoff/pending`, with the three attempts to meet it
+in the design notes. The model rows come from the model of noise and errors
+(`doc/model.rst`), whose block runs use the same netlists as the chain
+benches. The planted faults are caught: swapped_dcoc_sense (the offset
+loop's sense inputs swapped) by integrator_headroom, short_la_loads (the
+limiting-stage loads drawn 1 um long instead of 10 um) by the model's
+sensitivity, la_rate_switch_polarity (the limiting stages' rate load
+switches driven from rate instead of its inverse) by rate_bandwidth, and
+the layout fault open_replica_unit by LVS and by tia_match. The datasheet is
+`doc/datasheet.rst`.
 
-The crossings of process, supply, temperature and passives that the locked
-corners leave out were run once outside CI on the schematic; their figures
-are in `doc/design_notes.rst`. Only ff, 125 C, 1.08 V with fast passives
-failed there (eye height), and it is now the corner ff_hot_low.
-`make crossings` runs every row at the other three crossings as well, with
-`crossings/coclite.toml`; it was not run on this tree.
+@@CROSSINGS@@
 
 ## Layout of the TIA pair
 
 ![TIA pair layout](doc/tia_pair_layout.png)
 
 `layout/tia_pair.tcl` draws the main and replica TIA with their feedback
-arrays from the kit's Magic generators in 148.13 um x 116.48 um
-(17,254 um2). The two arrays share one row of 64 rppd units, interleaved
-ABBA within each branch so that the main and replica branches share a
-centroid, with dummies at both ends. The input devices and loads are ABBA
-finger rows. `signoff run signoff/tia_pair.toml` gives SIGNOFF PASS: zero
-DRC errors in the kit's KLayout deck, an LVS match, the row tia_match (main
-against replica DC transimpedance at code 31, at most 0.5%, met at the four
-locked corners) and the planted layout fault open_replica_unit (a replica
-unit left unlinked) caught by LVS and by tia_match. `make layout` builds the
-GDS under `build/layout/`, and `make layout-plot` redraws the picture.
+arrays, rate branches and the replica's low-pass from the kit's Magic
+generators in 166.7 um x 119.5 um (19,922 um2). All rppd units of both TIAs
+share one row of 111 bars: the low-pass, the 44 rate units and the five
+branches, each interleaved ABBA so that the main and replica units share a
+centroid, with dummies at both ends. The rate gate sits first in the main
+half of the switch rows, beside the input spine, which keeps iin short. The
+input devices and loads are ABBA finger rows. `signoff run
+signoff/tia_pair.toml` gives SIGNOFF PASS: zero DRC errors in the kit's
+KLayout deck, an LVS match, the rows tia_match (main against replica DC
+transimpedance at code 31, at most 0.5%), tia_bandwidth and
+rate_tia_bandwidth (the main TIA's own bandwidth with the photodiode and
+LA1's input as load, at each rate) at the four locked corners, and the
+planted layout fault open_replica_unit (a replica unit left unlinked)
+caught by LVS and by tia_match. `make layout` builds the GDS under
+`build/layout/`, and `make layout-plot` redraws the picture.
 
 ## Using it
 
