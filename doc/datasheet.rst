@@ -103,7 +103,7 @@ the procedure, and every bench of the signoff run runs it first on the same
 process, passive corner and mismatch sample.
 
 Operation at 1.25 Gb/s
----------------------
+----------------------
 
 With rate at 1 each TIA switches a branch of 22 of its array's own units
 in parallel with the trimmed array, and the limiting stages and the buffer
@@ -130,16 +130,21 @@ Supply rejection
 Results
 -------
 
-The table comes from ``signoff run signoff/coclite.toml`` and ``signoff
+The tables come from ``signoff run signoff/coclite.toml`` and ``signoff
 run signoff/tia_pair.toml`` in the clean-clone run of ``.ci/run`` at
-commit f48b39b (1285 s), which ended SIGNOFF PASS on both configurations;
-``python3 -m coclite.results`` wrote it from that run. The chain rows run
-on the TIA pair as extracted from its layout (capacitance only) and on the
-schematics of the other blocks with estimated wire loads. The model rows
-come from the model of ``doc/model.rst``, whose block runs use the same
-netlists. tia_match runs on the extracted pair alone. A stretch row gates
-nothing. Every chain bench first runs the production trim on the same
-process corner, passive corner and mismatch sample, and applies that code.
+commit ffabb76 (2512 s). The pair's configuration ended SIGNOFF PASS and the
+chain's SIGNOFF OPEN, with every row of the specification met and three
+rows of the 1.25 Gb/s rate missed (rate_eye_height, rate_noise and
+rate_offset, listed in ``signoff/pending``); ``python3 -m coclite.results``
+wrote them from that run. The chain rows run on the TIA pair as extracted
+from its layout (capacitance only) and on the schematics of the other
+blocks with estimated wire loads. The model rows come from the model of
+``doc/model.rst``, whose block runs use the same netlists. The pair's own
+rows run on the extracted pair alone. A stretch row gates nothing. Every
+chain bench first runs the production trim at rate 0 on the same process
+corner, passive corner and mismatch sample, applies that code, and then
+sets the row's rate. The second table holds the rows at 1.25 Gb/s, each
+beside the worst figure of its row at 500 Mb/s.
 
 .. include:: results.rst
 
@@ -171,9 +176,11 @@ Left out are the offset loop's droop over long runs (it has its own row,
 dcoc_corner), the noise of the bias mirrors and of the offset loop's OTA,
 and the limiting of the later stages. In the run named under Results
 (model, on the extracted pair and the schematics of the other blocks) the
-figure at tt is 1.79 uA pp at 5 uA and 1.84 uA pp at 50 uA mean
-photocurrent; the worst is 2.30 uA pp at ff_hot_low and 50 uA, against the
-limit of 6 uA pp.
+figure at tt is 1.33 uA pp at 5 uA and 1.39 uA pp at 50 uA mean
+photocurrent; the worst is 1.72 uA pp at ff_hot_low and 50 uA, against the
+limit of 6 uA pp. At 1.25 Gb/s the same model, with 800 ps bits, the band
+to 1.25 GHz and 25 and 50 uA, gives 6.01 uA pp at tt and 9.83 uA pp at
+ff_hot_low against the rate row's 10 uA pp.
 
 Curves
 ------
