@@ -21,7 +21,7 @@ save outp outn
 echo "rise_s = $&rise_s"
 echo "fall_s = $&fall_s"
 echo "stop_s = $&stop_s"
-tran 5p 43u 0 40p
+tran 5p 43u 0 80p
 let vd = v(outp) - v(outn)
 wrdata rate_toggle.txt vd
 .endc

@@ -766,6 +766,22 @@ Offset loop at rate 1
    acquisition grows: 225.5 us at ss_hot and 5 uA (commit 9154bee), a point
    that no row holds and that the datasheet states.
 
+Rate toggle with data
+   ``make rate-toggle`` runs the receiver at 25 uA with 500 Mb/s PRBS7 of
+   40 uA pp running throughout, toggles rate from 0 to 1 at 1 us and back
+   at 22 us, and counts the bit errors at the eye centre over 1 us starting
+   20 us after each toggle (coclite/toggle.py, benches/rate_toggle.sp),
+   at tt and ss_hot. It was started once at commit 5c0af17 with a 40 ps
+   step cap and stopped after about 108 minutes of CPU at each corner, when
+   the session's time ran short, so it has no result yet, and the bench
+   failed on the stopped ngspice as it must. On the redrawn extracted pair
+   an eye costs about 140 s of CPU per 516 ns at that cap, so the 43 us
+   run needs about 190 minutes a corner, not the hour the plan expected.
+   The deck now uses the 80 ps cap that the eye comparison below supports,
+   about two hours a corner. In CI, rate_switch holds the same two toggles
+   with a DC input: 0.08 uA at ss_hot and 0.43 uA at ff_hot_low against
+   5 uA (signoff sim at rate 1, extracted pair, 2003d3d).
+
 Cost of CI
    The rate rows add 163 bench points to the 506 of the rate 0 rows. Three
    changes make the runs cheaper without moving a figure. The production

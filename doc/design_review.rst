@@ -345,8 +345,9 @@ Tests are in ``tests/``.
        LA2 output and the integrator node, both referred to the input, are
        held to 5 uA 20 us after each toggle (a quarter of the rate 1 eye's
        half swing). The toggle with data is the make target ``rate-toggle``.
-     - Row rate_switch at tt and ss_hot; the recorded result of the make
-       target in the design notes.
+     - Row rate_switch at tt and ss_hot. The make target was started and
+       stopped unfinished (design notes), so the toggle with data has no
+       result yet.
    * - R30
      - ss_cold at rate 1. Doubling LA1's current in the same pair lowers its
        source by about 36 mV, from 149 mV to about 113 mV, and its tail

@@ -173,7 +173,7 @@ kit under `$PDK_ROOT` and signoff installed:
 | the model at one corner | `make model CORNER=tt` |
 | the tests (unit tests, the layout, then signoff on every configuration) | `make test` |
 | every bench at the three crossings of process, supply, temperature and passives (outside CI) | `make crossings` |
-| rate toggled 0 to 1 and back with 500 Mb/s data running, at tt and ss_hot (about an hour, outside CI) | `make rate-toggle` |
+| rate toggled 0 to 1 and back with 500 Mb/s data running, at tt and ss_hot (about two hours a corner, outside CI) | `make rate-toggle` |
 | results tables of this file and the datasheet, from the last `make test` | `make results` |
 | datasheet plots, from the last `make test` | `make plots` |
 
