@@ -37,7 +37,7 @@ def rows_of(config):
 def values_of(run, config):
     path = Path(run) / config / "spec/values.csv"
     if not path.is_file():
-        raise ResultsError(f"{path} is missing")
+        raise ResultsError(f"{path} is missing; run make test first")
     found = {}
     with path.open() as handle:
         for record in csv.DictReader(handle):
