@@ -782,6 +782,75 @@ Rate toggle with data
    with a DC input: 0.08 uA at ss_hot and 0.43 uA at ff_hot_low against
    5 uA (signoff sim at rate 1, extracted pair, 2003d3d).
 
+Crossings at both rates
+   ``make crossings`` ran every bench at the three crossings that the
+   locked corners leave out, at both rates and without mismatch samples,
+   on the extracted pair (commit 3c3e9d1, outside CI, beside the second CI
+   run). Its worst figures per crossing, with the row limits of the
+   corners:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - ss, -40 C, 1.08 V, fast passives
+        - ff, -40 C, 1.32 V, slow passives
+        - ss, 125 C, 1.32 V, slow passives
+      * - held Zt, rate 0 / rate 1 (kOhm)
+        - 3.985 to 4.017 / 0.928 to 1.189
+        - 3.988 to 4.024 / 0.987 to 1.127
+        - 3.989 to 4.019 / 1.059 to 1.298
+      * - bandwidth, rate 0 / rate 1 (MHz)
+        - 366.5 / 796.9
+        - 352.4 / 756.0
+        - 322.9 / 665.7
+      * - noise, rate 0 / rate 1 (nA)
+        - 85.5 / 323.8
+        - 83.2 / 326.8
+        - 120.7 / 538.1 (rate 1 missed)
+      * - eye, rate 0 / rate 1 (mV), bit errors
+        - 558.4 at 5 and 50 uA; failed at 55 uA / 807.8 at 25 uA; failed at
+          50 uA
+        - 789.0 / 1040.7, none
+        - 653.1 / 501.0, none
+      * - TIA margin, rate 0 / rate 1 (deg)
+        - 65.0 / 57.2
+        - 63.0 / 59.3
+        - 65.1 / 63.0
+      * - offset loop margin (deg), corner (kHz), acquisition (us), rate 0
+        - 75.3, 148.1, 98.3
+        - 68.4, 224.8, 85.9
+        - 82.2, 66.0, 103.7
+      * - the same at rate 1
+        - 88.1, 23.2, 107.1
+        - 87.9, 27.8, 82.9
+        - 89.3, 8.0, 138.9
+      * - offset without mismatch (uA), integrator headroom (mV)
+        - 0.012, 321.6
+        - 0.005, 352.8
+        - 0.034, 321.6
+      * - supply current, rate 0 / rate 1 (mA)
+        - 3.82 / 5.52
+        - 4.12 / 6.20
+        - 4.07 / not finished
+      * - model, rate 0: agreement (%), sensitivity (uA pp)
+        - 2.54, 1.27
+        - 2.02, 1.15
+        - 1.69, 1.60
+
+   The eye at ss, -40 C, 1.08 V with fast passives failed at 55 uA (rate 0)
+   and 50 uA (rate 1): the output sat at one rail (295.7 mV flat at 55 uA)
+   and the bench stopped on a waveform that never crosses zero. The offset
+   bench at the same points settles (0.012 uA, 321.6 mV of headroom), so
+   the circuit holds there. The eye deck's own operating point did not
+   converge: a singular matrix on capacitor-only nets of the extracted
+   pair, then failed gmin and source stepping, after which ngspice went on
+   from a transient op with the offset loop unsettled. It is not mended
+   yet. The eye decks need a DC path on those nets or a converging
+   operating point, and the benches should fail on a transient op rather
+   than measure it. Both points are in signoff/pending. The model and
+   current runs at rate 1 had not finished when their figures were read.
+
 Cost of CI
    The rate rows add 163 bench points to the 506 of the rate 0 rows. Three
    changes make the runs cheaper without moving a figure. The production
