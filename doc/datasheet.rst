@@ -132,7 +132,7 @@ Results
 
 The tables come from ``signoff run signoff/coclite.toml`` and ``signoff
 run signoff/tia_pair.toml`` in the clean-clone run of ``.ci/run`` at
-commit ffabb76 (2512 s). The pair's configuration ended SIGNOFF PASS and the
+commit e929ac3 (2347 s, with another run beside it). The pair's configuration ended SIGNOFF PASS and the
 chain's SIGNOFF OPEN, with every row of the specification met and three
 rows of the 1.25 Gb/s rate missed (rate_eye_height, rate_noise and
 rate_offset, listed in ``signoff/pending``); ``python3 -m coclite.results``
@@ -244,7 +244,8 @@ draws the layout from the GDS that ``make layout`` builds.
 .. figure:: supply_rejection.png
 
    Supply rejection at both rates at tt, 25 uA mean, referred to the input
-   (supply bench, extracted TIA pair).
+   (supply bench by ``make plots`` on the clean clone of commit ffabb76,
+   whose supply bench is the same; extracted TIA pair).
 
 .. figure:: tia_pair_layout.png
 

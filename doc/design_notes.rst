@@ -900,8 +900,8 @@ Cost of CI
    The eye at 1.25 Gb/s in that table ran on the circuit before the rate
    hardware, so only its agreement between the two steps means anything.
    The first clean-clone CI run with the rate rows (commit ffabb76) took
-   2091 s for the coclite configuration's rows alone, with two toggle runs
-   beside it; its eyes cost about 215 s a point on the redrawn extracted
+   2512 s in all and 228 minutes of CPU user time, 2091 s of it for the
+   coclite configuration's rows, with two toggle runs beside it; its eyes cost about 215 s a point on the redrawn extracted
    pair, half of all the bench time. The step caps were then doubled once
    more, compared at ff_hot_low on the extracted pair (signoff sim of the
    eye bench, one core each, commit ffabb76 and copies with the new caps):
@@ -920,7 +920,16 @@ Cost of CI
         - 255.24 mV, 0.0631 UI, 0 errors, 82.5 s of CPU
 
    A relative tolerance of 1e-3 in place of 1e-4 saved little (142.2 and
-   123.9 s) and was not taken. The offset loop's acquisition transients
+   123.9 s) and was not taken.
+
+   The second clean-clone run (commit e929ac3, with ``make crossings`` on
+   three cores beside it) took 2347 s and 188 minutes of CPU user time, and
+   ended as the first: every row of the specification met, the three rate
+   rows of signoff/pending missed, every planted fault caught. That is
+   still over the 160 CPU minutes aimed at, and over 30 minutes of wall
+   time on a loaded machine. A 2-core machine would need about 95 minutes
+   of the 120 that CI allows. The eyes (35 points) and the offset bench
+   (320 points, mostly mismatch samples) remain the largest parts. The offset loop's acquisition transients
    went from 100 to 200 ns steps on the same comparison (ss_cold, rate 0,
    dcoc_loop on the extracted pair): margin and corner were identical
    (79.58 and 74.88 deg, 100.89 and 140.14 kHz at 5 and 50 uA), the

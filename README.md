@@ -26,16 +26,13 @@ MOS, rppd and cap_cmim (`ip/`).
 
 Figures come from `signoff run signoff/coclite.toml` and
 `signoff run signoff/tia_pair.toml` in a clean-clone run of `.ci/run` with
-an empty HOME at commit ffabb76 (2512 s and 228 minutes of CPU user time, with
-the two runs of `make rate-toggle` beside it on the same 8 cores).
+an empty HOME at commit e929ac3 (2347 s and 188 minutes of CPU user time,
+with `make crossings` on three cores beside it on the same 8 cores).
 signoff/tia_pair.toml ended
 SIGNOFF PASS. signoff/coclite.toml ended SIGNOFF OPEN, because three rows of
 the 1.25 Gb/s rate are missed and stand in `signoff/pending` with their best
 figures and attempts; every row of the specification is met.
-`python3 -m coclite.results` wrote the tables below from that run. Later
-commits doubled the eyes' step caps and the offset loop's acquisition step,
-which moves those figures by at most 0.2% (the comparison is in
-`doc/design_notes.rst`). The TIA
+`python3 -m coclite.results` wrote the tables below from that run. The TIA
 pair is simulated from its layout, extracted by Magic with capacitance only
 (`build/signoff/coclite/netlists/tia_pair.spice`); LA1, LA2, the buffer, the
 offset loop and the bias are schematic netlists with estimated wire loads.
@@ -61,27 +58,27 @@ row's rate.
 | bandwidth | at least 300 MHz | 357.2 to 357.6 MHz | 308.2 MHz (ss_hot iavg=50u) | ac | schematic with the extracted pair | met |
 | bandwidth_1pf | at least 300 MHz | 271.1 MHz | 232 MHz (ss_hot cpd=1p) | ac | schematic with the extracted pair | missed (stretch) |
 | noise | at most 200 nA | 91.09 to 95.96 nA | 122.3 nA (ss_hot iavg=50u) | noise | schematic with the extracted pair | met |
-| eye_height | at least 300 mV | 661.2 to 661.6 mV | 432.2 mV (ff_hot_low iavg=50u) | eye | schematic with the extracted pair | met |
-| jitter | at most 0.25 UI | 0.0147 to 0.0152 UI | 0.0369 UI (ss_hot iavg=5u) | eye | schematic with the extracted pair | met |
+| eye_height | at least 300 mV | 661 to 661.4 mV | 432 mV (ff_hot_low iavg=50u) | eye | schematic with the extracted pair | met |
+| jitter | at most 0.25 UI | 0.0148 to 0.0154 UI | 0.0376 UI (ss_hot iavg=5u) | eye | schematic with the extracted pair | met |
 | function_tt | at most 0 | 0 | 0 at every point | eye | schematic with the extracted pair | met |
 | function | at most 0 | 0 | 0 at every point | eye | schematic with the extracted pair | met |
 | offset | at most 0.5 uA | 0.003145 to 0.1706 uA | 0.1706 uA (tt iavg=50u sample 2) | offset | schematic with the extracted pair | met |
 | supply_current | at most 10 mA | 4.013 mA | 4.013 mA at every point | current | schematic with the extracted pair | met |
 | tia_phase_margin | at least 50 deg | 64.17 to 64.49 deg | 63.77 deg (ff_cold iavg=5u) | tia_loop | schematic with the extracted pair | met |
 | dcoc_phase_margin | at least 60 deg | 77.23 to 82 deg | 69.35 deg (ff_cold iavg=50u) | dcoc_loop | schematic with the extracted pair | met |
-| dcoc_acquisition | at most 200 us | 67.48 to 77.47 us | 127.2 us (ss_cold iavg=50u) | dcoc_loop | schematic with the extracted pair | met |
+| dcoc_acquisition | at most 200 us | 67.56 to 77.53 us | 127.1 us (ss_cold iavg=50u) | dcoc_loop | schematic with the extracted pair | met |
 | dcoc_corner | at most 3937 kHz | 82.15 to 125.2 kHz | 240.4 kHz (ff_cold iavg=50u) | dcoc_loop | schematic with the extracted pair | met |
 | sensitivity | at most 6 uA | 1.39 uA | 1.72 uA (ff_hot_low) | model | model | met |
 | model_noise_agreement | at most 15 % | 1.866 % | 2.75 % (ss_cold) | model | model | met |
 | trim_yield | none | 100 % | 100 % over the corners | model | model | reported (stretch) |
 | integrator_headroom | at least 50 mV | 348.6 to 531 mV | 200.5 mV (ff_hot_low iavg=0) | offset | schematic with the extracted pair | met |
 | offset_range_ends | at most 0.5 uA | 0.002521 to 0.1713 uA | 0.1713 uA (tt iavg=55u sample 2) | offset | schematic with the extracted pair | met |
-| eye_height_ambient | at least 300 mV | 661.1 mV | 432.1 mV (ff_hot_low iavg=55u) | eye | schematic with the extracted pair | met |
-| jitter_ambient | at most 0.25 UI | 0.0146 UI | 0.0351 UI (ff_hot_low iavg=55u) | eye | schematic with the extracted pair | met |
+| eye_height_ambient | at least 300 mV | 661 mV | 431.9 mV (ff_hot_low iavg=55u) | eye | schematic with the extracted pair | met |
+| jitter_ambient | at most 0.25 UI | 0.0148 UI | 0.0354 UI (ff_hot_low iavg=55u) | eye | schematic with the extracted pair | met |
 | function_ambient | at most 0 | 0 | 0 at every point | eye | schematic with the extracted pair | met |
 | offset_extremes | at most 0.5 uA | - | 0.2482 uA (ss_hot iavg=50u sample 2) | offset | schematic with the extracted pair | met |
 | transimpedance_mismatch | 3.8 to 4.2 kOhm | 3.965 to 4.027 kOhm | 3.965 kOhm (tt temp=125 vdd=1.08 sample 3) | trim | schematic with the extracted pair | met |
-| eye_height_mismatch | at least 300 mV | 644.6 to 691.2 mV | 644.6 mV (tt iavg=5u sample 2) | eye | schematic with the extracted pair | met |
+| eye_height_mismatch | at least 300 mV | 644.4 to 691 mV | 644.4 mV (tt iavg=5u sample 2) | eye | schematic with the extracted pair | met |
 | function_mismatch | at most 0 | 0 | 0 at every point | eye | schematic with the extracted pair | met |
 | tia_match | at most 0.5 % | 7.781e-08 % | 1.092e-07 % (ss_hot) | match | extracted pair | met |
 | tia_bandwidth | at least 340 MHz | 439.4 MHz | 354.9 MHz (ss_hot) | bandwidth | extracted pair | met |
@@ -91,13 +88,13 @@ row's rate.
 | rate_transimpedance | 0.8 to 1.6 kOhm | 0.948 to 1.126 kOhm | 0.8491 kOhm (ff_cold rate=1 temp=125 vdd=1.32) | 3.953 kOhm (ff_cold temp=125 vdd=1.08) | trim | schematic with the extracted pair | met |
 | rate_bandwidth | at least 625 MHz | 766.6 to 766.8 MHz | 639.2 MHz (ss_hot iavg=50u rate=1) | 308.2 MHz (ss_hot iavg=50u) | ac | schematic with the extracted pair | met |
 | rate_noise | at most 450 nA | 390.9 to 392 nA | 567.1 nA (ff_hot_low iavg=50u rate=1) | 122.3 nA (ss_hot iavg=50u) | noise | schematic with the extracted pair | missed |
-| rate_eye_height | at least 300 mV | 676.8 to 677.2 mV | 255.3 mV (ff_hot_low iavg=50u rate=1) | 432.2 mV (ff_hot_low iavg=50u) | eye | schematic with the extracted pair | missed |
-| rate_jitter | at most 0.25 UI | 0.0371 to 0.038 UI | 0.0669 UI (ff_hot_low iavg=50u rate=1) | 0.0369 UI (ss_hot iavg=5u) | eye | schematic with the extracted pair | met |
+| rate_eye_height | at least 300 mV | 675.6 to 675.9 mV | 254.9 mV (ff_hot_low iavg=50u rate=1) | 432 mV (ff_hot_low iavg=50u) | eye | schematic with the extracted pair | missed |
+| rate_jitter | at most 0.25 UI | 0.038 to 0.0389 UI | 0.0675 UI (ff_hot_low iavg=50u rate=1) | 0.0376 UI (ss_hot iavg=5u) | eye | schematic with the extracted pair | met |
 | rate_function | at most 0 | 0 | 0 at every point | 0 at every point | eye | schematic with the extracted pair | met |
 | rate_tia_phase_margin | at least 50 deg | 59.17 deg | 57.58 deg (ss_cold iavg=25u rate=1) | 63.77 deg (ff_cold iavg=5u) | tia_loop | schematic with the extracted pair | met |
 | rate_dcoc_phase_margin | at least 60 deg | 88.66 to 88.82 deg | 87.92 deg (ss_cold iavg=50u rate=1) | 69.35 deg (ff_cold iavg=50u) | dcoc_loop | schematic with the extracted pair | met |
 | rate_dcoc_corner | at most 9840 kHz | 14.6 to 16.26 kHz | 26.42 kHz (ff_cold iavg=50u rate=1) | 240.4 kHz (ff_cold iavg=50u) | dcoc_loop | schematic with the extracted pair | met |
-| rate_dcoc_acquisition | at most 200 us | 84.67 to 85.65 us | 135.4 us (ss_cold iavg=50u rate=1) | 127.2 us (ss_cold iavg=50u) | dcoc_loop | schematic with the extracted pair | met |
+| rate_dcoc_acquisition | at most 200 us | 84.53 to 85.5 us | 135.3 us (ss_cold iavg=50u rate=1) | 127.1 us (ss_cold iavg=50u) | dcoc_loop | schematic with the extracted pair | met |
 | rate_offset | at most 1 uA | 0.05489 to 1.496 uA | 1.496 uA (tt iavg=50u rate=1 sample 2) | 0.1706 uA (tt iavg=50u sample 2) | offset | schematic with the extracted pair | missed |
 | rate_supply_current | at most 10 mA | 5.966 mA | 5.966 mA at every point | 4.013 mA at every point | current | schematic with the extracted pair | met |
 | rate_sensitivity | at most 10 uA | 6.021 uA | 9.834 uA (ff_hot_low rate=1) | 1.72 uA (ff_hot_low) | model | model | met |
