@@ -927,7 +927,7 @@ Cost of CI
    ended as the first: every row of the specification met, the three rate
    rows of signoff/pending missed, every planted fault caught. That is
    still over the 160 CPU minutes aimed at, and over 30 minutes of wall
-   time on a loaded machine. A 2-core machine would need about 95 minutes
+   time on a loaded machine. A 2-core machine would need about 100 minutes
    of the 120 that CI allows. The eyes (35 points) and the offset bench
    (320 points, mostly mismatch samples) remain the largest parts. The offset loop's acquisition transients
    went from 100 to 200 ns steps on the same comparison (ss_cold, rate 0,
