@@ -278,36 +278,30 @@ proc switch_rows {} {
     }
 }
 
+# one half of the test access: the test inverter's device, then the two pass devices
+proc test_half {kind x y inverter_w pass_w side inverter_y rail pass_gate pass_y} {
+    global cs
+    set d [mos ${kind}mos xmt$kind $x $y $inverter_w 0.13 1 $side]
+    gate $d test $inverter_y
+    strip $d 0 test_b $cs(test_b)
+    strip $d 1 $rail $cs($rail)
+    set x [expr {[dict get $d x2] + 0.6}]
+
+    foreach tia {m r} out {out_m out_r} atest {atestp atestn} {
+        set d [mos ${kind}mos xt$kind$tia $x $y $pass_w 0.13 1 $side]
+        gate $d $pass_gate $pass_y
+        strip $d 0 $out $cs($out)
+        strip $d 1 $atest $cs($atest)
+        set x [expr {[dict get $d x2] + 0.6}]
+    }
+    return $x
+}
+
 proc test_access {x} {
     global Y cs
-    set d [mos pmos xmtp $x $Y(ps) 0.6 0.13 1 top]
-    gate $d test $Y(g1)
-    strip $d 0 test_b $cs(test_b)
-    strip $d 1 vdd $cs(vdd)
-    set x [expr {[dict get $d x2] + 0.6}]
-
-    foreach name {xtpm xtpr} out {out_m out_r} atest {atestp atestn} {
-        set d [mos pmos $name $x $Y(ps) 1 0.13 1 top]
-        gate $d test_b $Y(g2)
-        strip $d 0 $out $cs($out)
-        strip $d 1 $atest $cs($atest)
-        set x [expr {[dict get $d x2] + 0.6}]
-    }
+    set x [test_half p $x $Y(ps) 0.6 1 top $Y(g1) vdd test_b $Y(g2)]
     set p_end $x
-
-    set d [mos nmos xmtn $x $Y(ns) 0.3 0.13 1 bottom]
-    gate $d test $Y(gn)
-    strip $d 0 test_b $cs(test_b)
-    strip $d 1 vss $cs(vss)
-    set x [expr {[dict get $d x2] + 0.6}]
-
-    foreach name {xtnm xtnr} out {out_m out_r} atest {atestp atestn} {
-        set d [mos nmos $name $x $Y(ns) 0.5 0.13 1 bottom]
-        gate $d test $Y(gn)
-        strip $d 0 $out $cs($out)
-        strip $d 1 $atest $cs($atest)
-        set x [expr {[dict get $d x2] + 0.6}]
-    }
+    set x [test_half n $x $Y(ns) 0.3 0.5 bottom $Y(gn) vss test $Y(gn)]
 
     riser test [free4 [expr {($p_end + $x) / 2.0}] $Y(gn) $Y(g1)] $Y(gn) $Y(g1)
     riser test_b [free4 $p_end $cs(test_b) $Y(g2)] $cs(test_b) $Y(g2)
