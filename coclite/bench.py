@@ -41,7 +41,23 @@ def run_ac(point, code):
     if bandwidth is None:
         raise response.ResponseError("ac: no -3 dB point inside the sweep")
     print(f"bw_mhz = {bandwidth / 1e6:.2f}")
+    for name, value in stage_gains(point.folder / "ac_stages.txt", freq, gain).items():
+        print(f"{name} = {value:.4f}")
     return found
+
+
+def stage_gains(path, freq, chain, at=50e6):
+    """Mid-band TIA transimpedance (kOhm) and the gain of each stage after it."""
+    columns = spice.read_table(path, 9)
+    if not all(np.allclose(columns[0], columns[index]) for index in (3, 6)) \
+            or not np.allclose(columns[0], freq):
+        raise spice.SimulationError(f"{path.name}: the stages were swept unlike the chain")
+    levels = [response.magnitude_at(freq, [complex(r, i) for r, i in zip(real, imag)], at)
+              for real, imag in (columns[1:3], columns[4:6], columns[7:9])]
+    levels.append(response.magnitude_at(freq, chain, at))
+    tia, la1, la2, out = levels
+    return {"zt_tia_kohm": tia / 1e3, "gain_la1": la1 / tia, "gain_la2": la2 / la1,
+            "gain_buffer": out / la2, "gain_after_tia": out / tia}
 
 
 def run_noise(point, code):

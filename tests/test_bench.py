@@ -118,3 +118,34 @@ def test_supply_rejection_at_both_rates(folder, capsys):
 
 def test_supply_rejection_without_its_table_fails(folder):
     assert bench.main(["bench", "supply"]) == 1
+
+
+def lowpass(gain, pole):
+    return gain / (1 + S / (2 * np.pi * pole))
+
+
+def test_ac_prints_each_stage_gain(folder, capsys):
+    chain = lowpass(-60e3, 350e6)
+    write_table(folder / "ac.txt", FREQ, chain)
+    write_table(folder / "ac_stages.txt", FREQ, lowpass(4e3, 2e9), lowpass(-8e3, 1.5e9),
+                lowpass(20e3, 1.2e9))
+    assert bench.main(["bench", "ac"]) == 0
+    found = printed(capsys)
+    assert found["zt_tia_kohm"] == pytest.approx(4.0, rel=0.01)
+    assert found["gain_la1"] == pytest.approx(2.0, rel=0.01)
+    assert found["gain_la2"] == pytest.approx(2.5, rel=0.01)
+    assert found["gain_buffer"] == pytest.approx(3.0, rel=0.02)
+    assert found["gain_after_tia"] == pytest.approx(15.0, rel=0.02)
+
+
+def test_ac_stages_swept_apart_from_the_chain_fail(folder, capsys):
+    write_table(folder / "ac.txt", FREQ, lowpass(-60e3, 350e6))
+    write_table(folder / "ac_stages.txt", FREQ * 1.01, lowpass(4e3, 2e9), lowpass(-8e3, 1.5e9),
+                lowpass(20e3, 1.2e9))
+    assert bench.main(["bench", "ac"]) == 1
+    assert "gain_la1" not in printed(capsys)
+
+
+def test_ac_without_its_stage_table_fails(folder, capsys):
+    write_table(folder / "ac.txt", FREQ, lowpass(-60e3, 350e6))
+    assert bench.main(["bench", "ac"]) == 1
