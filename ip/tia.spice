@@ -16,16 +16,18 @@ XMP out pbias vdd vdd sg13_lv_pmos w=160u l=0.5u ng=16  ; VDSsat about 0.23 V fo
 XRB fb in vss rppd w=1u l=19.77u b=0  ; 5.15 kOhm, code 0
 
 * bit inverters
-XMIN0 trim0_b trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; minimum, static gates only
-XMIP0 trim0_b trim0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1  ; minimum, static gates only
-XMIN1 trim1_b trim1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMIP1 trim1_b trim1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMIN2 trim2_b trim2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMIP2 trim2_b trim2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMIN3 trim3_b trim3 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMIP3 trim3_b trim3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-XMIN4 trim4_b trim4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMIP4 trim4_b trim4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+* An inverter this strong holds its switch's gate still at the signal frequencies. A
+* minimum one let the gates of the PMOS switches follow in and added 46 nA at rate 1.
+XMIN0 trim0_b trim0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMIP0 trim0_b trim0 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XMIN1 trim1_b trim1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMIP1 trim1_b trim1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XMIN2 trim2_b trim2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMIP2 trim2_b trim2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XMIN3 trim3_b trim3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMIP3 trim3_b trim3 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+XMIN4 trim4_b trim4 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMIP4 trim4_b trim4 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
 * branch 0, 16 units
 XSN0 in trim0 branch0_0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; carries the branch at ff cold, scaled with branch conductance
@@ -79,36 +81,17 @@ XSP4 in trim4_b branch4_0 vdd sg13_lv_pmos w=28u l=0.13u ng=8  ; carries the bra
 XR4_0 branch4_0 fb vss rppd w=0.5u l=55.7u b=0  ; 28.4 kOhm unit, 0.5u wide to keep the off branches light
 
 * rate inverter
-XMINR rate_b rate vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1  ; minimum, static gates only
-XMIPR rate_b rate vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+* Strong for the same reason as the bit inverters. rate_b drives the gate's 48u PMOS,
+* and with a minimum inverter the rate 1 bandwidth fell by a tenth.
+XMINR rate_b rate vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMIPR rate_b rate vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 
-* rate branch, 22 array units in parallel
-* The gate sits at the input end, whose level stays at the input device's VGS. Its PMOS
-* alone carries the branch at ss cold, so the rate 1 transimpedance spreads with it (0.88 to
-* 1.27 kOhm over the corners at code 16). Both devices hang about 30 fF on in at rate 0.
-XSNR in rate rate_0 vss sg13_lv_nmos w=6u l=0.13u ng=3
-XSPR in rate_b rate_0 vdd sg13_lv_pmos w=48u l=0.13u ng=16  ; twice this cost 6% of the rate 0 chain bandwidth
-XRR_0 rate_0 fb vss rppd w=0.5u l=55.7u b=0  ; 1.29 kOhm together
-XRR_1 rate_0 fb vss rppd w=0.5u l=55.7u b=0
-XRR_2 rate_0 fb vss rppd w=0.5u l=55.7u b=0
-XRR_3 rate_0 fb vss rppd w=0.5u l=55.7u b=0
-XRR_4 rate_0 fb vss rppd w=0.5u l=55.7u b=0
-XRR_5 rate_0 fb vss rppd w=0.5u l=55.7u b=0
-XRR_6 rate_0 fb vss rppd w=0.5u l=55.7u b=0
-XRR_7 rate_0 fb vss rppd w=0.5u l=55.7u b=0
-XRR_8 rate_0 fb vss rppd w=0.5u l=55.7u b=0
-XRR_9 rate_0 fb vss rppd w=0.5u l=55.7u b=0
-XRR_10 rate_0 fb vss rppd w=0.5u l=55.7u b=0
-XRR_11 rate_0 fb vss rppd w=0.5u l=55.7u b=0
-XRR_12 rate_0 fb vss rppd w=0.5u l=55.7u b=0
-XRR_13 rate_0 fb vss rppd w=0.5u l=55.7u b=0
-XRR_14 rate_0 fb vss rppd w=0.5u l=55.7u b=0
-XRR_15 rate_0 fb vss rppd w=0.5u l=55.7u b=0
-XRR_16 rate_0 fb vss rppd w=0.5u l=55.7u b=0
-XRR_17 rate_0 fb vss rppd w=0.5u l=55.7u b=0
-XRR_18 rate_0 fb vss rppd w=0.5u l=55.7u b=0
-XRR_19 rate_0 fb vss rppd w=0.5u l=55.7u b=0
-XRR_20 rate_0 fb vss rppd w=0.5u l=55.7u b=0
-XRR_21 rate_0 fb vss rppd w=0.5u l=55.7u b=0
+* rate branch, a resistor on in and a gate at the fb end
+* At rate 0 the node between them follows in, which hardly moves, so the branch's body
+* no longer loads out (the 22 array units it replaces put about 120 fF there). The PMOS
+* carries the branch alone at ss cold, so the rate 1 transimpedance spreads with it.
+XRR in rate_0 vss rppd w=2u l=9.7u b=0  ; 1.28 kOhm, one short bar
+XSNR fb rate rate_0 vss sg13_lv_nmos w=6u l=0.13u ng=3
+XSPR fb rate_b rate_0 vdd sg13_lv_pmos w=48u l=0.13u ng=16  ; a second gate at the other end needs 1.5 times this for the rate 1 window
 
 .ends tia

@@ -3,12 +3,19 @@
 .subckt tia_pair iin out_m fb_m out_r fb_r ref trim0 trim1 trim2 trim3 trim4 test rate atestp atestn ibp vdd vss
 
 * load bias
+* out_m moves the shared load bias through the main load's Cgd, and the filtered replica
+* cannot cancel that on LA1, so pbias is held by 9 pF of cap_cmim. A thin-oxide gate
+* capacitor of the same value leaks at 125 C and its gate current noise showed at rate 1.
 XMD ibp ibp vdd vdd sg13_lv_pmos w=3.33u l=0.5u ng=1  ; 25 uA, 1/48 of each load
-XCB ibp vdd cap_cmim w=25.8u l=25.8u  ; 1 pF, keeps out_m from moving both loads through pbias
-XCG vdd ibp vdd vdd sg13_lv_pmos w=448u l=2u ng=28  ; about 10 pF of gate, 2u long so the channel still follows at 1 GHz
-
-* XCG holds pbias still, because out_m moves it through the main load's Cgd and the
-* filtered replica cannot cancel that on LA1 above 1 MHz. Without it the chain lost 10%.
+XCB ibp vdd cap_cmim w=25.8u l=25.8u  ; 1 pF each
+XCB0 ibp vdd cap_cmim w=25.8u l=25.8u
+XCB1 ibp vdd cap_cmim w=25.8u l=25.8u
+XCB2 ibp vdd cap_cmim w=25.8u l=25.8u
+XCB3 ibp vdd cap_cmim w=25.8u l=25.8u
+XCB4 ibp vdd cap_cmim w=25.8u l=25.8u
+XCB5 ibp vdd cap_cmim w=25.8u l=25.8u
+XCB6 ibp vdd cap_cmim w=25.8u l=25.8u
+XCB7 ibp vdd cap_cmim w=25.8u l=25.8u
 
 * main and replica
 XMAIN iin out_m fb_m trim0 trim1 trim2 trim3 trim4 rate ibp vdd vss tia
