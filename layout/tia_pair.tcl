@@ -1,16 +1,16 @@
 # Main and replica TIA, drawn from the kit's generators (magic -dnull -noconsole)
 
-# Bottom to top: input pair, loads with the gate capacitor at their right,
-# switch rows, feedback row with the base resistors at its left. The
-# capacitors and the port spines sit at the far left.
+# Bottom to top: input pair, loads, switch rows, feedback row with the base
+# resistors at its left. The load bias capacitors lie over the feedback row
+# and beside it. The other capacitors and the port spines sit at the far left.
 proc floorplan {} {
     input_row
     load_row
-    gate_capacitor
     feedback_row
     base_resistors
     switch_rows
     capacitors
+    bias_capacitors
     spines
 }
 
@@ -18,7 +18,7 @@ proc floorplan {} {
 array set Y {
     iin -1.2  inr -1.9  vss_n 5.8  outm_n 6.5  shield 7.2  out_r 7.9  vdd_p 8.6  outm_p 9.3
     ibp 22.3  gn 23.1  ns 24.0  ps 46.25
-    g1 51.6  g2 52.3  g3 53.0  rate_src 53.6  fbm 54.2  rate_m 54.9  fbr 55.6  rate_r 56.3
+    g1 51.6  g2 52.3  g3 53.0  fbg 53.6  fbm 54.2  fbr 55.6
     stack 57.8  array 58.25  base 58.29
 }
 
@@ -26,20 +26,19 @@ array set Y {
 # coupling between them is Miller feedback around the TIA (29 fF of it cost
 # 15% of the chain bandwidth). The inputs therefore sit at the top of the
 # channel, next to the PMOS row, and the rate tracks at the bottom, next to
-# the NMOS row. The rate PMOS sources rise to a track of their own above.
+# the NMOS row. The rate gates' fb strips rise to a track of their own above,
+# clear of the feedback row's drops.
 set cs_names {vss rt_m rt_r tb_m tb_r test_b atestp atestn out_m out_r br0_m br0_r br1_m br1_r
     br2_m br2_r br3_m br3_r br4_m br4_r in_r vdd in_m}
 set y 29.7
 foreach name $cs_names {set cs($name) $y; set y [expr {$y + 0.7}]}
 
-# feedback row, left to right: replica low-pass, dummy, rate units, branches 4 to 0, dummy
-# The small branches sit next to the rate units, nearest to their switches.
+# feedback row, left to right: replica low-pass, dummy, branches 4 to 0, dummy
+# The small branches sit at the left, nearest to their switches.
 set sizes {16 8 4 2 1}
 set low_first 0
-set rate_first 4
-set rate_units 44
-set branch_first 48
-set bars 111
+set branch_first 4
+set bars 67
 
 # input pair, ABBA finger by finger, gates on the two input tracks below
 proc input_row {} {
@@ -92,34 +91,12 @@ proc load_row {} {
     tap vdd 1.0 9.75 $Y(vdd_p)
 }
 
-# gate capacitor on pbias, right of the loads in their well
-proc gate_capacitor {} {
-    global Y load_end
-    set x [expr {$load_end + 2.5}]
-    set d [mos pmos xcg $x 1.5 16 2 28 top]
-    gate $d ibp $Y(ibp)
-    drains $d vdd $Y(vdd_p)
-    sources $d vdd $Y(vdd_p)
-    set x1 [dict get $d x1]
-    set x2 [dict get $d x2]
-    set y1 [dict get $d y1]
-    set y2 [dict get $d y2]
-    rect nwell [expr {$load_end + 0.5}] [expr {$y1 - 1.3}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]
-
-    # ties along the left side and the bottom, so no finger is 20 um from one
-    set middle [expr {($y1 + $y2) / 2.0}]
-    tie n [expr {$x1 - 1.0}] $x2 [expr {$y1 - 0.7}]
-    tie n [expr {$x1 - 1.0}] [expr {$x1 - 0.5}] [expr {($middle + $y1 - 0.95) / 2.0}] [expr {$middle - $y1 + 0.95}]
-    tap vdd [expr {$x1 - 0.75}] $middle $Y(vdd_p)
-}
-
 # one row of bars with a dummy at each end of the matched part
 # Each branch is a run of ABBA quads, so main and replica share its centroid.
 # Branch 4 and the base resistor have one unit a side, so they can only sit
-# side by side (A B), one pitch apart. The rate units are parallel, so each
-# bar drops to its own rate track below and rises to its own fb strap above.
+# side by side (A B), one pitch apart.
 proc feedback_row {} {
-    global Y sizes rate_first rate_units branch_first bars acx pad_top pad_bottom
+    global Y sizes branch_first bars acx pad_top pad_bottom
     set bb [place rppd xr_array 9.0 $Y(array) w 0.5 l 55.7 nx $bars bar 0 guard 1]
     lassign $bb ax1 ay1 ax2 ay2
     set acx [expr {($ax1 + $ax2) / 2.0}]
@@ -137,42 +114,22 @@ proc feedback_row {} {
     }
 
     # dummies tied to the guard ring, the ring to vss
-    foreach i [list [expr {$rate_first - 1}] [expr {$bars - 1}]] {
+    foreach i [list [expr {$branch_first - 1}] [expr {$bars - 1}]] {
         rect metal1 [expr {[bar $i] - 0.15}] $pad_top [expr {[bar $i] + 0.15}] $ring_top
         rect metal1 [expr {[bar $i] - 0.15}] $ring_bottom [expr {[bar $i] + 0.15}] $pad_bottom
     }
     start vss [bar [expr {$bars - 1}]] $pad_bottom
 
-    rate_units
     branches
     low_pass_units
 }
 
-proc rate_units {} {
-    global Y rate_first rate_units pad_top pad_bottom strap
-    # fb_m and fb_r are the two outputs, so their straps keep apart
+proc branches {} {
+    global Y sizes branch_first pad_top pad_bottom
+    # fb_m and fb_r are the two outputs, so branch 4's straps keep apart
     set strap(m) [expr {$pad_top + 0.7}]
     set strap(r) [expr {$pad_top + 2.1}]
-    for {set i 0} {$i < $rate_units} {incr i} {
-        set b [expr {$rate_first + $i}]
-        set t [abba $i]
-        wv metal2 rate_$t [bar $b] $pad_bottom $Y(rate_$t) 0.1
-        via via2 rate_$t [bar $b] $Y(rate_$t)
-        on rate_$t $Y(rate_$t) [bar $b]
-        wv metal2 fb_$t [bar $b] $pad_top $strap($t) 0.1
-        via via2 fb_$t [bar $b] $strap($t)
-        on fb_$t $strap($t) [bar $b]
-    }
-
-    # each strap down to its fb track, the two risers well apart
-    foreach t {m r} y_fb [list $Y(fbm) $Y(fbr)] offset {-5 5} {
-        set x [bar [expr {$rate_first + $rate_units / 2 + $offset}]]
-        riser fb_$t [free4 $x $y_fb $strap($t)] $y_fb $strap($t)
-    }
-}
-
-proc branches {} {
-    global Y sizes branch_first pad_top pad_bottom strap
+    set risers {}
     set first $branch_first
     foreach k {4 3 2 1 0} {
         set n [expr {2 * [lindex $sizes $k]}]
@@ -190,16 +147,23 @@ proc branches {} {
             drop fb_m [bar $last] $pad_bottom $Y(fbm)
             drop fb_r [bar [expr {$last - 1}]] $pad_bottom $Y(fbr)
         } else {
-            # one unit a side, ending at the top next to the rate units' straps
-            foreach t {m r} b [list $first [expr {$first + 1}]] {
+            # one unit a side, ending at the top on straps whose risers keep apart
+            foreach t {m r} b [list $first [expr {$first + 1}]] y_fb [list $Y(fbm) $Y(fbr)] offset {1.5 8} {
                 wv metal2 fb_$t [bar $b] $pad_top $strap($t) 0.1
                 via via2 fb_$t [bar $b] $strap($t)
                 on fb_$t $strap($t) [bar $b]
+                lappend risers [list fb_$t [expr {[bar [expr {$first + 1}]] + $offset}] $y_fb $strap($t)]
             }
         }
         start br${k}_m [bar $first] $pad_bottom
         start br${k}_r [bar [expr {$first + 1}]] $pad_bottom
         incr first $n
+    }
+
+    # branch 4's risers once every start is drawn, so they find a free column
+    foreach item $risers {
+        lassign $item net x y1 y2
+        riser $net [free4 $x $y1 $y2] $y1 $y2
     }
 }
 
@@ -308,40 +272,56 @@ proc test_access {x} {
     return [expr {$x + 0.6}]
 }
 
-# rate gate of one TIA with its inverter
+# Rate branch of one TIA: the gate at the fb end with its inverter, then the
+# branch's resistor in the channel. The gate's fb strips rise above the PMOS
+# row, and the node between gate and resistor (rate_m or rate_r) follows in,
+# so its strips run to the rate track at the bottom.
 proc rate_gate {x} {
     global Y cs half
-    set in [input_net]
     set d [mos pmos xspr_$half $x $Y(ps) 3 0.13 16 top 20]
     gate $d rate_b_$half $Y(g1)
-    drains $d $in $cs(in_$half)
-    sources $d rate_$half $Y(rate_src)
-    riser rate_$half [free4 [dict get $d cx] $Y(rate_src) $Y(rate_$half)] $Y(rate_src) $Y(rate_$half)
+    drains $d rate_$half $cs(rt_$half)
+    sources $d fb_$half $Y(fbg)
     set x [expr {[dict get $d x2] + 0.6}]
 
-    set d [mos pmos xmipr_$half $x $Y(ps) 0.6 0.13 1 top]
+    set d [mos pmos xmipr_$half $x $Y(ps) 2 0.13 4 top]
     gate $d rate $Y(g3)
-    strip $d 0 rate_b_$half $cs(tb_$half)
-    strip $d 1 vdd $cs(vdd)
+    drains $d rate_b_$half $cs(tb_$half)
+    sources $d vdd $cs(vdd)
     set x [expr {[dict get $d x2] + 0.6}]
     set p_end $x
 
     set d [mos nmos xsnr_$half $x $Y(ns) 2 0.13 3 bottom 20]
     set n_centre [dict get $d cx]
     gate $d rate $Y(gn)
-    drains $d $in $cs(in_$half)
-    sources $d rate_$half $cs(rt_$half)
+    drains $d rate_$half $cs(rt_$half)
+    sources $d fb_$half $Y(fbg)
     set x [expr {[dict get $d x2] + 0.6}]
 
-    set d [mos nmos xminr_$half $x $Y(ns) 0.3 0.13 1 bottom]
+    set d [mos nmos xminr_$half $x $Y(ns) 2 0.13 2 bottom]
     gate $d rate $Y(gn)
-    strip $d 0 rate_b_$half $cs(tb_$half)
-    strip $d 1 vss $cs(vss)
+    drains $d rate_b_$half $cs(tb_$half)
+    sources $d vss $cs(vss)
     set x [expr {[dict get $d x2] + 0.6}]
 
     column_risers rate rate_b_$half $p_end $x
-    riser rate_$half [free4 $n_centre $cs(rt_$half) $Y(rate_$half)] $cs(rt_$half) $Y(rate_$half)
+    riser fb_$half [free4 $n_centre $Y(fbg) $Y(fb$half)] $Y(fbg) $Y(fb$half)
+    set x [rate_resistor [expr {$x + 0.3}]]
     return [expr {$x + 0.6}]
+}
+
+# one short bar between the input track and the rate track
+proc rate_resistor {x} {
+    global cs half
+    set in [input_net]
+    set y [expr {($cs(rt_$half) + $cs(in_$half)) / 2.0}]
+    set bb [place rppd xrr_$half $x [expr {$y - 5.46}] w 2 l 9.7 bar 0 guard 0]
+    lassign $bb x1 y1 x2 y2
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set cy [expr {($y1 + $y2) / 2.0}]
+    drop $in $cx [expr {$cy + 5.09}] $cs(in_$half)
+    drop rate_$half $cx [expr {$cy - 5.09}] $cs(rt_$half)
+    return $x2
 }
 
 # trim switch of branch k of one TIA with its bit inverter
@@ -358,10 +338,10 @@ proc trim_switch {k x} {
     sources $d br${k}_$half $cs(br${k}_$half)
     set x [expr {[dict get $d x2] + 0.6}]
 
-    set d [mos pmos xmip${k}_$half $x $Y(ps) 0.6 0.13 1 top]
+    set d [mos pmos xmip${k}_$half $x $Y(ps) 2 0.13 2 top]
     gate $d trim$k $Y(g3)
-    strip $d 0 tb${k}_$half $cs(tb_$half)
-    strip $d 1 vdd $cs(vdd)
+    drains $d tb${k}_$half $cs(tb_$half)
+    sources $d vdd $cs(vdd)
     set x [expr {[dict get $d x2] + 0.6}]
     set p_end $x
 
@@ -371,7 +351,7 @@ proc trim_switch {k x} {
     strip $d 1 br${k}_$half $cs(br${k}_$half)
     set x [expr {[dict get $d x2] + 0.6}]
 
-    set d [mos nmos xmin${k}_$half $x $Y(ns) 0.3 0.13 1 bottom]
+    set d [mos nmos xmin${k}_$half $x $Y(ns) 2 0.13 1 bottom]
     gate $d trim$k $Y(gn)
     strip $d 0 tb${k}_$half $cs(tb_$half)
     strip $d 1 vss $cs(vss)
@@ -401,6 +381,62 @@ proc capacitors {} {
     # ref rises beside the plates' own stubs to pass the lower bottom-plate stub
     set x [expr {[lindex $cap_y(cf0) 2] + 1.0}]
     spine ref $x [list [lindex $cap_y(cf0) 0] [lindex $cap_y(cf1) 0] $y_ref]
+}
+
+# Load bias capacitors in two rows of four over the feedback row. Bottom
+# plates (vdd) join on Metal5 and top plates (ibp) on TopMetal1 across the
+# gaps. The top plates come down on TopMetal1 to the ibp track of the load
+# row, the bottom plates on Metal5 to the vdd track of the switch channel.
+proc bias_capacitors {} {
+    global Y cs
+    set pitch 28.0
+    set x0 10.0
+    set y0 60.0
+    set index 0
+    for {set row 0} {$row < 2} {incr row} {
+        for {set col 0} {$col < 4} {incr col} {
+            place cap_cmim xcb$index [expr {$x0 + $col * $pitch}] [expr {$y0 + $row * $pitch}] w 25.8 l 25.8
+            incr index
+        }
+    }
+
+    # bridges across the gaps, which are 1 um between bottom plates
+    for {set row 0} {$row < 2} {incr row} {
+        set cy [expr {$y0 + $row * $pitch + 13.5}]
+        for {set col 0} {$col < 3} {incr col} {
+            set gap [expr {$x0 + $col * $pitch + 27.0}]
+            rect metal5 [expr {$gap - 0.5}] [expr {$cy - 1.0}] [expr {$gap + 1.5}] [expr {$cy + 1.0}] vdd
+            rect metal6 [expr {$gap - 1.5}] [expr {$cy - 1.0}] [expr {$gap + 2.5}] [expr {$cy + 1.0}]
+        }
+    }
+    for {set col 0} {$col < 4} {incr col} {
+        set cx [expr {$x0 + $col * $pitch + 13.5}]
+        set gap [expr {$y0 + 27.0}]
+        rect metal5 [expr {$cx - 1.0}] [expr {$gap - 0.5}] [expr {$cx + 1.0}] [expr {$gap + 1.5}] vdd
+        rect metal6 [expr {$cx - 1.0}] [expr {$gap - 1.5}] [expr {$cx + 1.0}] [expr {$gap + 2.5}]
+    }
+
+    # top plates down to the ibp track
+    set y $Y(ibp)
+    set x [free4 [expr {$x0 + 13.5}] [expr {$y - 0.3}] [expr {$y + 0.3}]]
+    rect metal6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y0 + 13.5}]
+    rect via5 [expr {$x - 0.65}] [expr {$y - 0.65}] [expr {$x + 0.65}] [expr {$y + 0.65}]
+    rect metal5 [expr {$x - 0.85}] [expr {$y - 0.85}] [expr {$x + 0.85}] [expr {$y + 0.85}] ibp
+    stack ibp $x $y
+
+    # bottom plates down to the vdd track
+    set y $cs(vdd)
+    set x [free4 [expr {$x0 + $pitch + 13.5}] [expr {$y - 0.3}] [expr {$y + 0.3}]]
+    rect metal5 [expr {$x - 1.0}] [expr {$y - 0.85}] [expr {$x + 1.0}] [expr {$y0 + 1.0}] vdd
+    stack vdd $x $y
+}
+
+# via4 and via3 from Metal5 down to a metal3 track
+proc stack {net x y} {
+    via via4 $net $x $y
+    via via3 $net $x $y
+    rect metal4 [expr {$x - 0.15}] [expr {$y - 0.3}] [expr {$x + 0.15}] [expr {$y + 0.3}] $net
+    on $net $y $x
 }
 
 # Spines, with a quiet one between iin and out_m and between the two outputs,
