@@ -81,8 +81,8 @@ XSP4 in trim4_b branch4_0 vdd sg13_lv_pmos w=28u l=0.13u ng=8  ; carries the bra
 XR4_0 branch4_0 fb vss rppd w=0.5u l=55.7u b=0  ; 28.4 kOhm unit, 0.5u wide to keep the off branches light
 
 * rate inverter
-* Strong for the same reason as the bit inverters. rate_b drives the gate's 48u PMOS,
-* and with a minimum inverter the rate 1 bandwidth fell by a tenth.
+* Strong for the same reason as the bit inverters. rate_b holds the gate of the 48u
+* PMOS, and a minimum inverter let it follow the signal and added 45 nA at rate 1.
 XMINR rate_b rate vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 XMIPR rate_b rate vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 
