@@ -7,6 +7,6 @@ Coclite whole-chain eye, two PRBS7 periods at 500 Mb/s
 save outp outn
 tran 5p 516n 0 80p
 let vd = v(outp) - v(outn)
-wrdata eye.txt vd
+wrdata eye.txt vd v(outp) v(outn)
 .endc
 .end

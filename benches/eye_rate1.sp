@@ -7,6 +7,6 @@ Coclite whole-chain eye, two PRBS7 periods at 1.25 Gb/s
 save outp outn
 tran 4p 206.4n 0 32p
 let vd = v(outp) - v(outn)
-wrdata eye.txt vd
+wrdata eye.txt vd v(outp) v(outn)
 .endc
 .end

@@ -10,7 +10,7 @@ import sys
 
 import numpy as np
 
-from . import eye, model_bench, part, prbs, response, spice, toggle, trim
+from . import eye, headroom, model_bench, part, prbs, response, spice, toggle, trim
 from .part import code_params, production_trim
 from .rates import PRODUCTION
 
@@ -26,9 +26,21 @@ def run_trim(point, code):
     print(f"code = {code}")
 
 
-def run_deck(point, name, code):
-    found, _ = spice.run(spice.deck(name, point, code_params(code)), point.folder, name)
+def run_deck(point, name, code, extra=()):
+    found, _ = spice.run(spice.deck(name, point, code_params(code) + list(extra)),
+                         point.folder, name)
     return found
+
+
+def starting_point(point, code):
+    """.nodeset lines from the receiver's operating point at the point's mean light.
+
+    A transient bench's own operating point can fail to converge where this
+    one, with the light as a plain DC source, does; started from it, the
+    bench's op converges in a few iterations.
+    """
+    run_deck(point, "operating_point", code)
+    return spice.nodeset_lines(spice.node_voltages(point.folder / "operating_point.txt"))
 
 
 def run_ac(point, code):
@@ -69,17 +81,41 @@ def eye_deck(rate):
     return "eye" if rate.pin == 0 else f"eye_rate{rate.pin}"
 
 
+def read_outputs(path):
+    """Time, difference, outp and outn of an eye run, written on one time axis."""
+    columns = spice.read_table(path, 6)
+    if not all(np.array_equal(columns[0], columns[index]) for index in (2, 4)):
+        raise spice.SimulationError(f"{path.name}: the outputs lie on different time axes")
+    time, difference, positive, negative = columns[0], columns[1], columns[3], columns[5]
+    if not np.allclose(difference, np.subtract(positive, negative), rtol=0, atol=1e-6):
+        raise spice.SimulationError(f"{path.name}: the difference is not outp - outn")
+    return time, difference, positive, negative
+
+
 def run_eye(point, code):
     rate = point.rate
-    run_deck(point, eye_deck(rate), code)
-    time, signal = spice.read_table(point.folder / "eye.txt", 2)
+    run_deck(point, eye_deck(rate), code, starting_point(point, code))
+    time, signal, positive, negative = read_outputs(point.folder / "eye.txt")
     bits = prbs.prbs7(DATA_BITS)
-    figures = eye.measure_eye(time, signal, bits, rate.bit_time, LEAD_BITS * rate.bit_time)
+    start = LEAD_BITS * rate.bit_time
+    figures = eye.measure_eye(time, signal, bits, rate.bit_time, start)
     print(f"height_mv = {figures['height'] * 1e3:.2f}")
     print(f"jitter_ui = {figures['jitter']:.4f}")
     print(f"bit_errors = {figures['bit_errors']}")
     print(f"latency_bits = {figures['latency']}")
     print(f"compared_bits = {figures['compared']}")
+
+    swing = eye.flat_top(time, positive, negative, bits[:figures["compared"]], rate.bit_time,
+                         start, figures["phase"], figures["latency"])
+    print(f"swing_outp_mv = {swing['swing_positive'] * 1e3:.2f}")
+    print(f"swing_outn_mv = {swing['swing_negative'] * 1e3:.2f}")
+    print(f"high_outp_mv = {swing['positive_one'] * 1e3:.2f}")
+    print(f"low_outp_mv = {swing['positive_zero'] * 1e3:.2f}")
+    print(f"high_outn_mv = {swing['negative_zero'] * 1e3:.2f}")
+    print(f"low_outn_mv = {swing['negative_one'] * 1e3:.2f}")
+    # signoff judges every value printed under one name, so the swing rows see both sides
+    for side in ("swing_positive", "swing_negative"):
+        print(f"swing_mv = {swing[side] * 1e3:.2f}")
 
 
 def run_tia_loop(point, code):
@@ -225,6 +261,7 @@ RUNNERS = {
     "rate_switch": run_rate_switch,
     "supply": run_supply,
     "rate_toggle": toggle.run_rate_toggle,
+    "tail_headroom": headroom.run_tail_headroom,
 }
 
 

@@ -100,4 +100,50 @@ def measure_eye(time, signal, bits, bit_time, start, max_latency=16):
     jitter = float((deviation.max() - deviation.min()) / bit_time)
 
     return {"height": height, "jitter": jitter, "bit_errors": errors,
-            "latency": latency, "compared": count}
+            "latency": latency, "compared": count, "phase": float(phase)}
+
+
+def longest_runs(bits, value):
+    """(first index, length) of every longest run of value in bits."""
+    runs, first = [], None
+    for index, bit in enumerate(list(bits) + [None]):
+        if bit == value and first is None:
+            first = index
+        elif bit != value and first is not None:
+            runs.append((first, index - first))
+            first = None
+    if not runs:
+        raise EyeError(f"the bits hold no {value}")
+    longest = max(length for _, length in runs)
+    return [run for run in runs if run[1] == longest]
+
+
+def flat_top(time, positive, negative, bits, bit_time, start, phase, latency):
+    """Single-ended swing of each output at the flat top of the eye.
+
+    Each output is read at the centre of the last longest run of ones and
+    of zeros among the bits, placed by the phase and latency that
+    measure_eye found. Light drives the positive output up, so its swing
+    is its level in the ones less its level in the zeros, and the negative
+    output's the other way round; a swapped pair gives two negative swings.
+    Returns a dict of swing_positive and swing_negative, and the four
+    levels, in signal units.
+    """
+    time, positive = _check(time, positive)
+    _, negative = _check(time, negative)
+    bits = [int(bit) for bit in bits]
+    if set(bits) != {0, 1} or bit_time <= 0 or latency < 0:
+        raise EyeError("bits must hold both values, and bit time and latency be positive")
+
+    def centre(run):
+        first, length = run
+        return start + phase + bit_time / 2 + bit_time * (latency + first + (length - 1) / 2)
+
+    at = {value: centre(longest_runs(bits, value)[-1]) for value in (0, 1)}
+    if not time[0] <= min(at.values()) <= max(at.values()) <= time[-1]:
+        raise EyeError("the longest runs lie outside the waveform")
+    levels = {f"{name}_{label}": float(np.interp(at[value], time, signal))
+              for name, signal in (("positive", positive), ("negative", negative))
+              for label, value in (("one", 1), ("zero", 0))}
+    return {"swing_positive": levels["positive_one"] - levels["positive_zero"],
+            "swing_negative": levels["negative_zero"] - levels["negative_one"], **levels}

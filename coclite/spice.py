@@ -23,6 +23,12 @@ ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) abor
                    re.IGNORECASE)
 # a figure line whose value ngspice left empty or not a number (an unset vector, a failed meas)
 UNNUMBERED = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S*)\s*$")
+# When gmin and source stepping fail, ngspice goes on from a short transient from power-up,
+# which can leave the offset loop far from settled. A deck that wants that start says so
+# on a comment line of its own, "* transient op intended" and the reason.
+TRANSIENT_START = re.compile(r"\bTransient op started\b", re.IGNORECASE)
+TRANSIENT_INTENDED = re.compile(r"^\s*\*\s*transient op intended\b", re.IGNORECASE | re.MULTILINE)
+NODE_LINE = re.compile(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$")
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 PARAM_LINE = re.compile(r"^\s*\.param\s+(.*)$", re.IGNORECASE)
 ASSIGNMENT = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
@@ -121,17 +127,40 @@ def run(text, folder, name, minutes=NGSPICE_MINUTES):
         raise SimulationError(f"{name}: ngspice ran out of time") from timeout
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    bad = failures(log)
+    bad = failures(log, transient_start=bool(TRANSIENT_INTENDED.search(text)))
     if result.returncode != 0 or bad:
         raise SimulationError(f"{name}: ngspice failed: " + "; ".join(bad[:3] or
                               [f"exit {result.returncode}"]))
     return figures(log), log
 
 
-def failures(log):
-    """Log lines that show a failed run: an error, or a figure printed without a number."""
+def failures(log, transient_start=False):
+    """Log lines that show a failed run: an error, a figure printed without a number,
+    or an operating point that ngspice took from a transient the deck did not ask for."""
     return [line for line in log.splitlines()
-            if ERROR.search(line) or (UNNUMBERED.match(line) and not FIGURE.match(line))]
+            if ERROR.search(line) or (UNNUMBERED.match(line) and not FIGURE.match(line))
+            or (not transient_start and TRANSIENT_START.search(line))]
+
+
+def node_voltages(path):
+    """Node voltages of an op written by 'print all'; branch currents and device
+    internals, whose names hold '#', are left out."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path.name} was not written")
+    found = {}
+    for line in path.read_text().splitlines():
+        match = NODE_LINE.match(line)
+        if match and "#" not in match.group(1):
+            found[match.group(1).lower()] = float(match.group(2))
+    if not found:
+        raise SimulationError(f"{path.name} holds no node voltage")
+    return found
+
+
+def nodeset_lines(voltages):
+    """.nodeset lines that start an operating point from known node voltages."""
+    return [f".nodeset v({node})={value:.10g}" for node, value in sorted(voltages.items())]
 
 
 def figures(log):

@@ -141,7 +141,10 @@ def folder(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(bench, "production_trim", lambda point: 16)
     decks = []
-    monkeypatch.setattr(bench, "run_deck", lambda point, name, code: decks.append(name) or {})
+    guess = [".nodeset v(outp)=0.9"]
+    monkeypatch.setattr(bench, "starting_point", lambda point, code: guess)
+    monkeypatch.setattr(bench, "run_deck", lambda point, name, code, extra=():
+                        decks.append(name) if list(extra) == guess else None)
     return tmp_path, decks
 
 
@@ -153,7 +156,7 @@ def write_eye(path, bit_time, height=0.5):
     for index, bit in enumerate(bits):
         inside = (time >= start + (index + 0.3) * bit_time) & (time < start + (index + 1.3) * bit_time)
         value[inside] = height / 2 if bit else -height / 2
-    np.savetxt(path, np.column_stack([time, value]))
+    np.savetxt(path, np.column_stack([time, value, time, 0.9 + value / 2, time, 0.9 - value / 2]))
 
 
 def test_rate_1_eye_takes_its_deck_and_bit_time(folder, capsys):
@@ -166,6 +169,8 @@ def test_rate_1_eye_takes_its_deck_and_bit_time(folder, capsys):
     assert found["bit_errors"] == 0
     assert found["height_mv"] == pytest.approx(500, abs=1)
     assert found["jitter_ui"] < 0.05
+    assert found["swing_outp_mv"] == pytest.approx(250, abs=1)
+    assert found["swing_outn_mv"] == pytest.approx(250, abs=1)
 
 
 def test_rate_0_bit_time_on_a_rate_1_waveform_fails(folder, capsys):

@@ -101,3 +101,44 @@ def test_clean_log_has_no_failures():
 def test_figure_without_a_number_fails():
     bad = spice.failures((CASES / "ngspice_log_unset.txt").read_text())
     assert bad == ["idd_ma = ", "in_rms_na = nan"]
+
+
+def test_transient_op_fails_the_run():
+    log = (CASES / "ngspice_log_transient_op.txt").read_text()
+    assert spice.failures(log) == ["Note: Transient op started"]
+    assert spice.failures(log, transient_start=True) == []
+
+
+@pytest.mark.parametrize("text, intended", [
+    ("Deck\n* transient op intended: the latch starts from the supply ramp\n.end\n", True),
+    ("Deck\n*Transient op intended\n.end\n", True),
+    ("Deck\n* no transient op intended here\n.end\n", False),
+    ("Deck\n.control\necho transient op intended\n.endc\n", False)])
+def test_transient_op_marker(text, intended):
+    assert bool(spice.TRANSIENT_INTENDED.search(text)) is intended
+
+
+def test_no_bench_intends_a_transient_op():
+    for path in spice.BENCHES.glob("*"):
+        assert not spice.TRANSIENT_INTENDED.search(path.read_text()), path.name
+
+
+def test_node_voltages_leave_out_branches_and_internals(tmp_path):
+    path = tmp_path / "operating_point.txt"
+    path.write_text("atestn = 7.5326697013e-05\n"
+                    "n.xdut.xcore.xbias.xmin.nsg13_lv_nmos#gp = 9.4248937196e-12\n"
+                    "vsup#branch = -4.0e-03\n"
+                    "xdut.xcore.xdcoc.vint = 7.5838133235e-01\n\n")
+    found = spice.node_voltages(path)
+    assert found == {"atestn": 7.5326697013e-05, "xdut.xcore.xdcoc.vint": 0.75838133235}
+    assert spice.nodeset_lines(found) == [".nodeset v(atestn)=7.532669701e-05",
+                                          ".nodeset v(xdut.xcore.xdcoc.vint)=0.7583813324"]
+
+
+@pytest.mark.parametrize("text", [None, "", "vsup#branch = 1\n", "no voltages here\n"])
+def test_missing_or_empty_node_voltages_fail(tmp_path, text):
+    path = tmp_path / "operating_point.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(spice.SimulationError):
+        spice.node_voltages(path)
