@@ -101,7 +101,7 @@ def margins(found, printed):
             margin = values["vds"] - values["vdss"]
             if worst is None or margin < worst["margin"]:
                 worst = {"margin": margin, "vds": values["vds"], "vdsat": values["vdss"],
-                         "overdrive": values["vgs"] - values["vth"]}
+                         "overdrive": values["vgs"] - values["vth"], "ids": values["ids"]}
         figures[label] = {"tail": voltage, **worst}
     return figures
 
@@ -121,5 +121,6 @@ def run_tail_headroom(point, code):
         print(f"vds_{label}_mv = {values['vds'] * 1e3:.2f}")
         print(f"vdsat_{label}_mv = {values['vdsat'] * 1e3:.2f}")
         print(f"overdrive_{label}_mv = {values['overdrive'] * 1e3:.2f}")
+        print(f"ids_{label}_ua = {values['ids'] * 1e6:.2f}")
         print(f"margin_{label}_mv = {values['margin'] * 1e3:.2f}")
     print(f"margin_mv = {min(values['margin'] for values in figures.values()) * 1e3:.2f}")
