@@ -149,3 +149,40 @@ def test_ac_stages_swept_apart_from_the_chain_fail(folder, capsys):
 def test_ac_without_its_stage_table_fails(folder, capsys):
     write_table(folder / "ac.txt", FREQ, lowpass(-60e3, 350e6))
     assert bench.main(["bench", "ac"]) == 1
+
+
+def test_starting_point_sets_every_node_of_the_operating_point(folder, monkeypatch):
+    ran = []
+
+    def operating_point(point, name, code, extra=()):
+        ran.append(name)
+        (folder / "operating_point.txt").write_text(
+            "outp = 9.4464422761e-01\nvsup#branch = -4.0e-03\nxdut.xcore.xdcoc.vint = 0.7583813\n")
+        return {}
+
+    monkeypatch.setattr(bench, "run_deck", operating_point)
+    point = bench.spice.Point()
+    assert bench.starting_point(point, 16) == [".nodeset v(outp)=0.9446442276",
+                                               ".nodeset v(xdut.xcore.xdcoc.vint)=0.7583813"]
+    assert ran == ["operating_point"]
+
+
+def write_outputs(path, shift=0.0, difference=None):
+    time = np.linspace(0, 10e-9, 11)
+    positive, negative = 0.9 + 0.1 * np.sin(time * 1e9), 0.9 - 0.1 * np.sin(time * 1e9)
+    if difference is None:
+        difference = positive - negative
+    np.savetxt(path, np.column_stack([time, difference, time + shift, positive, time, negative]))
+
+
+def test_eye_outputs_are_read_on_one_time_axis(tmp_path):
+    write_outputs(tmp_path / "eye.txt")
+    time, difference, positive, negative = bench.read_outputs(tmp_path / "eye.txt")
+    assert len(time) == 11 and np.allclose(difference, np.subtract(positive, negative))
+
+
+@pytest.mark.parametrize("shift, difference", [(1e-12, None), (0.0, np.zeros(11))])
+def test_eye_outputs_that_disagree_fail(tmp_path, shift, difference):
+    write_outputs(tmp_path / "eye.txt", shift, difference)
+    with pytest.raises(bench.spice.SimulationError):
+        bench.read_outputs(tmp_path / "eye.txt")

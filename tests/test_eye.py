@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from coclite.eye import EyeError, measure_eye, zero_crossings
+from coclite.eye import EyeError, flat_top, longest_runs, measure_eye, zero_crossings
 from coclite.prbs import prbs7
 
 BIT = 2e-9
@@ -113,3 +113,79 @@ def test_garbled_waveform_fails(change):
         bits = [2] * len(BITS)
     with pytest.raises(EyeError):
         measure_eye(time, value, bits, BIT, start)
+
+
+# flat top of each output
+
+ONES_RUN, ZEROS_RUN = (127, 7), (134, 6)
+
+
+def outputs(delay=0.3 * BIT, high=(1.0, 1.0), low=(0.7, 0.8), centre=None):
+    """outp and outn with their own levels, from one differential shape.
+
+    centre moves the level of the bits at the centre of the last longest
+    runs, so a reading off the centre shows.
+    """
+    ones = {130: 1.2}
+    zeros = {136: -1.2, 137: -1.2}
+    time, shape = waveform(delay=delay, one=1.0, zero=-1.0,
+                           levels={**ones, **zeros} if centre else None)
+    unit = (shape + 1) / 2
+    positive = low[0] + (high[0] - low[0]) * unit
+    negative = high[1] - (high[1] - low[1]) * unit
+    return time, shape, positive, negative
+
+
+def swing_of(time, shape, positive, negative, bits=BITS):
+    eye = measure_eye(time, shape, bits, BIT, START)
+    return flat_top(time, positive, negative, bits, BIT, START, eye["phase"], eye["latency"])
+
+
+def test_longest_runs_of_prbs7():
+    assert longest_runs(BITS, 1) == [(0, 7), ONES_RUN]
+    assert longest_runs(BITS, 0) == [(7, 6), ZEROS_RUN]
+    assert longest_runs([0, 1, 1, 0, 1, 1], 1) == [(1, 2), (4, 2)]
+
+
+@pytest.mark.parametrize("low", [(0.7, 0.8), (0.8, 0.7)])
+def test_swing_of_each_side_in_both_orders(low):
+    figures = swing_of(*outputs(low=low))
+    assert figures["swing_positive"] == pytest.approx(1.0 - low[0], abs=1e-6)
+    assert figures["swing_negative"] == pytest.approx(1.0 - low[1], abs=1e-6)
+    assert figures["positive_one"] == pytest.approx(1.0, abs=1e-6)
+    assert figures["negative_one"] == pytest.approx(low[1], abs=1e-6)
+
+
+def test_swapped_outputs_give_negative_swings():
+    time, shape, positive, negative = outputs()
+    figures = flat_top(time, negative, positive, BITS, BIT, START,
+                       measure_eye(time, shape, BITS, BIT, START)["phase"], 0)
+    assert figures["swing_positive"] == pytest.approx(-0.2, abs=1e-6)
+    assert figures["swing_negative"] == pytest.approx(-0.3, abs=1e-6)
+
+
+@pytest.mark.parametrize("delay", [0.3, 1.6, 3.2])
+def test_swing_is_read_at_the_run_centres_at_any_latency(delay):
+    # the centre bits sit at 1.2 of the swing, so a reading one bit off gives 1.0
+    figures = swing_of(*outputs(delay=delay * BIT, centre=True))
+    assert figures["swing_positive"] == pytest.approx(0.3 * 1.2, abs=1e-3)
+    assert figures["swing_negative"] == pytest.approx(0.2 * 1.2, abs=1e-3)
+
+
+@pytest.mark.parametrize("change", ["nan", "length", "one_value", "short", "negative_latency"])
+def test_garbled_outputs_fail(change):
+    time, shape, positive, negative = outputs()
+    bits, latency = BITS, 0
+    if change == "nan":
+        negative[2000] = np.nan
+    elif change == "length":
+        negative = negative[:-1]
+    elif change == "one_value":
+        bits = [1] * len(BITS)
+    elif change == "short":
+        keep = time < START + 120 * BIT
+        time, positive, negative = time[keep], positive[keep], negative[keep]
+    elif change == "negative_latency":
+        latency = -1
+    with pytest.raises(EyeError):
+        flat_top(time, positive, negative, bits, BIT, START, 0.3 * BIT, latency)
