@@ -228,6 +228,10 @@ def run_rate_switch(point, code):
     print(f"error_ua = {max(errors.values()) * 1e6:.4f}")
 
 
+def run_rate_toggle(point, code):
+    toggle.run_rate_toggle(point, code, starting_point(point, code))
+
+
 SUPPLY_POINTS = (1e6, 10e6, 100e6)
 
 
@@ -260,7 +264,7 @@ RUNNERS = {
     "trim": run_trim,
     "rate_switch": run_rate_switch,
     "supply": run_supply,
-    "rate_toggle": toggle.run_rate_toggle,
+    "rate_toggle": run_rate_toggle,
     "tail_headroom": headroom.run_tail_headroom,
 }
 
