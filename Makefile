@@ -27,7 +27,7 @@ crossings: layout | build
 	signoff sim crossings/coclite.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 $(JOBS) \
 	  --out build/signoff/crossings | tee build/signoff.crossings.log
 
-# rate toggled 0 to 1 and back with 500 Mb/s data running, bit errors from 20 us after each
+# rate toggled 0 to 1 and back, bit errors 20 us after each with 500 Mb/s data around them
 rate-toggle: layout | build
 	signoff sim crossings/rate_toggle.toml rate_toggle --corner tt,ss_hot --samples 0 --at iavg=25u \
 	  --out build/signoff/rate_toggle | tee build/signoff.rate_toggle.log

@@ -17,8 +17,10 @@ Rtoggle toggle rate_pin 100
 XDUT iin ibias trim0 trim1 trim2 trim3 trim4 test rate_pin atestp atestn outp outn vdd 0 coclite_rx
 
 * The runner adds Idata around iavg: PRBS7 data in a window of 1.27 us that ends
-* 21 us after each toggle, and the data's mean between the windows. The run steps
-* coarsely where there is no data.
+* 21 us after each toggle, and the data's mean between the windows. No step cap
+* below 20 ns is set, so the run steps coarsely where there is no data and the
+* truncation error sets the step in the windows. On the typical eye that gave
+* 659.9 mV and 0.0147 UI against 661.4 mV and 0.0154 UI with the eye bench's 80 ps cap.
 * This leaves out what the data does between the windows other than through its
 * mean: the toggles and the first 19.7 us of settling see no data, and the offset
 * loop settles on the mean light rather than on LA2's average with limited data,

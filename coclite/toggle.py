@@ -17,7 +17,6 @@ DATA = RATES[0]
 SWING = 40e-6
 SETTLE = 20e-6
 WINDOW = 1e-6
-MINUTES = 150
 
 # toggle times and stop of benches/rate_toggle.sp, checked against what it prints
 RISE = 1e-6
@@ -99,7 +98,7 @@ def run_rate_toggle(point, code, nodesets):
     stretches = judged()
     bits, starts, source = data_source(stretches)
     text = spice.deck("rate_toggle", point, code_params(code) + list(nodesets) + source.splitlines())
-    found, _ = spice.run(text, point.folder, "rate_toggle", minutes=MINUTES)
+    found, _ = spice.run(text, point.folder, "rate_toggle")
     check_timing(found)
     time, signal = spice.read_table(point.folder / "rate_toggle.txt", 2)
     errors = 0

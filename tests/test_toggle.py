@@ -118,7 +118,7 @@ def run_folder(tmp_path, monkeypatch, printed, flipped=()):
                          "SIGNOFF_DIR": str(tmp_path)})
     decks = []
 
-    def run(text, folder, name, minutes):
+    def run(text, folder, name):
         decks.append(text)
         source = text[text.index("\nIdata 0") + 1:]
         source = source[:source.index(")") + 1]
