@@ -10,6 +10,7 @@ CORE = ("xdut", "coclite_rx", "xcore", "coclite_core")
 STAGES = (("la1", "xla1", "la_stage"), ("la2", "xla2", "la_stage"), ("buffer", "xbuf", "cml_buffer"))
 INPUTS = ("inp", "inn")
 GROUND = "vss"
+# op parameters of the kit's PSP103 instance; vdss is the model's own drain saturation voltage
 FIGURES = ("vds", "vdss", "vgs", "vth", "ids")
 
 
