@@ -1,6 +1,11 @@
 * bench sources and loads around the receiver
 .param iavg=5u cpd=0.5p rate=0
 
+* operating point
+* 1 TOhm from every node to ground. Without it the op at tt, 25 uA, rate 1 on the
+* extracted pair ended on a false solution with ibias near -1e15 V and the chain dead.
+.option rshunt=1e12
+
 * supply and reference
 Vsup vdd 0 {vdd}
 Iref vdd ibias 50u
