@@ -48,6 +48,33 @@ def tail_of(cells, cell):
     return net, tails
 
 
+def instance_nodes(cells, cell, instance):
+    """The parent's nets on an instance's ports, keyed by the port names of its cell."""
+    for line in cells[cell][1]:
+        name, nodes, model = netlist.instance_fields(line)
+        if name == instance:
+            ports = cells[model][0]
+            if len(ports) != len(nodes):
+                raise netlist.NetlistError(f"{cell}.{instance} has {len(nodes)} nodes, "
+                                           f"{model} has {len(ports)} ports")
+            return dict(zip(ports, nodes))
+    raise netlist.NetlistError(f"{cell} has no instance {instance}")
+
+
+def node_path(cells, top, net, levels):
+    """ngspice name of a net seen from inside levels [(parent cell, instance), ...] under top.
+
+    A net that is a port of its cell takes the name of the parent's net on that port; a
+    net that reaches the ports of the outermost cell fails, since the bench names it.
+    """
+    for depth in range(len(levels), 0, -1):
+        parent, instance = levels[depth - 1]
+        if net not in cells[instance_model(cells, parent, instance)][0]:
+            return ".".join([top] + [name for _, name in levels[:depth]] + [net])
+        net = instance_nodes(cells, parent, instance)[net]
+    raise netlist.NetlistError(f"{net} is a port of {levels[0][0]}, outside the receiver")
+
+
 def tails(text):
     """Stage label -> (tail node, [device op paths]) in the bench's hierarchy."""
     cells = netlist.subcircuits(text)
@@ -61,7 +88,7 @@ def tails(text):
         if model != cell:
             raise netlist.NetlistError(f"{core_cell}.{instance} is a {model}, not a {cell}")
         net, devices = tail_of(cells, cell)
-        found[label] = (f"{prefix}.{instance}.{net}",
+        found[label] = (node_path(cells, top, net, [(rx, core), (core_cell, instance)]),
                         [f"@n.{prefix}.{instance}.{device}.nsg13_lv_nmos" for device in devices])
     return found
 
