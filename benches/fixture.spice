@@ -2,9 +2,10 @@
 .param iavg=5u cpd=0.5p rate=0
 
 * operating point
-* 1 TOhm from every node to ground. Without it the op at tt, 25 uA, rate 1 on the
-* extracted pair ended on a false solution with ibias near -1e15 V and the chain dead.
-.option rshunt=1e12
+* Source stepping from the start, like a power-up, and 1 TOhm from every node to ground.
+* Plain Newton with gmin stepping ended twice on a false solution that it took for
+* converged (ibias near -1e15 V; LA1's outputs at -0.23 V), so it is not tried first.
+.option rshunt=1e12 noopiter gminsteps=0
 
 * supply and reference
 Vsup vdd 0 {vdd}
