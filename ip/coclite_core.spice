@@ -11,8 +11,8 @@ XBIAS ibias rate ibp_tia ibn_la1 ibn_la2 ibn_buf ibn_dcoc ibp_dcoc vdd vss bias
 XTIA iin out_m fb_m out_r fb_r ref trim0 trim1 trim2 trim3 trim4 test rate atestp atestn ibp_tia vdd vss tia_pair
 
 * limiting chain, filtered replica on the positive input so light drives outp up
-XLA1 ref out_m la1p la1n ibn_la1 rate vdd vss la_stage
-XLA2 la1p la1n la2p la2n ibn_la2 rate vdd vss la_stage
+XLA1 ref out_m la1p la1n tail_la1 tail_la1 ibn_la1 rate vdd vss la_stage
+XLA2 la1p la1n la2p la2n tail_la2 vss ibn_la2 rate vdd vss la_stage
 XBUF la2p la2n outp outn ibn_buf rate vdd vss cml_buffer
 
 * offset loop, sinking from the input
