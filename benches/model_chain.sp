@@ -13,8 +13,8 @@ XBIAS ibias rate vdd ibn_la1 ibn_la2 ibn_buf 0 vdd vdd 0 bias
 Vcm cm 0 {v_cm}
 Vdrive inp cm dc 0 ac 1
 
-XLA1 inp cm la1p la1n ibn_la1 rate vdd 0 la_stage
-XLA2 la1p la1n la2p la2n ibn_la2 rate vdd 0 la_stage
+XLA1 inp cm la1p la1n tail_la1 tail_la1 ibn_la1 rate vdd 0 la_stage
+XLA2 la1p la1n la2p la2n tail_la2 0 ibn_la2 rate vdd 0 la_stage
 XBUF la2p la2n outp outn ibn_buf rate vdd 0 cml_buffer
 
 * estimated wire loads as in coclite_core, CDR inputs

@@ -1,4 +1,5 @@
 import math
+import re
 
 import pytest
 
@@ -20,36 +21,61 @@ def bench_text(replace=()):
 def test_tails_of_the_built_stages():
     found = headroom.tails(bench_text())
     assert found == {
-        "la1": ("xdut.xcore.xla1.tail", ["@n.xdut.xcore.xla1.xm3.nsg13_lv_nmos"]),
-        "la2": ("xdut.xcore.xla2.tail", ["@n.xdut.xcore.xla2.xm3.nsg13_lv_nmos"]),
+        "la1": ("xdut.xcore.tail_la1", ["@n.xdut.xcore.xla1.xm3.nsg13_lv_nmos"]),
+        "la2": ("xdut.xcore.tail_la2", ["@n.xdut.xcore.xla2.xm3.nsg13_lv_nmos"]),
         "buffer": ("xdut.xcore.xbuf.tail", ["@n.xdut.xcore.xbuf.xm3.nsg13_lv_nmos"])}
+
+
+def edited(pattern, replacement, text):
+    changed, count = re.subn(pattern, replacement, text, flags=re.MULTILINE)
+    assert count == 1, pattern
+    return changed
 
 
 def test_tails_found_by_connection_not_by_name():
     # an extracted stage: devices renumbered, drain and source swapped, the tail split in two
-    text = bench_text([("XM3 tail ibn vss vss sg13_lv_nmos w=128u l=1u ng=16",
-                        "X7 vss ibn net_4 vss sg13_lv_nmos w=64u l=1u ng=8\n"
-                        "X9 net_4 ibn vss vss sg13_lv_nmos w=64u l=1u ng=8"),
-                       ("XM1 outn inp tail vss sg13_lv_nmos w=40u",
-                        "XM1 outn inp net_4 vss sg13_lv_nmos w=40u"),
-                       ("XM2 outp inn tail vss sg13_lv_nmos w=40u",
-                        "XM2 outp inn net_4 vss sg13_lv_nmos w=40u")])
-    node, devices = headroom.tails(text)["la2"]
-    assert node == "xdut.xcore.xla2.net_4"
-    assert devices == ["@n.xdut.xcore.xla2.x7.nsg13_lv_nmos", "@n.xdut.xcore.xla2.x9.nsg13_lv_nmos"]
+    text = bench_text()
+    buffer = text.index(".subckt cml_buffer")
+    head, body = text[:buffer], text[buffer:]
+    body = edited(r"^XM3 tail ibn vss vss (sg13_lv_nmos) .*$",
+                  r"X7 vss ibn net_4 vss \1 w=320u l=1u ng=40\nX9 net_4 ibn vss vss \1 w=320u l=1u ng=40",
+                  body)
+    body = edited(r"^XM1 outn inp tail tail ", "XM1 outn inp net_4 net_4 ", body)
+    body = edited(r"^XM2 outp inn tail tail ", "XM2 outp inn net_4 net_4 ", body)
+    node, devices = headroom.tails(head + body)["buffer"]
+    assert node == "xdut.xcore.xbuf.net_4"
+    assert devices == ["@n.xdut.xcore.xbuf.x7.nsg13_lv_nmos", "@n.xdut.xcore.xbuf.x9.nsg13_lv_nmos"]
 
 
-@pytest.mark.parametrize("old, new", [
-    ("XLA2 la1p la1n", "XLA3 la1p la1n"),
-    ("XBUF la2p la2n outp outn ibn_buf rate vdd vss cml_buffer",
-     "XBUF la2p la2n outp outn ibn_buf rate vdd vss la_stage"),
-    ("XCORE iin out_m", "XCHIP iin out_m"),
-    ("XM3 tail ibn vss vss sg13_lv_nmos w=80u", "XM3 tail ibn vdd vss sg13_lv_nmos w=80u"),
-    ("XM2 outp inn tail vss sg13_lv_nmos w=48u", "XM2 outp inp tail vss sg13_lv_nmos w=48u"),
-    (".subckt cml_buffer", ".subckt cml_output")])
-def test_a_missing_name_fails(old, new):
+def test_a_tail_on_a_port_takes_the_name_of_the_net_outside():
+    text = edited(r"^(XLA2 la1p la1n la2p la2n) tail_la2 ", r"\1 common_la2 ", bench_text())
+    assert headroom.tails(text)["la2"][0] == "xdut.xcore.common_la2"
+
+
+def test_a_tail_that_leaves_the_receiver_fails():
+    text = edited(r"^(\.subckt coclite_core .*)$", r"\1 tail_la2", bench_text())
+    text = edited(r"^(XCORE .*) coclite_core$", r"\1 vss coclite_core", text)
     with pytest.raises(netlist.NetlistError):
-        headroom.tails(bench_text([(old, new)]))
+        headroom.tails(text)
+
+
+@pytest.mark.parametrize("pattern, replacement", [
+    (r"^XLA2 ", "XLA3 "),
+    (r"^(XBUF .*) cml_buffer$", r"\1 la_stage"),
+    (r"^XCORE ", "XCHIP "),
+    (r"^(XM3 tail ibn) vss (vss sg13_lv_nmos w=640u)", r"\1 vdd \2"),
+    (r"^XM2 outp inn tail tail (sg13_lv_nmos w=48u l=0.2u ng=12)\s*$",
+     r"XM2 outp inp tail tail \1"),
+    (r"^\.subckt cml_buffer", ".subckt cml_output")])
+def test_a_missing_name_fails(pattern, replacement):
+    text = bench_text()
+    buffer = text.index(".subckt cml_buffer")
+    if pattern.startswith(("^(XM3", "^XM2")):
+        text = text[:buffer] + edited(pattern, replacement, text[buffer:])
+    else:
+        text = edited(pattern, replacement, text)
+    with pytest.raises(netlist.NetlistError):
+        headroom.tails(text)
 
 
 def printed_values(found, values):
