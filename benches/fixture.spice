@@ -1,11 +1,7 @@
 * bench sources and loads around the receiver
 .param iavg=5u cpd=0.5p rate=0
 
-* operating point
-* Source stepping from the start, like a power-up, and 1 TOhm from every node to ground.
-* Plain Newton with gmin stepping ended twice on a false solution that it took for
-* converged (ibias near -1e15 V; LA1's outputs at -0.23 V), so it is not tried first.
-.option rshunt=1e12 noopiter gminsteps=0
+.include operating_point_options.spice
 
 * supply and reference
 Vsup vdd 0 {vdd}

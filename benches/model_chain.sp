@@ -1,6 +1,7 @@
 Coclite model: limiting stages and buffer alone, each loaded by the next
 .param v_cm=0.55 iavg=0 rate=0
 
+.include operating_point_options.spice
 Vsup vdd 0 {vdd}
 Vrate rate 0 {vdd*rate}
 

@@ -1,6 +1,7 @@
 Coclite model: TIA pair alone at DC, its gain and the array conductance by code
 .param rate=0 drive_in=0 drive_fb=0 drive_out=0 bit0=0 bit1=0 bit2=0 bit3=0 bit4=0
 
+.include operating_point_options.spice
 Vsup vdd 0 {vdd}
 Vtest test 0 0
 Vrate rate 0 {vdd*rate}
