@@ -13,19 +13,19 @@ XM2 outp inn tail tail sg13_lv_nmos w=48u l=0.2u ng=12
 XISO tail vdd vss isolbox w=20u l=16u
 
 * tail and bias diode
-XM3 tail ibn vss vss sg13_lv_nmos w=640u l=1u ng=80    $ 20 times the diode, wide for its 1.0 to 1.9 mA at rate 1
-XM4 ibn ibn vss vss sg13_lv_nmos w=32u l=1u ng=4    $ 21 to 37 uA from the bias block at rate 0, 52 to 93 uA at rate 1
+XM3 tail ibn vss vss sg13_lv_nmos w=1280u l=1u ng=160    $ 20 times the diode, wide for its 0.9 to 1.9 mA at rate 1 at 0.23 V
+XM4 ibn ibn vss vss sg13_lv_nmos w=67.2u l=1u ng=8    $ 5% over a twentieth of the tail, which sits at a lower VDS; 21 to 43 uA in at rate 0, 47 to 93 uA at rate 1
 
 * rate inverter
 XMIN rate_b rate vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1    $ minimum, static gate only
 XMIP rate_b rate vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 * rate 1 loads
-* Each branch brings its load to about 0.7 of rate 0. With about 2.5 times the
+* Each branch brings its load to about 0.85 of rate 0. With about 2.2 times the
 * tail the output is mostly linear at rate 1.
 XS3 switch_n rate_b vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
-XR3 switch_n outn vss rppd w=4u l=20u b=0
+XR3 switch_n outn vss rppd w=2u l=25u b=0
 XS4 switch_p rate_b vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
-XR4 switch_p outp vss rppd w=4u l=20u b=0
+XR4 switch_p outp vss rppd w=2u l=25u b=0
 
 .ends cml_buffer

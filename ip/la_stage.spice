@@ -25,10 +25,10 @@ XMIP rate_b rate vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 * rate 1 loads
 * The switch sits at the vdd end, so at rate 0 its drain capacitance reaches the
-* output only through the rppd. Together they bring each load to about half of rate 0.
+* output only through the rppd. Together they bring each load to about 0.55 of rate 0.
 XS3 switch_n rate_b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
-XR3 switch_n outn vss rppd w=1u l=4u b=0
+XR3 switch_n outn vss rppd w=1u l=5.2u b=0
 XS4 switch_p rate_b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
-XR4 switch_p outp vss rppd w=1u l=4u b=0
+XR4 switch_p outp vss rppd w=1u l=5.2u b=0
 
 .ends la_stage

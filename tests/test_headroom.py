@@ -63,7 +63,7 @@ def test_a_tail_that_leaves_the_receiver_fails():
     (r"^XLA2 ", "XLA3 "),
     (r"^(XBUF .*) cml_buffer$", r"\1 la_stage"),
     (r"^XCORE ", "XCHIP "),
-    (r"^(XM3 tail ibn) vss (vss sg13_lv_nmos w=640u)", r"\1 vdd \2"),
+    (r"^(XM3 tail ibn) vss (vss sg13_lv_nmos w=1280u)", r"\1 vdd \2"),
     (r"^XM2 outp inn tail tail (sg13_lv_nmos w=48u l=0.2u ng=12)\s*$",
      r"XM2 outp inp tail tail \1"),
     (r"^\.subckt cml_buffer", ".subckt cml_output")])
