@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest signoff eye model sim rate-toggle stimulus plots clean layout layout-plot crossings results
+.PHONY: test pytest signoff eye model sim rate-toggle startup stimulus plots clean layout layout-plot crossings results
 
 # the project's test command: unit tests, then sign-off of every configuration
 test: pytest layout signoff
@@ -31,6 +31,11 @@ crossings: layout | build
 rate-toggle: layout | build
 	signoff sim crossings/rate_toggle.toml rate_toggle --corner tt,ss_hot --samples 0 --at iavg=25u \
 	  --out build/signoff/rate_toggle | tee build/signoff.rate_toggle.log
+
+# whole chain from a supply ramp at ss_cold (1.08 V, -40 C), outside CI
+startup: layout | build
+	signoff sim signoff/coclite.toml startup --corner ss_cold --samples 0 --at iavg=5u,25u,55u -j 3 \
+	  --out build/signoff/startup | tee build/signoff.startup.log
 
 # results tables of the README and the datasheet from the last signoff run
 results:

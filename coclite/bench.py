@@ -232,6 +232,34 @@ def run_rate_toggle(point, code):
     toggle.run_rate_toggle(point, code, starting_point(point, code))
 
 
+def start_up(time, vint, idd, stop):
+    """Settling time of the integrator after a supply ramp, its final level and the final current."""
+    time = np.asarray(time, dtype=float)
+    if time.size < 3 or np.any(np.diff(time) <= 0):
+        raise spice.SimulationError("startup: the transient has no rising time axis")
+    if not abs(time[-1] - stop) <= 1e-3 * stop:
+        raise spice.SimulationError(f"startup: the run ends at {time[-1]:g} s, not {stop:g} s")
+    final = float(vint[-1])
+    settled = settling_time(time, vint, final, 0.0)
+    if settled is None or settled > 0.8 * stop:
+        raise response.ResponseError("startup: the offset loop had not settled before the last fifth")
+    if not idd[-1] > 0:
+        raise response.ResponseError("startup: the receiver draws no current at the end")
+    return settled, final, float(idd[-1])
+
+
+def run_startup(point, code):
+    found = run_deck(point, "startup", code)
+    if "stop_s" not in found:
+        raise spice.SimulationError("startup: stop_s was not printed")
+    time, vint, _, la2, _, idd = spice.read_table(point.folder / "startup.txt", 6)
+    settled, final, current = start_up(time, vint, idd, found["stop_s"])
+    print(f"settle_us = {settled * 1e6:.3f}")
+    print(f"vint_final_v = {final:.5f}")
+    print(f"la2_final_mv = {la2[-1] * 1e3:.4f}")
+    print(f"idd_final_ma = {current * 1e3:.4f}")
+
+
 SUPPLY_POINTS = (1e6, 10e6, 100e6)
 
 
@@ -264,6 +292,7 @@ RUNNERS = {
     "trim": run_trim,
     "rate_switch": run_rate_switch,
     "supply": run_supply,
+    "startup": run_startup,
     "rate_toggle": run_rate_toggle,
     "tail_headroom": headroom.run_tail_headroom,
 }

@@ -186,3 +186,33 @@ def test_eye_outputs_that_disagree_fail(tmp_path, shift, difference):
     write_outputs(tmp_path / "eye.txt", shift, difference)
     with pytest.raises(bench.spice.SimulationError):
         bench.read_outputs(tmp_path / "eye.txt")
+
+
+def test_start_up_settles_and_reports_the_final_level():
+    time = np.linspace(0, 300e-6, 3001)
+    vint = 0.5 * (1 - np.exp(-time / 20e-6))
+    idd = np.full_like(time, 4e-3)
+    settled, final, current = bench.start_up(time, vint, idd, 300e-6)
+    # 1% of the final level is reached after ln(100) time constants
+    assert settled == pytest.approx(20e-6 * np.log(100), rel=0.02)
+    assert final == pytest.approx(0.5, rel=1e-6)
+    assert current == pytest.approx(4e-3)
+
+
+def test_start_up_still_moving_at_the_end_fails():
+    time = np.linspace(0, 300e-6, 3001)
+    vint = 0.5 * (1 - np.exp(-time / 200e-6))
+    with pytest.raises(bench.response.ResponseError):
+        bench.start_up(time, vint, np.full_like(time, 4e-3), 300e-6)
+
+
+def test_start_up_with_a_dead_receiver_fails():
+    time = np.linspace(0, 300e-6, 3001)
+    with pytest.raises(bench.response.ResponseError):
+        bench.start_up(time, np.full_like(time, 0.3), np.zeros_like(time), 300e-6)
+
+
+def test_start_up_cut_short_fails():
+    time = np.linspace(0, 150e-6, 1501)
+    with pytest.raises(bench.spice.SimulationError):
+        bench.start_up(time, np.full_like(time, 0.3), np.full_like(time, 4e-3), 300e-6)
