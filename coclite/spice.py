@@ -113,11 +113,14 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
-def run(text, folder, name, minutes=NGSPICE_MINUTES):
-    """Run a deck in folder and return its printed figures and the log text."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit())
+# Source stepping sometimes fails on a point where a slightly different shunt on every
+# node lets it through, so a failed operating point is tried again with these.
+SHUNT = re.compile(r"^(\s*\.option\b.*\brshunt=)(\S+)", re.IGNORECASE | re.MULTILINE)
+SHUNT_RETRIES = ("1e11", "1e9")
+OP_FAILED = re.compile(r"source stepping failed|\bTransient op started\b", re.IGNORECASE)
+
+
+def attempt(text, folder, name, minutes):
     (folder / f"{name}.sp").write_text(text)
     try:
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
@@ -125,12 +128,43 @@ def run(text, folder, name, minutes=NGSPICE_MINUTES):
                                 timeout=minutes * 60)
     except subprocess.TimeoutExpired as timeout:
         raise SimulationError(f"{name}: ngspice ran out of time") from timeout
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    bad = failures(log, transient_start=bool(TRANSIENT_INTENDED.search(text)))
-    if result.returncode != 0 or bad:
+    return result.returncode, result.stdout + result.stderr
+
+
+def shunt_retries(text):
+    """The deck again with each other shunt value; none where the deck has no shunt."""
+    match = SHUNT.search(text)
+    if not match:
+        return []
+    return [SHUNT.sub(lambda found: found.group(1) + value, text, count=1)
+            for value in SHUNT_RETRIES if value != match.group(2)]
+
+
+def run(text, folder, name, minutes=NGSPICE_MINUTES):
+    """Run a deck in folder and return its printed figures and the log text.
+
+    A deck whose operating point fails by source stepping is run again with
+    the other shunt values, and the log keeps every attempt.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    intended = bool(TRANSIENT_INTENDED.search(text))
+    returncode, log = attempt(text, folder, name, minutes)
+    earlier = []
+    if not intended:
+        for retry in shunt_retries(text):
+            if not OP_FAILED.search(log):
+                break
+            earlier.append(log)
+            returncode, log = attempt(retry, folder, name, minutes)
+    record = "".join(f"{old}\n* operating point failed; run again with another shunt\n"
+                     for old in earlier) + log
+    (folder / f"{name}.log").write_text(record)
+    bad = failures(log, transient_start=intended)
+    if returncode != 0 or bad:
         raise SimulationError(f"{name}: ngspice failed: " + "; ".join(bad[:3] or
-                              [f"exit {result.returncode}"]))
+                              [f"exit {returncode}"]))
     return figures(log), log
 
 

@@ -10,13 +10,18 @@ which gave R15 to R19. A review of the first whole chain (a clean-clone CI
 run, the netlists and runs outside CI) gave R20 to R22, and the work on the
 model of noise and errors gave R23 to R25. The plan for the 1.25 Gb/s rate
 was reviewed in the same way before it was built, by one reviewer who read
-the specification, the changed plan and the netlists and worked by hand
-from the operating points; that gave R26 to R33. The fixes of R18 and
-R21 change sizes inside the planned blocks, not the architecture, so they
-were not reviewed again, and neither were the changes of size made while
-the rate hardware was built (the gate capacitor on the TIA load bias, the
-limiting-stage currents, the offset loop's mirror and integrator), which
-the design notes record. Severity is serious where a row of the
+the specification, the changed plan and the netlists and worked by hand from
+the operating points; that gave R26 to R33. The plan for gain and swing that
+hold over the corners was reviewed the same way by one reviewer, who worked
+by hand from the figures of the clean-clone CI run of a47415f; that gave R34
+to R40. The fixes of R18 and R21 change sizes inside the planned blocks, not
+the architecture, so they were not reviewed again, and neither were the
+changes of size made while the rate hardware was built (the gate capacitor
+on the TIA load bias, the limiting-stage currents, the offset loop's mirror
+and integrator) or while the gain was re-centred (the TIA's rate branch as
+one short rppd bar with its gate at the feedback end, the cap_cmim on the
+TIA load bias, the limiting stages' and buffer's pairs in isolated p-wells),
+which the design notes record. Severity is serious where a row of the
 specification would fail, minor where a budget or a target would.
 
 Chain figures come from ``signoff run signoff/coclite.toml``, with the TIA
@@ -315,7 +320,8 @@ Tests are in ``tests/``.
        gives at both rates. Filtering the replica also removed the
        cancellation of the main output's coupling onto the shared load
        bias, which cost 11% of the rate 0 bandwidth until a 10 pF gate
-       capacitor was placed on that node (design notes).
+       capacitor was placed on that node; 9 pF of cap_cmim, which does not
+       leak when hot, holds it now (design notes).
      - Rows noise and rate_noise at every corner; model_noise_agreement;
        the supply bench. rate_noise is still missed at the hot corners
        (signoff/pending).
@@ -380,3 +386,79 @@ Tests are in ``tests/``.
        the production trim runs in one ngspice run a point, with the
        figures compared before and after in the design notes.
      - The CI time and CPU time that .ci/run prints.
+   * - R34
+     - tt at rate 1, 25 and 50 uA, 30 samples. A tracking bias current
+       equals today's at tt, so it does not move rate_offset, where the
+       buffer's (about 3.2 mV) and the OTA's (about 1.5 mV) offsets divide by
+       about 5.4 kOhm from iin to LA2. At rate 0, loads re-centred for
+       ff_hot_low would lower that gain, and the offset was already 0.400 of
+       0.5 uA at the fast, hot crossing on the schematic.
+     - serious
+     - LA1 times LA2 at least 6 at rate 0 at every corner; offset_extremes
+       runs at ff_hot_low too; rate_offset is met by more gain to LA2 at
+       rate 1 or a larger buffer pair, with the sense point kept at LA2.
+     - Rows offset and offset_extremes, the latter now also at ff_hot_low,
+       and rate_offset; LA1 times LA2 from the ac bench's stage gains in the
+       design notes (6.1 at ff_hot_low, the lowest).
+   * - R35
+     - ff_hot_low, both rates. The TIA level is about 0.48 V there and a
+       tracking current rises about 1.4 times, so LA1's tail would fall from
+       about 172 mV to 135 to 140 mV, with a device sized for 4 uA/um that
+       needs 0.15 to 0.18 V at 5.5 uA/um and 125 C.
+     - serious
+     - A wider tail device in la_stage (a common-mode node, so no signal
+       bandwidth is lost), and ff_hot_low joins the cold corners in the
+       headroom checks.
+     - Rows tail_headroom and tail_voltage_la1 at every corner and both rates
+       (LA1 is the tightest tail, 50.3 mV over saturation at ff_hot_low).
+   * - R36
+     - ss_hot and ff_hot_low at rate 1. The buffer held rate_bandwidth only
+       because its tail left saturation at 1.08 V; a saturated tail restores
+       the current, the gain and LA2's Miller load, and full switching at
+       40 uA pp needs a gain of about 10 from LA1 and LA2 against 3.05 at
+       ff_hot_low.
+     - serious
+     - At rate 1 the buffer takes half loads and twice the tail (about
+       0.3 V per side), the output is mostly linear and held by a swing
+       window, and the gain after the TIA is budgeted stage by stage against
+       rate_bandwidth at ss_hot.
+     - Rows output_swing, rate_output_swing, tail_headroom, rate_bandwidth
+       and rate_eye_height at every corner. output_swing is missed at
+       ff_hot_low (signoff/pending).
+   * - R37
+     - Power-up at ss_cold, 1.08 V. With R between the sources, the ideal
+       I = n UT ln(K) / R needs equal currents, which only a loop forces: a
+       mirror loop has a zero-current state, and an amplifier is a loop
+       whose stability must be shown. Fed open loop from the bench, the cell
+       gives I R = n UT ln(K Iref / I), which tracks UT/R only to the power
+       ln K / (1 + ln K).
+     - serious
+     - The bias cell is the bench-fed Widlar source, sized from
+       I R = n UT ln(K Iref / I) with K = 8 (about 0.74 as the tracking
+       power), with no loop of its own.
+     - ``make startup`` (the whole receiver from a 1 us supply ramp at
+       ss_cold, 1.08 V), recorded in the design notes; the stage gains of
+       the design notes at every corner and crossing.
+   * - R38
+     - Every hot corner, and the rate 1 buffer at every corner. A tail
+       voltage of 100 mV is below the 150 mV of the headroom plan and below
+       the three to four UT that a tail needs at 125 C, and tracking
+       currents move each tail's current about two times.
+     - serious
+     - Each tail device is judged by VDS minus its saturation voltage (at
+       least 50 mV) from the operating point, with floors of 150 mV for LA2
+       and the buffer and 120 mV for LA1, at every corner and both rates.
+     - Rows tail_headroom (VDS minus VDSAT of the worst tail),
+       tail_voltage_la1, tail_voltage_la2 and tail_voltage_buffer.
+   * - R39
+     - The supply current is already 4.01 mA at rate 0, typical, and the
+       bias cell draws current at tt too, so the plan's 4 mA did not hold.
+     - minor
+     - The supply current is stated from the run.
+     - Rows supply_current and rate_supply_current.
+   * - R40
+     - ss_cold. A lower loop gain at the cold corners lengthens the offset
+       loop's acquisition there rather than shortening it.
+     - minor
+     - The plan says so, and the 200 us row holds it.
+     - Rows dcoc_acquisition and rate_dcoc_acquisition at ss_cold.

@@ -142,3 +142,54 @@ def test_missing_or_empty_node_voltages_fail(tmp_path, text):
         path.write_text(text)
     with pytest.raises(spice.SimulationError):
         spice.node_voltages(path)
+
+
+DECK_WITH_SHUNT = "title\n.option rshunt=1e10 noopiter gminsteps=0\n.option noopiter\n.end\n"
+
+
+def test_shunt_retries_change_only_the_shunt():
+    retries = spice.shunt_retries(DECK_WITH_SHUNT)
+    assert [spice.SHUNT.search(text).group(2) for text in retries] == ["1e11", "1e9"]
+    for text in retries:
+        assert text.replace(spice.SHUNT.search(text).group(2), "1e10", 1) == DECK_WITH_SHUNT
+
+
+def test_a_deck_without_a_shunt_has_no_retry():
+    assert spice.shunt_retries("title\n.option noopiter\n.end\n") == []
+
+
+def scripted(monkeypatch, logs):
+    """spice.attempt answering with the given logs in turn; returns the decks it was given."""
+    decks = []
+
+    def attempt(text, folder, name, minutes):
+        decks.append(text)
+        return 0, logs[len(decks) - 1]
+
+    monkeypatch.setattr(spice, "attempt", attempt)
+    monkeypatch.setattr(spice, "spiceinit", lambda: "")
+    return decks
+
+
+def test_a_failed_source_stepping_is_run_again_with_another_shunt(tmp_path, monkeypatch):
+    failed = "Warning: source stepping failed\nNote: Transient op started\n"
+    decks = scripted(monkeypatch, [failed, "gain = 2.5\n"])
+    found, _ = spice.run(DECK_WITH_SHUNT, tmp_path, "deck")
+    assert found == {"gain": 2.5}
+    assert "rshunt=1e11" in decks[1]
+    record = (tmp_path / "deck.log").read_text()
+    assert record.index("source stepping failed") < record.index("gain = 2.5")
+
+
+def test_every_shunt_failing_fails_the_run(tmp_path, monkeypatch):
+    failed = "Warning: source stepping failed\nNote: Transient op started\ngain = 0.1\n"
+    decks = scripted(monkeypatch, [failed] * 3)
+    with pytest.raises(spice.SimulationError):
+        spice.run(DECK_WITH_SHUNT, tmp_path, "deck")
+    assert len(decks) == 3
+
+
+def test_a_good_run_is_not_repeated(tmp_path, monkeypatch):
+    decks = scripted(monkeypatch, ["gain = 2.5\n"])
+    spice.run(DECK_WITH_SHUNT, tmp_path, "deck")
+    assert len(decks) == 1
