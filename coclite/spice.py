@@ -116,7 +116,7 @@ def spiceinit():
 # Source stepping sometimes fails on a point where a slightly different shunt on every
 # node lets it through, so a failed operating point is tried again with these.
 SHUNT = re.compile(r"^(\s*\.option\b.*\brshunt=)(\S+)", re.IGNORECASE | re.MULTILINE)
-SHUNT_RETRIES = ("1e11", "1e9")
+SHUNT_RETRIES = ("1e10", "1e11")
 OP_FAILED = re.compile(r"source stepping failed|\bTransient op started\b", re.IGNORECASE)
 
 

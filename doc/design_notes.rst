@@ -247,23 +247,22 @@ The drawn TIA pair
 ------------------
 
 layout/tia_pair.tcl draws the pair from the kit's Magic generators in
-166.7 um x 119.5 um (19,922 um2). The script opens with its floorplan, and
+180.5 um x 119.5 um (21,569 um2). The script opens with its floorplan, and
 the drawing helpers follow, each written once. From the bottom up come the
 NMOS input devices (ABBA finger by finger), the PMOS loads (ABBA, with the
-bias diode) with the 10 pF gate capacitor on the load bias at their right
-in its own well, the switch rows, and the feedback row. All 0.5 um rppd
-units of both TIAs form that one row of 111 bars: from the left, the three
-bars of the replica low-pass and a dummy, the 44 rate units as 11 ABBA
-quads of main (A) and replica (B) units, then branches 4, 3, 2, 1 and 0 as
-ABBA quads (branch 4 as an A B pair), and a dummy at the right end. Main
-and replica rate units therefore share one centroid, like the branches of
-the array. The base resistors sit at the row's left. The switch rows are
+bias diode), the switch rows with the two short rate bars in the channel
+between them, and the feedback row. All 0.5 um rppd units of both TIAs
+form that one row of 67 bars: from the left, the three bars of the replica
+low-pass and a dummy, branches 4, 3, 2, 1 and 0 as ABBA quads of main (A)
+and replica (B) units (branch 4 as an A B pair), and a dummy at the right
+end. Main and replica units therefore share one centroid. The base
+resistors sit at the row's left, and the nine 1 pF cap_cmim of the load
+bias lie over the feedback row and beside it. The switch rows are
 split into a main half and a replica half. The main half holds the test
 access and the rate gate first, next to the iin spine, and then the trim
 switches of branches 4 to 0, so iin runs over the main half only; trim0 to
-trim4 and rate join the two halves on Metal5. The capacitors (the replica
-input's 0.5 pF, the 1 pF on the load bias and the low-pass's two 1 pF) and
-the Metal4 port spines sit at the far left. The MOS rows have no dummy
+trim4 and rate join the two halves on Metal5. The other capacitors (the
+replica input's 0.5 pF and the low-pass's two 1 pF) and the Metal4 port spines sit at the far left. The MOS rows have no dummy
 fingers.
 
 Extraction (capacitance only, ``signoff extract signoff/tia_pair.toml
@@ -281,8 +280,10 @@ the rate 0 loss, about 5% is on the rate branch node (its wiring and its
 5.2 fF to iin, which acts as Miller feedback because the node follows the
 output through the units), 6% on the iin wiring, 2.4% on the branch nodes
 and 1% on out_m and fb_m, each measured by removing that net's parasitics
-from the extracted netlist in a run by hand. A gate at both ends of the
-rate branch would let the node float at rate 0; it was not tried.
+from the extracted netlist in a run by hand. These figures
+belong to the drawing of commit 0f92b68, with the rate branch of 22 units;
+"TIA bandwidth at rate 0" below gives the present one, with the branch as
+one bar.
 
 The estimated wire loads of ip/coclite_core.spice stay on the pair's port
 nets, since the wires from the pair's edge to LA1, the sink and the pad
@@ -1022,6 +1023,350 @@ Noise at rate 1
    the replica's finger count, and its offset under mismatch, the offset
    loop and the model were not run. It is the next step for the row.
 
+Gain and swing that hold over the corners
+-----------------------------------------
+
+Every stage after the TIA had a fixed bias current into rppd loads, so its
+gain gm R moved with the sheet and with gm/Id, which falls when hot. Over
+three stages the chain's mid-band transimpedance spread 3.7 times at rate 0
+and 5.6 times at rate 1. The stages are now biased from a current that
+follows the rppd sheet and the temperature, and they are re-centred on the
+gain that this holds.
+
+Tracking bias
+   The bench current stays the only reference. In ip/bias.spice a Widlar
+   source is fed from it: XMWA takes 25 uA as a diode, XMWB is K = 8 times
+   wider and carries XRW (2 um x 74 um of rppd, the loads' width) in its
+   source. With no loop the cell settles where I R = n UT ln(K Iref / I).
+   At tt, with n about 1.44, that is 11.2 uA and 107 mV across XRW, and
+   ln(K Iref / I) = 2.9, so the current follows UT/R to about the power
+   2.9 / 3.9 = 0.74. PMOS mirrors of that current (ptrack) feed LA1, LA2
+   and the buffer, and the rate 1 branches of LA2 and the buffer. The TIA
+   load and the offset loop keep the bench current. The tail currents
+   that result span 174 to 378 uA for LA1, 293 to 581 uA for LA2 and 417
+   to 868 uA for the buffer at rate 0 over the five corners (tail_headroom
+   bench, commit 14efbe4). The cell has no zero-current state of its own,
+   so it starts with the bench current. ``make startup`` ramps the supply,
+   the bench current and the light of the whole receiver from zero in
+   1 us at ss_cold (1.08 V, -40 C) and shows the offset loop settling
+   87.4, 106.8 and 133.9 us later at 5, 25 and 55 uA, with LA2's residual
+   0.35 to 0.82 mV and 3.35 mA drawn at the end (signoff sim of the
+   startup bench, commit 83c00f8).
+
+Limiting stages
+   The loads are 2 um x 8.5 um (about 1.13 kOhm), chosen for the rate 0
+   bandwidth at ss_hot, and the pairs are 48 um x 0.2 um. The rate 1
+   loads (1 um x 5.2 um behind the PMOS switch) bring each load to about
+   0.55 of rate 0. The tail is 512 um x 1 um, sixteen times its diode, so it
+   saturates at about 0.16 V when hot. Each pair sits in an isolated p-well
+   (isolbox). In LA1 the well is tied to the tail, which takes about 30 mV
+   of body effect off the threshold: LA1's input sits at the TIA level,
+   0.48 V at ff_hot_low, and its tail needs every millivolt there. In LA2
+   the well goes to vss, because the higher threshold keeps LA2's own
+   drains saturated under LA1's high output level.
+
+Buffer
+   The loads are 4 um x 9 um (about 600 Ohm) and the rate 1 branch (2 um x
+   25 um) brings them to about 0.85 of rate 0, with 2.2 times the tail
+   current, so the rate 1 output is mostly linear. The pair sits in an
+   isolated well tied to its tail, and the tail device is 1280 um x 1 um,
+   wide enough to keep 64 mV over saturation at rate 1 and ss_hot. The
+   buffer tracks too. A fixed current left its gain short at ff_hot_low,
+   and its swing followed the sheet to the top of its window at the cold,
+   slow-passive crossing.
+
+The ac bench prints the gain of each stage at 50 MHz from the differential
+voltages (the TIA from iin to out_m against ref, LA1, LA2 and the buffer).
+The table gives them at 25 uA at every corner and crossing, before (commit
+fb41525, the circuit of the last clean-clone CI run) and after (commit
+83c00f8), both on the extracted pair (signoff sim of the ac bench with
+``crossings/coclite.toml``).
+
+.. list-table:: Rate 0
+   :header-rows: 1
+
+   * - Point
+     - Chain Zt, before / after (kOhm)
+     - LA1, before / after
+     - LA2, before / after
+     - Buffer, before / after
+     - Bandwidth, before / after (MHz)
+   * - tt
+     - 107.3 / 69.2
+     - 3.58 / 2.54
+     - 3.52 / 2.94
+     - 2.18 / 2.39
+     - 357.3 / 380.8
+   * - ss_hot
+     - 72.2 / 54.9
+     - 3.07 / 2.41
+     - 3.04 / 2.68
+     - 1.95 / 2.17
+     - 308.3 / 326.1
+   * - ss_cold
+     - 182.2 / 66.7
+     - 4.25 / 2.49
+     - 4.19 / 2.99
+     - 2.59 / 2.28
+     - 343.8 / 370.3
+   * - ff_cold
+     - 138.2 / 81.6
+     - 3.93 / 2.61
+     - 3.87 / 3.16
+     - 2.33 / 2.55
+     - 376.1 / 392.5
+   * - ff_hot_low
+     - 49.0 / 50.9
+     - 2.75 / 2.37
+     - 2.69 / 2.58
+     - 1.71 / 2.17
+     - 321.3 / 332.1
+   * - ss_cold_fast
+     - 112.5 / 51.2
+     - 3.65 / 2.28
+     - 3.62 / 2.76
+     - 2.19 / 2.09
+     - 366.6 / 391.5
+   * - ff_cold_slow
+     - 222.2 / 104.7
+     - 4.60 / 2.84
+     - 4.45 / 3.38
+     - 2.76 / 2.76
+     - 352.6 / 371.0
+   * - ss_hot_high
+     - 80.9 / 69.9
+     - 3.21 / 2.60
+     - 3.13 / 2.83
+     - 2.02 / 2.39
+     - 323.0 / 342.4
+
+.. list-table:: Rate 1
+   :header-rows: 1
+
+   * - Point
+     - Chain Zt, before / after (kOhm)
+     - LA1, before / after
+     - LA2, before / after
+     - Buffer, before / after
+     - Bandwidth, before / after (MHz)
+   * - tt
+     - 18.4 / 15.0
+     - 1.88 / 1.62
+     - 2.81 / 2.84
+     - 3.40 / 3.20
+     - 766.8 / 773.1
+   * - ss_hot
+     - 12.5 / 13.0
+     - 1.72 / 1.60
+     - 2.54 / 2.61
+     - 2.62 / 2.88
+     - 639.4 / 644.9
+   * - ss_cold
+     - 36.5 / 17.5
+     - 2.32 / 1.59
+     - 3.47 / 2.91
+     - 3.74 / 3.13
+     - 724.6 / 723.6
+   * - ff_cold
+     - 18.3 / 14.4
+     - 1.95 / 1.61
+     - 2.93 / 2.96
+     - 3.60 / 3.41
+     - 844.3 / 830.9
+   * - ff_hot_low
+     - 6.56 / 8.17
+     - 1.46 / 1.54
+     - 2.06 / 2.28
+     - 2.53 / 2.71
+     - 713.5 / 730.3
+   * - ss_cold_fast
+     - 22.7 / 12.7
+     - 2.02 / 1.48
+     - 3.08 / 2.73
+     - 3.36 / 2.89
+     - 797.1 / 801.9
+   * - ff_cold_slow
+     - 31.8 / 20.6
+     - 2.28 / 1.74
+     - 3.31 / 3.16
+     - 4.13 / 3.68
+     - 756.2 / 743.5
+   * - ss_hot_high
+     - 13.4 / 14.5
+     - 1.70 / 1.68
+     - 2.47 / 2.68
+     - 3.06 / 3.09
+     - 665.9 / 673.3
+
+Over the five corners the chain's mid-band transimpedance now spans 50.9
+to 81.6 kOhm at rate 0 (1.60 times, 3.7 before) and 8.17 to 17.5 kOhm at
+rate 1 (2.14 times, 5.6 before). With the crossings it is 2.06 and 2.53
+times. Each stage's gain stays within about +-11% (LA1), +-13% (LA2) and
++-14% (buffer) of its middle at rate 0 over all eight points, and within
++-8%, +-16% and +-15% at rate 1. The rate 1 spread of the whole chain
+misses the factor of 2 aimed at, because the TIA's own rate 1
+transimpedance, which no trim holds, spans 0.86 to 1.21 kOhm: the short rate
+bar follows the sheet and its PMOS gate carries it alone at ss_cold. The
+stages do not track further because they run in moderate to strong
+inversion, where gm R follows the square root of I R^2, while the Widlar
+current follows UT/R to the power 0.74 only. LA1 times LA2 is 6.11 at
+ff_hot_low at rate 0, its lowest, against the floor of 6 that the offset
+rows need.
+
+The gain moved from the cold corners to the hot ones, so the rate 0 chain
+gained bandwidth at ss_hot (326.1 MHz, from 308.3, with the TIA's own gain
+below) and the rate 1 eye at ff_hot_low rose above its row. The rate 0
+eye is 473 mV or more at every corner and 424 mV at the crossing
+ss_cold_fast (eye bench, commit 14efbe4 and ``make crossings``). The tails
+keep at least 50.3 mV over saturation (LA1 at ff_hot_low, the tightest
+point), and the supply current is 3.93 mA at rate 0 and 5.20 mA at rate 1,
+typical (current bench, commit 019d145).
+
+Output swing
+   output_swing is missed at ff_hot_low, where each side swings 238.6 mV
+   against the 250 mV floor, and at the crossing ss_cold_fast (214.1 mV,
+   outside CI). At ff_hot_low the buffer does not switch fully at 10 uA pp:
+   its tail carries 868 uA hot, and LA1 and LA2 give it about +-120 mV,
+   below what its pair needs. At ss_cold_fast it switches but the tracking
+   current falls with the cold (about 420 uA into the fast-sheet loads).
+   Three changes were tried, each by signoff sim of the ac bench at ss_hot
+   and ff_hot_low and the eye at ff_hot_low, on the extracted pair:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Swing at ff_hot_low (mV)
+        - Rate 0 chain at ss_hot (MHz)
+        - Kept
+      * - re-centred stages as built (commit 019d145)
+        - 237.7
+        - 326.1
+        - yes
+      * - LA2 at 1.25 times its rate 0 current
+        - 246.3
+        - 325.1
+        - no, the rate 0 bandwidth falls below 326 MHz
+      * - buffer pair 64 um in place of 48 um
+        - 254.4
+        - 316.6
+        - no, LA2's load costs 3% of the rate 0 bandwidth and rate_bandwidth
+          falls to 619 MHz
+
+   The row stays in signoff/pending with its best figure. A buffer that
+   switches fully at ff_hot_low needs about ten times the TIA's signal at
+   its input, which the stages give only with more bandwidth at ss_hot
+   than the rate 0 row leaves.
+
+Rate 1 eye
+   With the stages as first re-centred the rate 1 eye was 257.6 mV at
+   ff_hot_low. Raising the buffer's rate 1 load from 0.7 to 0.85 of rate 0
+   gave 279.0 mV, and the LA rate loads at 4.8 um and then 5.2 um gave
+   302.4 and 312.0 mV, with rate_bandwidth at 648.5 and 645.3 MHz at ss_hot.
+   LA2's lower output level then took the buffer's tail to 38.7 mV over
+   saturation at ss_hot, rate 1, so the buffer tail was doubled in width,
+   which gives 63.8 mV. LA2 at 2.5 times its rate 0 current at rate 1 was
+   also tried and gave less gain, because LA2's pair left saturation under
+   its lower output level (signoff sim of ac, eye and tail_headroom, on
+   copies of commit 83c00f8's parents).
+
+TIA bandwidth at rate 0
+   The rate hardware had cost the TIA its margin at rate 0 in two ways.
+   The rate branch (22 array units from a node behind the gate to the
+   output) hung about 120 fF of rppd body on the output, and its node
+   followed the output. And out_m moved the shared load bias through the
+   main load's gate-drain capacitance, held by a 10 pF thin-oxide gate
+   capacitor that leaked at 125 C. The branch is now one short rppd bar
+   (2 um x 9.7 um, 1.28 kOhm) from the input to a node with the
+   transmission gate at the feedback end, so at rate 0 the node follows
+   the input, which hardly moves, and the bar puts about 3 fF on the
+   output. The load bias is held by nine 1 pF cap_cmim, which lie over the
+   feedback row and do not leak. On the schematic with an ideal capacitor
+   the TIA alone gave 405.7, 435.0, 443.9, 449.3 and 460.7 MHz at ss_hot
+   with none, 3, 6, 10 and 1000 pF on that node, and a thick-oxide MOS
+   capacitor would give only 2.3 to 3.9 fF/um2 at its bias against
+   1.5 fF/um2 of cap_cmim that can sit over other devices. The rate and
+   bit inverters are 4/8 um and 2/4 um: with minimum inverters the PMOS
+   gates followed the input through their channels, which cost a tenth of
+   the rate 1 bandwidth and added 46 nA of rate 1 noise.
+
+   The TIA alone (tia_bandwidth) gives 384.6 MHz at ss_hot, 481.5 at tt,
+   473.3 at ss_cold and 559.6 at ff_cold at rate 0, and 850.1 to 1209 MHz
+   at rate 1 (``signoff run signoff/tia_pair.toml``, SIGNOFF PASS, commit
+   d2ba420). The drawn pair grew to 180.5 um x 119.5 um (21,569 um2),
+   with a feedback row of 67 bars and the rate bars in the switch channel.
+   rate_noise fell from 537 to 500 nA at ss_hot and from 566 to 522 nA at
+   ff_hot_low (signoff sim of the noise bench at rate 1, commit d2ba420,
+   the stages before their re-centring), of which about 3 nA is the gate
+   capacitor's leakage and the rest the short bar and the stronger
+   inverters. The row stays missed.
+
+   With the stages of that time the chain reached 316.6 MHz at ss_hot,
+   short of 326 MHz. Three attempts on the pair, each on the extracted
+   pair at ss_hot: the drawing above (316.6 MHz); 100 fF more on out_m to
+   raise the TIA's Q, which gave 2.9% on the schematic but 0.3% extracted,
+   where out_m already carries about 100 fF of wiring, and took the TIA to
+   379 MHz at 60 fF; and a 44 um input device, whose 3.9% came only from
+   the trim code at ss_hot moving from 27 to 28. Two causes remain in the
+   pair. The gate's feedback and rate_0 strips couple by 5.1 fF, which is
+   Miller feedback because rate_0 follows the input; removing it from the
+   extraction adds 4.8% to the chain. And the trim code itself: code 27
+   gives 316.7 MHz and code 28 330.9 MHz on the same pair, because the
+   long branches that are on put their bodies on the input. A gate at both
+   ends of the bar would remove the coupling, but two switches in series
+   double the switch resistance (about 0.8 kOhm each at ss, -40 C), which
+   needs gates 1.5 times wider to keep the rate 1 transimpedance inside
+   0.8 to 1.6 kOhm, and that gives about 770 MHz for the TIA alone at rate 1
+   (estimated from 880 MHz on the schematic), under rate_tia_bandwidth.
+   The 326 MHz is reached with the re-centred stages instead (above).
+
+Operating points of the benches
+   A failed operating point used to pass unseen: ngspice goes on from a
+   transient operating point when gmin and source stepping fail, and at
+   the crossing ss_cold_fast the eye deck did so at 55 uA (rate 0) and
+   50 uA (rate 1) and measured an output that never crossed zero. Every
+   command bench now fails on the line "Transient op started" unless its
+   deck carries the comment "* transient op intended" with a reason, which
+   no deck does. The eye's plain op at that point was fragile, not
+   impossible: 55 uA converged where the eye's first light (55.039 uA)
+   did not. The eye decks now start from .nodeset lines of every node,
+   taken from an op of the receiver at the mean light in a run of its own
+   (benches/operating_point.sp). Where both work the two agree to the
+   digits printed (tt at 5 uA: 661.43 mV and 0.0154 UI either way;
+   ff_hot_low at 50 uA and rate 1: 254.95 mV and 0.0675 UI), and every eye
+   point of the corners and crossings reaches a true op (signoff sim of
+   the eye bench, commits fb41525 and 861a6ef, the circuit before its
+   re-centring).
+
+   Worse, Newton with gmin stepping twice ended on a false solution that
+   it took for converged: ibias near -1e15 V with the chain dead (ac and
+   noise at tt, 25 uA, rate 1, on the redrawn pair), and LA1's outputs at
+   -0.23 V (tail_headroom at tt, 5 uA, and the model's stage deck at tt,
+   with the re-centred stages). Both gave failing figures rather than
+   passing ones, but neither was a real point. Every bench deck now
+   includes benches/operating_point_options.spice: no plain Newton, no
+   gmin stepping, source stepping from the start (a power-up of the
+   sources), and 10 GOhm from every node to ground. Source stepping found
+   the true point in every case above and ran faster (1.4 s against 4.1 s
+   for the tail_headroom deck). It failed at a few other points (ss_cold
+   with one buffer sizing, a trim search at ff_cold with mismatch sample
+   23), each time where another shunt (1 TOhm, 100 GOhm or 1 GOhm) got
+   through, so a deck whose source stepping fails runs again with 100 GOhm
+   and then 1 GOhm, and its log keeps every attempt. The shunts move no
+   printed figure by more than its last digit at the points compared.
+
+Rate toggle with data
+   ``make rate-toggle`` now runs data only in a 1.27 us window (five PRBS7
+   periods at 500 Mb/s, 40 uA pp) ending 21 us after each toggle, with the
+   data's exact mean between the windows and coarse steps there, about
+   three CPU-minutes a corner instead of two hours. The toggles and the
+   first 19.7 us after each see no data, and the offset loop settles on
+   the mean light rather than on LA2's average with limited data, which a
+   window this short would hardly move. In the tree of commit 14efbe4 it
+   gave no bit error at tt (500 and 500 bits after the two toggles, eye
+   568.9 and 848.6 mV) and at ss_hot (500 and 499 bits, 501.5 and
+   927.3 mV), at 25 uA (make rate-toggle, extracted pair).
+
 Design failures
 ---------------
 
@@ -1412,3 +1757,72 @@ Noise total of not a number
    a number, the two agree within 0.08%: 546.86 against 547.29 nA at
    ss_hot and 396.10 against 396.30 nA at tt, rate 1, 25 uA (the runs of
    4832b03), and the failed point reads 337.4 nA.
+
+Operating point taken from a false solution
+   ac and noise at tt, 25 uA, rate 1 on the redrawn pair printed a chain
+   transimpedance of 0.0057 kOhm and 10,855 nA: Newton with gmin stepping
+   had settled with ibias near -1e15 V (signoff sim, commit d2ba420).
+   tail_headroom at tt, 5 uA and the model's stage deck at tt did the same
+   with the re-centred stages, LA1's outputs at -0.23 V. Cause: gmin
+   stepping converges on a point that is no solution of the devices,
+   helped by the rppd strings' floating heads of the extraction. Fix:
+   source stepping from the start and a shunt on every node, in one
+   include for every deck (commits ab76866 to e8fdc56).
+
+Source stepping failed at a few points
+   With a 1 TOhm shunt source stepping failed at ss_cold once the buffer
+   tail was doubled, and with 10 GOhm a trim search at ff_cold, sample 23,
+   ran into a transient op for minutes. Cause: the same ill-conditioned
+   nodes; each point went through with another shunt. Fix: the deck runs
+   again with 100 GOhm and then 1 GOhm, and fails if none passes.
+
+Eye op fragile at ss_cold_fast
+   The eye's op failed at 55 uA and went on from a transient op; 55 uA
+   exactly converged. Fix: nodesets from an op at the mean light.
+
+Rate branch gated at both ends
+   A gate at each end of the rate branch would let the branch float at
+   rate 0, but two switches in series halve its conductance at ss, -40 C,
+   and gates wide enough for the rate 1 transimpedance window leave the
+   TIA near 770 MHz at rate 1, under rate_tia_bandwidth. Fix: one gate at
+   the feedback end of a short bar on the input.
+
+Minimum rate inverter
+   With the 0.3/0.6 um inverter the 48 um PMOS gate's own channel made
+   rate_b follow the signal, and the TIA alone fell from 890 to 812 MHz at
+   rate 1 on the schematic. Fix: a 4/8 um inverter, and 2/4 um for the
+   trim bits, whose minimum inverters added 46 nA of rate 1 noise.
+
+Rate gate strips beside the feedback drops
+   The first redraw failed DRC (M2.b, V2.b) where the gate's feedback
+   strips met the feedback row's drops. Fix: a track of their own.
+
+Branch 4 riser chosen too early
+   The riser of branch 4 ran into the start of branch 3's row, because its
+   column was chosen before the branch starts were drawn. Fix: the risers
+   are drawn after the starts.
+
+LA2 at 2.5 times its current at rate 1
+   To lift the rate 1 eye at ff_hot_low, LA2's rate 1 current went from 2
+   to 2.5 times its rate 0 current, and LA2's gain fell from 2.23 to 2.10
+   there. Cause: its lower output level took its pair out of saturation
+   under LA1's high output. Fix: dropped; the rate loads were raised
+   instead.
+
+Buffer tail after the LA rate loads grew
+   With the LA rate loads at 4.8 um, LA2's lower rate 1 output level left
+   the buffer's tail 38.7 mV over saturation at ss_hot (tail_headroom).
+   Fix: a tail twice as wide. That moved the rate 0 buffer current up by
+   5% and the rate 0 chain to 325.7 MHz at ss_hot, because the wider tail
+   runs at a lower VDS than its diode, so the diode was made 5% wider too.
+
+Tail bench lost the LA tail
+   The tail_headroom bench named each tail node inside its stage, and the
+   re-centred la_stage brought its tail out as a port, so ngspice had no
+   such node. Fix: the bench follows a port up to the net it is wired to.
+
+Toggle window measured from an exact sample
+   The toggle's bit count needed a sample exactly at the first judged bit
+   and took the ceiling of an inexact float, so it would have failed on
+   any real run. Fix: the last sample at or before that bit, rounded
+   before the ceiling.

@@ -144,14 +144,14 @@ def test_missing_or_empty_node_voltages_fail(tmp_path, text):
         spice.node_voltages(path)
 
 
-DECK_WITH_SHUNT = "title\n.option rshunt=1e10 noopiter gminsteps=0\n.option noopiter\n.end\n"
+DECK_WITH_SHUNT = "title\n.option rshunt=1e9 noopiter gminsteps=0\n.option noopiter\n.end\n"
 
 
 def test_shunt_retries_change_only_the_shunt():
     retries = spice.shunt_retries(DECK_WITH_SHUNT)
-    assert [spice.SHUNT.search(text).group(2) for text in retries] == ["1e11", "1e9"]
+    assert [spice.SHUNT.search(text).group(2) for text in retries] == ["1e10", "1e11"]
     for text in retries:
-        assert text.replace(spice.SHUNT.search(text).group(2), "1e10", 1) == DECK_WITH_SHUNT
+        assert text.replace(spice.SHUNT.search(text).group(2), "1e9", 1) == DECK_WITH_SHUNT
 
 
 def test_a_deck_without_a_shunt_has_no_retry():
@@ -176,7 +176,7 @@ def test_a_failed_source_stepping_is_run_again_with_another_shunt(tmp_path, monk
     decks = scripted(monkeypatch, [failed, "gain = 2.5\n"])
     found, _ = spice.run(DECK_WITH_SHUNT, tmp_path, "deck")
     assert found == {"gain": 2.5}
-    assert "rshunt=1e11" in decks[1]
+    assert "rshunt=1e10" in decks[1]
     record = (tmp_path / "deck.log").read_text()
     assert record.index("source stepping failed") < record.index("gain = 2.5")
 
