@@ -1346,14 +1346,16 @@ Operating points of the benches
    passing ones, but neither was a real point. Every bench deck now
    includes benches/operating_point_options.spice: no plain Newton, no
    gmin stepping, source stepping from the start (a power-up of the
-   sources), and 10 GOhm from every node to ground. Source stepping found
+   sources), and 1 GOhm from every node to ground. Source stepping found
    the true point in every case above and ran faster (1.4 s against 4.1 s
-   for the tail_headroom deck). It failed at a few other points (ss_cold
-   with one buffer sizing, a trim search at ff_cold with mismatch sample
-   23), each time where another shunt (1 TOhm, 100 GOhm or 1 GOhm) got
-   through, so a deck whose source stepping fails runs again with 100 GOhm
-   and then 1 GOhm, and its log keeps every attempt. The shunts move no
-   printed figure by more than its last digit at the points compared.
+   for the tail_headroom deck). Its success still depends on the shunt. Of
+   the 90 trim searches of the offset bench's mismatch samples at tt,
+   ss_hot and ff_cold (commit 83c00f8), 3 failed with 10 GOhm, 5 with
+   100 GOhm, 4 with 1 TOhm and none with 1 GOhm (each run by hand with a
+   60 s limit). A deck whose source stepping fails runs again with 10 and
+   then 100 GOhm, and its log keeps every attempt. The shunt adds no noise
+   of its own: the noise bench gave 95.43 and 95.45 nA at tt, 25 uA with
+   1 and 10 GOhm, and the ac bench moved by under 0.02%.
 
 Rate toggle with data
    ``make rate-toggle`` now runs data only in a 1.27 us window (five PRBS7
@@ -1773,8 +1775,9 @@ Source stepping failed at a few points
    With a 1 TOhm shunt source stepping failed at ss_cold once the buffer
    tail was doubled, and with 10 GOhm a trim search at ff_cold, sample 23,
    ran into a transient op for minutes. Cause: the same ill-conditioned
-   nodes; each point went through with another shunt. Fix: the deck runs
-   again with 100 GOhm and then 1 GOhm, and fails if none passes.
+   nodes; each point went through with another shunt. Fix: 1 GOhm, with
+   which no trim search of 90 failed, and the deck runs again with 10 and
+   then 100 GOhm where it still fails, and fails if none passes.
 
 Eye op fragile at ss_cold_fast
    The eye's op failed at 55 uA and went on from a transient op; 55 uA
