@@ -14,7 +14,9 @@ current-source load and a segmented rppd feedback array set by five trim
 pins. An identical replica TIA, whose input is held by a 0.5 pF cap_cmim,
 gives the reference of the pseudo-differential signal through a 0.93 MHz
 low-pass, so its noise stays out of the signal. Two resistive-load
-differential limiting stages (LA1, LA2) and a CML buffer follow. An offset
+differential limiting stages (LA1, LA2) and a CML buffer follow. Their
+currents come from a Widlar source fed by the bench current, which follows
+the rppd sheet and the temperature, so their gain holds over the corners. An offset
 loop senses the LA2 outputs through a passive low-pass, integrates the
 difference in an OTA on 36 pF, and sinks the mean photocurrent (ambient
 light and dark current, 0 to 55 uA) at iin. Every block is hand-written
@@ -105,11 +107,12 @@ process, passive corner and mismatch sample.
 Operation at 1.25 Gb/s
 ----------------------
 
-With rate at 1 each TIA switches a branch of 22 of its array's own units
-in parallel with the trimmed array, and the limiting stages and the buffer
-switch in lower loads and, in LA2 and the buffer, twice the current. The
+With rate at 1 each TIA switches a short rppd bar of 1.28 kOhm in
+parallel with the trimmed array, and the limiting stages and the buffer
+switch in lower loads (about 0.55 of rate 0 in LA1 and LA2, 0.85 in the
+buffer) and, in LA2 and the buffer, about twice the current. The
 code of the production trim at rate 0 stays on the trim pins. The
-transimpedance at rate 1 follows the array's sheet resistance and the rate
+transimpedance at rate 1 follows the bar's sheet resistance and the rate
 gate, and is not trimmed: row rate_transimpedance gives its spread over
 the corners and the temperature and supply ends. The offset loop is the
 same at both rates, and its corner falls with the transimpedance at
@@ -249,4 +252,4 @@ draws the layout from the GDS that ``make layout`` builds.
 
 .. figure:: tia_pair_layout.png
 
-   Layout of the TIA pair, 166.7 um x 119.5 um (19,922 um2).
+   Layout of the TIA pair, 180.5 um x 119.5 um (21,569 um2).

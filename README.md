@@ -18,7 +18,8 @@ MOS, rppd and cap_cmim (`ip/`).
         |     +-------------------------------+      +-----+   +-----+ |  +------------+   (100 fF each)
         |                  out_m, out_r --> atestp, atestn while test = 1 |
         +--< sink + pedestal <-- OTA integrator <-- low-pass <----------+  (offset loop, off while test = 1)
- bias: ibias (50 uA from the bench) mirrored into 25 and 31.25 uA branches, more at rate 1
+ bias: ibias (50 uA from the bench) mirrored into 25 uA branches for the TIA loads and the offset loop,
+       and a Widlar source on it that follows the rppd sheet and temperature for LA1, LA2 and the buffer
  rate: 1 switches a branch into each TIA's array and lower loads into LA1, LA2 and the buffer
 ```
 
@@ -136,11 +137,13 @@ every bench at the other three crossings, at both rates, with
 ![TIA pair layout](doc/tia_pair_layout.png)
 
 `layout/tia_pair.tcl` draws the main and replica TIA with their feedback
-arrays, rate branches and the replica's low-pass from the kit's Magic
-generators in 166.7 um x 119.5 um (19,922 um2). All rppd units of both TIAs
-share one row of 111 bars: the low-pass, the 44 rate units and the five
-branches, each interleaved ABBA so that the main and replica units share a
-centroid, with dummies at both ends. The rate gate sits first in the main
+arrays, rate bars and the replica's low-pass from the kit's Magic
+generators in 180.5 um x 119.5 um (21,569 um2). All 0.5 um rppd units of
+both TIAs share one row of 67 bars: the low-pass and the five branches,
+each interleaved ABBA so that the main and replica units share a centroid,
+with dummies at both ends. Each TIA's rate branch is one short bar in the
+channel between the switch rows, with its gate at the feedback end, and
+nine 1 pF cap_cmim over the feedback row hold the load bias. The rate gate sits first in the main
 half of the switch rows, beside the input spine, which keeps iin short. The
 input devices and loads are ABBA finger rows. `signoff run
 signoff/tia_pair.toml` gives SIGNOFF PASS: zero DRC errors in the kit's
@@ -170,7 +173,8 @@ kit under `$PDK_ROOT` and signoff installed:
 | the model at one corner | `make model CORNER=tt` |
 | the tests (unit tests, the layout, then signoff on every configuration) | `make test` |
 | every bench at the three crossings of process, supply, temperature and passives (outside CI) | `make crossings` |
-| rate toggled 0 to 1 and back with 500 Mb/s data running, at tt and ss_hot (about two hours a corner, outside CI) | `make rate-toggle` |
+| rate toggled 0 to 1 and back with 500 Mb/s data around the stretches judged after each toggle, at tt and ss_hot (about three CPU-minutes a corner, outside CI) | `make rate-toggle` |
+| the whole receiver from a supply ramp at ss_cold (outside CI) | `make startup` |
 | results tables of this file and the datasheet, from the last `make test` | `make results` |
 | datasheet plots, from the last `make test` | `make plots` |
 
