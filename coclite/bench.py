@@ -92,6 +92,23 @@ def read_outputs(path):
     return time, difference, positive, negative
 
 
+# The offset bench's op and ac each solve an operating point; their stage currents
+# must agree to this fraction, or the offset divides one state's output by another's gain.
+OFFSET_STATE_TOLERANCE = 0.01
+
+
+def run_offset(point, code):
+    found = run_deck(point, "offset", code, starting_point(point, code))
+    ratio = found.get("ac_op_current_ratio")
+    if ratio is None or not abs(ratio - 1.0) <= OFFSET_STATE_TOLERANCE:
+        raise spice.SimulationError(f"offset: the ac's operating point is not the op's "
+                                    f"(stage currents in the ratio {ratio})")
+    for name in ("ioffset_ua", "offset_signed_ua", "vint_v", "vint_margin_mv"):
+        if name not in found:
+            raise spice.SimulationError(f"offset: the deck printed no {name}")
+        print(f"{name} = {found[name]:.6g}")
+
+
 def run_eye(point, code):
     rate = point.rate
     run_deck(point, eye_deck(rate), code, starting_point(point, code))
@@ -284,6 +301,7 @@ def run_supply(point, code):
 
 RUNNERS = {
     "ac": run_ac,
+    "offset": run_offset,
     "noise": run_noise,
     "model": model_bench.run_model,
     "eye": run_eye,

@@ -746,17 +746,32 @@ Eye at rate 1
 
 Offset at rate 1
    The buffer's and the OTA's offsets sit after the loop's sense point and
-   divide by the gain from iin to the LA2 output, about 5.4 kOhm at tt at
-   rate 1 (a 1 kOhm TIA and an LA gain of 5.4) against about 36 kOhm at
-   rate 0. rate_offset is 1.496 uA worst of 30 samples at tt (7 of 60
-   values over 1.0 uA). It was 1.928 uA with the first rate hardware and
-   1.378 uA with the 3.5 um LA rate load, which was dropped for
-   rate_bandwidth (signoff sim of the offset bench at rate 1 with 30
-   samples at tt, extracted pair). Halving it needs twice that gain or
-   four times the area of the buffer pair and of the OTA pair; the buffer
-   pair loads LA2 at rate 0 (a 72 um pair cost LA2 28% of its bandwidth),
-   and the OTA's mirror poles set the offset loop's margin at ff_cold_slow,
-   so neither was tried.
+   divide by the gain from iin to the LA2 output, about 4.7 kOhm at tt at
+   rate 1 against about 36 kOhm at rate 0. rate_offset is met: 0.937 uA,
+   the worst of 30 samples at tt (sample 18 at 50 uA; 60 values from
+   0.015 to 0.937 uA, 0.921 uA the worst at 25 uA), from signoff sim of the
+   offset bench at rate 1 with 30 samples at tt on the extracted pair, on
+   the tree of commit 887c8fc. The recorded attempts were 1.928 uA with the
+   first rate hardware, 1.496 uA with the 3 um LA rate load, 1.378 uA with
+   the 3.5 um load, which was dropped for rate_bandwidth, and 1.042 uA
+   with the re-centred stages (commit 83c00f8). The last step came with the
+   benches' source stepping and 1 GOhm node shunt (commit f91c1cc), not
+   with a change of the circuit: the same samples settle a little
+   differently, and the margin to 1 uA is 6%, so a change of the chain can
+   take it back over. Halving it needs twice the gain to LA2 or four times
+   the area of the buffer pair and of the OTA pair; the buffer pair loads
+   LA2 at rate 0 (a 72 um pair cost LA2 28% of its bandwidth), and the
+   OTA's mirror poles set the offset loop's margin at ff_cold_slow, so
+   neither was tried.
+
+   No row holds rate 1 at 55 uA, but a run there (the same signoff sim
+   with iavg 55u, 21 samples) printed 2879 uA at sample 20: the ac had
+   solved an operating point of its own, with LA1 at 2 mA a device and
+   LA2 off, while the op before it had found the true one. The offset
+   bench now starts both from the operating-point bench's node voltages
+   and fails unless the stage currents of the two solves agree to 1%.
+   Rerun so, sample 20 gives 0.249 uA and the worst of the 21 samples at
+   55 uA is 0.954 uA (sample 18), with every ratio within 1e-5 of one.
 
 Offset loop at rate 1
    The loop is the same at both rates. Its gain falls with the
@@ -1357,6 +1372,16 @@ Operating points of the benches
    of its own: the noise bench gave 95.43 and 95.45 nA at tt, 25 uA with
    1 and 10 GOhm, and the ac bench moved by under 0.02%.
 
+   An ngspice analysis solves its own operating point, so a deck with an
+   op and then an ac solves twice, and the two need not agree: the offset
+   bench divided the op's output by the gain of another state (see "Offset
+   at rate 1" and the failure note "Offset divided by another state's
+   gain"). It now starts from the operating-point bench's nodesets and
+   checks the stage currents of both solves. dcoc_loop, rate_switch,
+   supply, tia_loop and the model's chain deck also run more than one
+   analysis; they have no such check, and none of their figures was
+   compared solve against solve.
+
 Rate toggle with data
    ``make rate-toggle`` now runs data only in a 1.27 us window (five PRBS7
    periods at 500 Mb/s, 40 uA pp) ending 21 us after each toggle, with the
@@ -1829,3 +1854,15 @@ Toggle window measured from an exact sample
    and took the ceiling of an inexact float, so it would have failed on
    any real run. Fix: the last sample at or before that bit, rounded
    before the ceiling.
+
+Offset divided by another state's gain
+   At rate 1, 55 uA, tt sample 20, the offset bench printed 2879 uA: its op
+   found the true state, but the ac's own solve, started from nothing and
+   taken by source stepping, found LA1 at 2 mA a device and LA2 off, 2.24
+   times the op's stage currents, and a chain gain of 1.3 Ohm at 50 MHz.
+   Cause: the deck's two analyses each solve an operating point, and the
+   figure joins the output of one to the gain of the other. Fix: both start
+   from the nodesets of the operating-point bench, and the bench fails
+   unless the two solves' currents in LA1, LA2 and the buffer agree to 1%
+   (tests/test_bench.py holds the failing case).
+

@@ -167,6 +167,37 @@ def test_starting_point_sets_every_node_of_the_operating_point(folder, monkeypat
     assert ran == ["operating_point"]
 
 
+def offset_decks(folder, ratio):
+    ran = []
+
+    def run_deck(point, name, code, extra=()):
+        ran.append((name, len(extra)))
+        if name == "operating_point":
+            (folder / "operating_point.txt").write_text("outp = 0.83\noutn = 0.84\n")
+            return {}
+        return {"ioffset_ua": 0.249, "offset_signed_ua": -0.249, "vint_v": 0.692,
+                "vint_margin_mv": 507.9, "ac_op_current_ratio": ratio}
+    return ran, run_deck
+
+
+def test_offset_starts_from_the_operating_point(folder, monkeypatch, capsys):
+    ran, run_deck = offset_decks(folder, 1.00001)
+    monkeypatch.setattr(bench, "run_deck", run_deck)
+    assert bench.main(["bench", "offset"]) == 0
+    assert ran == [("operating_point", 0), ("offset", 2)]
+    assert printed(capsys)["ioffset_ua"] == pytest.approx(0.249)
+
+
+# tt, rate 1, 55 uA, sample 20 of 30: the ac's own solve found LA1 at 2 mA a device and LA2
+# off, 2.24 times the op's stage currents, and the offset came out at 2879 uA
+@pytest.mark.parametrize("ratio", [2.24, 0.98, float("nan")])
+def test_offset_whose_ac_found_another_state_fails(folder, monkeypatch, capsys, ratio):
+    _, run_deck = offset_decks(folder, ratio)
+    monkeypatch.setattr(bench, "run_deck", run_deck)
+    assert bench.main(["bench", "offset"]) == 1
+    assert "ioffset_ua" not in printed(capsys)
+
+
 def write_outputs(path, shift=0.0, difference=None):
     time = np.linspace(0, 10e-9, 11)
     positive, negative = 0.9 + 0.1 * np.sin(time * 1e9), 0.9 - 0.1 * np.sin(time * 1e9)
