@@ -15,8 +15,12 @@ Vtrim4 trim4 0 {vdd*bit4}
 XDUT iin out_m fb_m out_r out_r ref trim0 trim1 trim2 trim3 trim4 test rate atestp atestn ibp vdd 0 tia_pair
 
 * The bias of the loop comes from a slow copy of out_m, so in and fb sit
-* where the closed loop puts them while every port is held for AC.
-Rslow out_m out_slow 1g
+* where the closed loop puts them while every port is held for AC. The copy
+* is buffered, so its RC neither loads out_m nor sees the options' 1 GOhm
+* node shunt (a 1 GOhm Rslow on out_m halved the copy, and the loads ran in
+* triode).
+Ecopy out_copy 0 out_m 0 1
+Rslow out_copy out_slow 1k
 Cslow out_slow 0 1
 Ein in_dc 0 out_slow 0 1
 Efb fb_dc 0 out_slow 0 1

@@ -358,7 +358,11 @@ def run_model(point, code):
     table = [(code_value, trim_yield.transimpedance(nominal, code_value))
              for code_value in range(1 << trim.CODE_BITS)]
     np.savetxt(point.folder / "model_zt_code.txt", np.array(table), fmt=["%d", "%.3f"])
-    print(f"zt_model_kohm = {trim_yield.transimpedance(nominal, code) / 1e3:.5f}")
+    modelled = trim_yield.transimpedance(nominal, code)
+    measured = part.trimmed_transimpedance(point, code)
+    print(f"zt_model_kohm = {modelled / 1e3:.5f}")
+    print(f"zt_trim_kohm = {measured / 1e3:.5f}")
+    print(f"zt_model_error_pct = {abs(modelled / measured - 1) * 100:.3f}")
     # Slow and fast passive corners are themselves draws of the sheet, so the
     # sheet spread is only drawn around typical passives.
     typical = "res_typ" in point.header.read_text()

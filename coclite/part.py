@@ -110,7 +110,18 @@ def searched_code(found, name):
     return code
 
 
+TRIM_SEARCH = "trim_search"
+
+
 def production_trim(point):
     """Code picked at the trim point for this part, in one ngspice run."""
-    name = "trim_search"
+    name = TRIM_SEARCH
     return searched_code(trim_deck(point, search_lines(), TRIM_POINT, name), name)
+
+
+def trimmed_transimpedance(point, code):
+    """Transimpedance that the production trim of this point measured at code."""
+    path = point.folder / f"{TRIM_SEARCH}.log"
+    if not path.is_file():
+        raise spice.SimulationError(f"{path.name} was not written; the trim did not run")
+    return transimpedances(spice.figures(path.read_text()), [code], TRIM_SEARCH)[code]

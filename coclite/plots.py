@@ -279,7 +279,8 @@ def worst_eye(rows, row="eye_height"):
 
 def eye_diagram(plt, run, out, where, name, caption, pin=0):
     folder = point_folder(run, "eye", where)
-    time, signal = table(folder / "eye.txt", 2)
+    # the eye decks write time, outp - outn, then time and outp, time and outn
+    time, signal = table(folder / "eye.txt", 6)[:2]
     bit_time = RATES[pin].bit_time
     start = LEAD_BITS * bit_time + 2 * bit_time
     window = 2 * bit_time

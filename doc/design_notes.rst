@@ -1866,3 +1866,22 @@ Offset divided by another state's gain
    unless the two solves' currents in LA1, LA2 and the buffer agree to 1%
    (tests/test_bench.py holds the failing case).
 
+Model trim deck halved by the node shunt
+   The clean-clone CI run of commit aeba096 gave trim_yield 0% at every
+   corner, and the model put code 16 at 3.139 kOhm against the trim's
+   4.011 kOhm at tt. Cause: the model's trim deck (benches/model_trim.sp)
+   biased the TIA's input and feedback ports from a slow copy of out_m
+   through 1 GOhm and 1 F, and the 1 GOhm node shunt that every deck has
+   had since commit f91c1cc made that a divider by two: iin sat at half of
+   out_m, out_m rose to 1.04 V and the PMOS loads ran in triode (go 2.98 mS
+   against 0.62 mS). A 1 kOhm copy alone was no fix, because it loaded
+   out_m by 1 mS at the deck's 1 kHz. Fix: the copy is buffered by a unity
+   VCVS ahead of a 1 kOhm, 1 F low-pass. The model now gives 4.016 kOhm at
+   code 16 against 4.011 kOhm, trim_yield is 100% at every corner again,
+   and the other model figures did not move (sensitivity 1.6293 uA at tt
+   either way; signoff sim of the model bench at every corner). The stretch
+   row gates nothing, so the fault passed CI unseen; the new row
+   model_trim_agreement (at most 2%) holds the model's DC transimpedance at
+   the production code against the production trim's own reading, 0.095 to
+   0.202% over the corners in that run.
+

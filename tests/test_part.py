@@ -164,3 +164,16 @@ def test_held_code_runs_at_the_point(point, monkeypatch):
     held = part.measure_codes(point, [7, 16], (), "trim_held")
     assert held == pytest.approx({7: 1007.0, 16: 1016.0})
     assert not any(line in decks[0].splitlines() for line in part.TRIM_POINT)
+
+
+def test_trimmed_transimpedance_reads_the_trim_search_log(point):
+    lines = [f"{name} = {value}" for name, value in printed(lambda code: 4010.0, [16]).items()]
+    (point.folder / "trim_search.log").write_text("\n".join(lines) + "\n")
+    assert part.trimmed_transimpedance(point, 16) == pytest.approx(4010.0)
+    with pytest.raises(spice.SimulationError):
+        part.trimmed_transimpedance(point, 17)
+
+
+def test_trimmed_transimpedance_without_a_trim_fails(point):
+    with pytest.raises(spice.SimulationError):
+        part.trimmed_transimpedance(point, 16)
