@@ -62,9 +62,12 @@ Ports
        (1 GOhm assumed)
    * - outp, outn
      - output
-     - CML into 100 fF per side, light drives outp up; 0.5 mA into about
-       670 Ohm per side at rate 0 (about 330 mV), 1 mA into about 335 Ohm at
-       rate 1
+     - CML into 100 fF per side, light drives outp up. At the eye's flat
+       top (eye bench, in the run named under Results): at rate 0,
+       301.6 mV per side around 1.00 V at tt and 5 uA, and 238.6 to
+       327.4 mV around 0.84 to 1.13 V over the corners; at rate 1,
+       286.3 mV per side around 0.84 V at tt and 25 uA, and 158.5 to
+       325.7 mV around 0.65 to 0.97 V over the corners
 
 Operating conditions
 --------------------
@@ -120,9 +123,9 @@ rate 1.
 
 The rate 1 rows hold at 25 and 50 uA of mean photocurrent. Below that the
 offset loop acquires more slowly at rate 1, because the sink's
-transconductance falls with its current: 225.5 us at ss_hot and 5 uA
-against 141.8 us at 25 uA (signoff sim of the dcoc_loop bench at rate 1 on
-the extracted pair, commit 9154bee).
+transconductance falls with its current: 207.2 us at ss_hot and 5 uA
+against 128.3 us at 25 uA (signoff sim of the dcoc_loop bench at rate 1 on
+the extracted pair, on the tree of commit 042e1d0).
 
 Supply rejection
    The replica's low-pass leaves supply noise above 0.93 MHz uncancelled.
@@ -135,11 +138,12 @@ Results
 
 The tables come from ``signoff run signoff/coclite.toml`` and ``signoff
 run signoff/tia_pair.toml`` in the clean-clone run of ``.ci/run`` at
-commit e929ac3 (2347 s, with another run beside it). The pair's configuration ended SIGNOFF PASS and the
-chain's SIGNOFF OPEN, with every row of the specification met and three
-rows of the 1.25 Gb/s rate missed (rate_eye_height, rate_noise and
-rate_offset, listed in ``signoff/pending``); ``python3 -m coclite.results``
-wrote them from that run. The chain rows run on the TIA pair as extracted
+commit 042e1d0 (916 s on 8 cores). The pair's configuration ended SIGNOFF
+PASS and the chain's SIGNOFF OPEN, with every row of the specification met
+and two rows of our own missed (output_swing at ff_hot_low, 238.6 mV per
+side against 250 mV, and rate_noise at the hot corners, both listed in
+``signoff/pending``); ``python3 -m coclite.results`` wrote them from that
+run. The chain rows run on the TIA pair as extracted
 from its layout (capacitance only) and on the schematics of the other
 blocks with estimated wire loads. The model rows come from the model of
 ``doc/model.rst``, whose block runs use the same netlists. The pair's own
@@ -179,10 +183,10 @@ Left out are the offset loop's droop over long runs (it has its own row,
 dcoc_corner), the noise of the bias mirrors and of the offset loop's OTA,
 and the limiting of the later stages. In the run named under Results
 (model, on the extracted pair and the schematics of the other blocks) the
-figure at tt is 1.33 uA pp at 5 uA and 1.39 uA pp at 50 uA mean
-photocurrent; the worst is 1.72 uA pp at ff_hot_low and 50 uA, against the
+figure at tt is 1.57 uA pp at 5 uA and 1.63 uA pp at 50 uA mean
+photocurrent; the worst is 1.89 uA pp at ff_hot_low and 50 uA, against the
 limit of 6 uA pp. At 1.25 Gb/s the same model, with 800 ps bits, the band
-to 1.25 GHz and 25 and 50 uA, gives 6.01 uA pp at tt and 9.83 uA pp at
+to 1.25 GHz and 25 and 50 uA, gives 6.19 uA pp at tt and 8.84 uA pp at
 ff_hot_low against the rate row's 10 uA pp.
 
 Curves
@@ -247,8 +251,8 @@ draws the layout from the GDS that ``make layout`` builds.
 .. figure:: supply_rejection.png
 
    Supply rejection at both rates at tt, 25 uA mean, referred to the input
-   (supply bench by ``make plots`` on the clean clone of commit ffabb76,
-   whose supply bench is the same; extracted TIA pair).
+   (supply bench run by ``make plots`` on the tree of commit 042e1d0;
+   extracted TIA pair).
 
 .. figure:: tia_pair_layout.png
 

@@ -751,7 +751,8 @@ Offset at rate 1
    the worst of 30 samples at tt (sample 18 at 50 uA; 60 values from
    0.015 to 0.937 uA, 0.921 uA the worst at 25 uA), from signoff sim of the
    offset bench at rate 1 with 30 samples at tt on the extracted pair, on
-   the tree of commit 887c8fc. The recorded attempts were 1.928 uA with the
+   the tree of commit 887c8fc; the clean-clone CI run of commit 042e1d0,
+   with both solves started from the nodesets, gives the same 0.937 uA. The recorded attempts were 1.928 uA with the
    first rate hardware, 1.496 uA with the 3 um LA rate load, 1.378 uA with
    the 3.5 um load, which was dropped for rate_bandwidth, and 1.042 uA
    with the re-centred stages (commit 83c00f8). The last step came with the
@@ -777,10 +778,15 @@ Offset loop at rate 1
    The loop is the same at both rates. Its gain falls with the
    transimpedance, so at rate 1 its margin is 88 to 90 deg, its corner 7 to
    27 kHz and its acquisition at most 126.5 us at the rows' 25 and 50 uA
-   (signoff sim of dcoc_loop at rate 1, extracted pair, 2003d3d). Below
+   (signoff sim of dcoc_loop at rate 1, extracted pair, 2003d3d); with the
+   tracking bias, the clean-clone CI run of commit 042e1d0 gives a margin
+   of at least 88.6 deg, a corner of at most 22.2 kHz and an acquisition of
+   at most 142.7 us (ss_cold, 50 uA). Below
    25 uA the sink's transconductance falls with its current and the
-   acquisition grows: 225.5 us at ss_hot and 5 uA (commit 9154bee), a point
-   that no row holds and that the datasheet states.
+   acquisition grows: 225.5 us at ss_hot and 5 uA (commit 9154bee), and
+   207.2 us against 128.3 us at 25 uA with the tracking bias (signoff sim
+   of dcoc_loop at rate 1 at ss_hot, on the tree of commit 042e1d0), a
+   point that no row holds and that the datasheet states.
 
 Rate toggle with data
    ``make rate-toggle`` runs the receiver at 25 uA with 500 Mb/s PRBS7 of
@@ -954,6 +960,16 @@ Cost of CI
    Per point, the trim fell from 5.5 to 1.8 s of CPU, the offset bench from
    4.7 to 2.5 s and the eye from about 55 to 29 s. The CPU time of the
    whole of CI is the ``times`` line that .ci/run prints.
+
+   With the re-centred stages and the tracking bias, the clean-clone run of
+   commit a47415f took 1261 s and 132 CPU-minutes, and that of commit
+   be06164 897 s and 101 CPU-minutes; the causes of the fall were not
+   taken apart bench by bench. The last run, of commit
+   042e1d0 with the offset bench's extra operating-point run and the row
+   model_trim_agreement, took 916 s and 103 minutes of CPU user time on
+   8 cores with nothing beside it (coclite spec 719 s, its planted faults
+   163 s). On a 2-core machine that is at least 52 minutes, the CPU time
+   over two cores, of the 120 that CI allows.
 
 Noise at rate 1
    rate_noise is missed at the hot corners on the extracted pair (547.3 nA
@@ -1216,7 +1232,9 @@ fb41525, the circuit of the last clean-clone CI run) and after (commit
 Over the five corners the chain's mid-band transimpedance now spans 50.9
 to 81.6 kOhm at rate 0 (1.60 times, 3.7 before) and 8.17 to 17.5 kOhm at
 rate 1 (2.14 times, 5.6 before). With the crossings it is 2.06 and 2.53
-times. Each stage's gain stays within about +-11% (LA1), +-13% (LA2) and
+times. The clean-clone CI run of commit 042e1d0 gives 50.7 to 81.8 kOhm
+(1.61 times) and 8.17 to 17.57 kOhm (2.15 times) over its 5, 25 and 50 uA
+points (ac bench, extracted pair). Each stage's gain stays within about +-11% (LA1), +-13% (LA2) and
 +-14% (buffer) of its middle at rate 0 over all eight points, and within
 +-8%, +-16% and +-15% at rate 1. The rate 1 spread of the whole chain
 misses the factor of 2 aimed at, because the TIA's own rate 1
@@ -1234,8 +1252,8 @@ below) and the rate 1 eye at ff_hot_low rose above its row. The rate 0
 eye is 473 mV or more at every corner and 424 mV at the crossing
 ss_cold_fast (eye bench, commit 14efbe4 and ``make crossings``). The tails
 keep at least 50.3 mV over saturation (LA1 at ff_hot_low, the tightest
-point), and the supply current is 3.93 mA at rate 0 and 5.20 mA at rate 1,
-typical (current bench, commit 019d145).
+point), and the supply current is 3.92 mA at rate 0 and 5.15 mA at rate 1,
+typical (current bench, the clean-clone CI run of commit 042e1d0).
 
 Output swing
    output_swing is missed at ff_hot_low, where each side swings 238.6 mV
