@@ -1054,6 +1054,14 @@ Noise at rate 1
    the replica's finger count, and its offset under mismatch, the offset
    loop and the model were not run. It is the next step for the row.
 
+   Since then the re-centred stages and the tracking bias have brought the
+   rate 0 chain to 326.1 MHz at ss_hot, against the 326 MHz that R28
+   budgets, and the row stands at 504.5 nA at ss_hot and 509.6 nA at
+   ff_hot_low (clean-clone CI run of commit 042e1d0). The change above was
+   not rerun on the re-centred chain; if its 1.9% cost held there, it
+   would take the rate 0 chain under that budget, so it now needs
+   bandwidth won elsewhere first. The row stays in signoff/pending.
+
 Gain and swing that hold over the corners
 -----------------------------------------
 
