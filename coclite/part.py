@@ -115,8 +115,7 @@ TRIM_SEARCH = "trim_search"
 
 def production_trim(point):
     """Code picked at the trim point for this part, in one ngspice run."""
-    name = TRIM_SEARCH
-    return searched_code(trim_deck(point, search_lines(), TRIM_POINT, name), name)
+    return searched_code(trim_deck(point, search_lines(), TRIM_POINT, TRIM_SEARCH), TRIM_SEARCH)
 
 
 def trimmed_transimpedance(point, code):

@@ -279,8 +279,14 @@ def worst_eye(rows, row="eye_height"):
 
 def eye_diagram(plt, run, out, where, name, caption, pin=0):
     folder = point_folder(run, "eye", where)
-    # the eye decks write time, outp - outn, then time and outp, time and outn
-    time, signal = table(folder / "eye.txt", 6)[:2]
+    path = folder / "eye.txt"
+    if not path.is_file():
+        raise PlotError(f"{path} is missing")
+    try:
+        time, signal, _, _ = bench.read_outputs(path)
+    except (SimulationError, ValueError) as error:
+        raise PlotError(f"{path}: {error}") from error
+    time, signal = np.asarray(time), np.asarray(signal)
     bit_time = RATES[pin].bit_time
     start = LEAD_BITS * bit_time + 2 * bit_time
     window = 2 * bit_time
