@@ -158,8 +158,8 @@ beside the worst figure of its row at 500 Mb/s.
 The corners are tt (1.2 V, 27 C, typical passives), ss_hot (1.08 V,
 125 C, slow passives), ss_cold (1.08 V, -40 C, slow passives), ff_cold
 (1.32 V, -40 C, fast passives) and ff_hot_low (ff, 1.08 V, 125 C, fast
-passives). The stretch row bandwidth_1pf is unmet at four of the five
-corners; its three attempts are in ``doc/design_notes.rst``.
+passives). The stretch row bandwidth_1pf is unmet at every corner (236.9
+to 295.9 MHz in the run named above); its three attempts are in ``doc/design_notes.rst``.
 
 Sensitivity
 -----------

@@ -313,7 +313,8 @@ The 1 pF stretch row
 --------------------
 
 The stretch row bandwidth_1pf (300 MHz with a 1 pF photodiode) misses at
-four of the five corners of CI. What sets it is the TIA's own closed loop.
+every corner of CI (236.9 to 295.9 MHz in the clean-clone CI run of commit
+042e1d0; the run of commit e929ac3 missed it at four of the five). What sets it is the TIA's own closed loop.
 At ff_hot_low on the schematic (runs outside CI whose commands and commit
 were not recorded) the input device gives gm = 8.21 mS and
 gds = 0.572 mS at 1.166 mA (gm/Id 7.0), the TIA's own input capacitance is
@@ -1911,3 +1912,12 @@ Model trim deck halved by the node shunt
    the production code against the production trim's own reading, 0.095 to
    0.202% over the corners in that run.
 
+
+Eye plots on the six-column eye table
+   ``make plots`` on the run of commit aeba096 stopped with "a row has 6
+   columns, not 2": the eye decks had come to write outp and outn beside
+   their difference, and the plot still read two columns. Cause: the plot
+   had a reader of its own for the table that the eye bench reads. Fix:
+   the plot reads it through the bench's reader, which also checks the
+   time axes; the curves came out byte for byte the same as with a
+   six-column read (commit 6034356).

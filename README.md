@@ -123,8 +123,8 @@ the worst figure of its 500 Mb/s row. rate_noise is missed at the hot
 corners, and output_swing at rate 0 is missed at ff_hot_low (238.6 mV per
 side against 250 mV); `doc/design_notes.rst` gives the attempts at both
 and the change that would meet rate_noise. Stretch rows gate nothing. The stretch row
-bandwidth_1pf (300 MHz with a 1 pF photodiode) is unmet at four of the five
-corners; it stays in `signoff/pending`, with the three attempts to meet it
+bandwidth_1pf (300 MHz with a 1 pF photodiode) is unmet at every corner
+(236.9 to 295.9 MHz in the run named above); it stays in `signoff/pending`, with the three attempts to meet it
 in the design notes. The model rows come from the model of noise and errors
 (`doc/model.rst`), whose block runs use the same netlists as the chain
 benches. The planted faults are caught: swapped_dcoc_sense (the offset
@@ -139,8 +139,9 @@ by LVS and by tia_match. The datasheet is
 
 The crossings of process, supply, temperature and passives that the locked
 corners leave out were first run once outside CI on the schematic, before
-the rate hardware; only ff, 125 C, 1.08 V with fast passives failed there
-(eye height), and it is now the corner ff_hot_low. `make crossings` runs
+the rate hardware (the design notes' "Chain at the crossings"; that run's
+commit was not recorded); only ff, 125 C, 1.08 V with fast passives failed
+there (eye height), and it is now the corner ff_hot_low. `make crossings` runs
 every bench at the other three crossings, at both rates, with
 `crossings/coclite.toml`; its last record, at commit 14efbe4 (the same
 circuit and layout as today, before the benches' node shunt), is in
