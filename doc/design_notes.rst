@@ -871,8 +871,23 @@ Crossings at both rates
    from a transient op with the offset loop unsettled. It is not mended
    yet. The eye decks need a DC path on those nets or a converging
    operating point, and the benches should fail on a transient op rather
-   than measure it. Both points are in signoff/pending. The model and
-   current runs at rate 1 had not finished when their figures were read.
+   than measure it. Both points were in signoff/pending then; "Operating
+   points of the benches" below gives the mend. The model and current runs
+   at rate 1 had not finished when their figures were read.
+
+   ``make crossings`` from a fresh clone of commit ebbe9d1 with an empty
+   HOME (213 s on 8 cores, the re-centred stages, the tracking bias and
+   the benches' node shunt) ran every bench at the three crossings at both
+   rates. Every eye point reached its operating point. 38 of its 41 rows
+   were met or only measured; the misses were output_swing at ss_cold_fast
+   (214.0 mV per side at 50 uA against 250 mV), rate_noise at ss_hot_high
+   (491.9 and 493.1 nA at 25 and 50 uA against 450 nA) and the stretch row
+   bandwidth_1pf (254.7 to 289.3 MHz). The worst of the others: eye
+   424.6 mV at ss_cold_fast (rate 0) and 476.7 mV (rate 1), bandwidth
+   342.3 and 673.0 MHz at ss_hot_high, noise 122.3 nA, tail headroom
+   74.8 mV over saturation, LA1's tail 180.5 mV, rate 1 swing 244.0 to
+   379.0 mV, held transimpedance 3.985 to 4.024 kOhm, supply current at
+   most 4.19 and 5.58 mA.
 
 Cost of CI
    The rate rows add 163 bench points to the 506 of the rate 0 rows. Three
@@ -1091,7 +1106,9 @@ Tracking bias
    1 us at ss_cold (1.08 V, -40 C) and shows the offset loop settling
    87.4, 106.8 and 133.9 us later at 5, 25 and 55 uA, with LA2's residual
    0.35 to 0.82 mV and 3.35 mA drawn at the end (signoff sim of the
-   startup bench, commit 83c00f8).
+   startup bench, commit 83c00f8). ``make startup`` from a fresh clone of
+   commit ebbe9d1, with the benches' node shunt, gives 87.6, 107.3 and
+   134.9 us, LA2's residual 0.86 to 1.86 mV and 3.35 mA.
 
 Limiting stages
    The loads are 2 um x 8.5 um (about 1.13 kOhm), chosen for the rate 0
@@ -1419,7 +1436,10 @@ Rate toggle with data
    window this short would hardly move. In the tree of commit 14efbe4 it
    gave no bit error at tt (500 and 500 bits after the two toggles, eye
    568.9 and 848.6 mV) and at ss_hot (500 and 499 bits, 501.5 and
-   927.3 mV), at 25 uA (make rate-toggle, extracted pair).
+   927.3 mV), at 25 uA (make rate-toggle, extracted pair). From a fresh
+   clone of commit ebbe9d1 it gave the same: no bit error at tt (500 and
+   500 bits, 569.4 and 848.8 mV) and at ss_hot (500 and 499 bits, 502.1
+   and 927.5 mV), in 121 s for both corners.
 
 Design failures
 ---------------

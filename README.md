@@ -143,9 +143,10 @@ the rate hardware (the design notes' "Chain at the crossings"; that run's
 commit was not recorded); only ff, 125 C, 1.08 V with fast passives failed
 there (eye height), and it is now the corner ff_hot_low. `make crossings` runs
 every bench at the other three crossings, at both rates, with
-`crossings/coclite.toml`; its last record, at commit 14efbe4 (the same
-circuit and layout as today, before the benches' node shunt), is in
-`doc/design_notes.rst`.
+`crossings/coclite.toml`. From a fresh clone of commit ebbe9d1 it misses
+output_swing at ss, -40 C, 1.08 V, fast passives (214.0 mV per side) and
+rate_noise at ss, 125 C, 1.32 V, slow passives (493.1 nA), both in
+`signoff/pending`; its figures are in `doc/design_notes.rst`.
 
 ## Layout of the TIA pair
 
