@@ -113,7 +113,8 @@ Operation at 1.25 Gb/s
 With rate at 1 each TIA switches a short rppd bar of 1.28 kOhm in
 parallel with the trimmed array, and the limiting stages and the buffer
 switch in lower loads (about 0.55 of rate 0 in LA1 and LA2, 0.85 in the
-buffer) and, in LA2 and the buffer, about twice the current. The
+buffer) and, in LA2 and the buffer, about twice the current (ratios of
+the drawn sizes in ``ip/``, not of a run). The
 code of the production trim at rate 0 stays on the trim pins. The
 transimpedance at rate 1 follows the bar's sheet resistance and the rate
 gate, and is not trimmed: row rate_transimpedance gives its spread over
