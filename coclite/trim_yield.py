@@ -73,11 +73,11 @@ def _beta_sigma(factuo_mm, dw_um, dl_um, width_um, length_um):
 
 
 def _load_current_sigma():
-    """Relative sigma of the stage current copied from XMD (3.33u/0.5u) to XMP (160u/0.5u)."""
-    threshold = PMOS_DELVTO_MM * math.sqrt(1.0 / (3.33 * 0.5) + 1.0 / (160.0 * 0.5))
+    """Relative sigma of the stage current copied from XMD (3.33u/0.5u) to XMP (240u/0.5u)."""
+    threshold = PMOS_DELVTO_MM * math.sqrt(1.0 / (3.33 * 0.5) + 1.0 / (240.0 * 0.5))
     beta = math.hypot(
         _beta_sigma(PMOS_FACTUO_MM, PMOS_DW_UM, PMOS_DL_UM, 3.33, 0.5),
-        _beta_sigma(PMOS_FACTUO_MM, PMOS_DW_UM, PMOS_DL_UM, 160.0, 0.5),
+        _beta_sigma(PMOS_FACTUO_MM, PMOS_DW_UM, PMOS_DL_UM, 240.0, 0.5),
     )
     return math.hypot(LOAD_GM_PER_AMP * threshold, beta)
 
@@ -94,12 +94,12 @@ UNIT_SIGMA = rppd_mismatch_sigma(0.5, 55.7)
 BASE_SIGMA = rppd_mismatch_sigma(1.0, 19.77)
 
 # A = gm / go goes as sqrt(beta / I), because go follows the stage current.
-# Input beta at 40u/0.2u is 1.02%, mostly dl. The load current takes 8.7/V
-# times 1.72 mV of delvto and 0.63% of beta, so 1.63%. Half of both in
-# quadrature is 0.96%. This is local mismatch only, since the process spread
+# Input beta at 48u/0.16u is 1.26%, mostly dl. The load current takes 8.7/V
+# times 1.72 mV of delvto and 0.63% of beta, so 1.62%. Half of both in
+# quadrature is 1.03%. This is local mismatch only, since the process spread
 # of A is already in the points measured at each corner.
 GAIN_SIGMA = 0.5 * math.hypot(
-    _beta_sigma(NMOS_FACTUO_MM, NMOS_DW_UM, NMOS_DL_UM, 40.0, 0.2),
+    _beta_sigma(NMOS_FACTUO_MM, NMOS_DW_UM, NMOS_DL_UM, 48.0, 0.16),
     _load_current_sigma(),
 )
 

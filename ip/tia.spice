@@ -3,8 +3,8 @@
 .subckt tia in out fb trim0 trim1 trim2 trim3 trim4 rate pbias vdd vss
 
 * amplifier
-XMN out in vss vss sg13_lv_nmos w=40u l=0.2u ng=10  ; 1.2 mA near 0.2 V overdrive, L=0.2u gives A near 16
-XMP out pbias vdd vdd sg13_lv_pmos w=160u l=0.5u ng=16  ; VDSsat about 0.23 V for the 0.44 V left at ss cold, long L for output resistance
+XMN out in vss vss sg13_lv_nmos w=48u l=0.16u ng=12  ; 1.7 mA and 11.7 mS at ss hot, short L for less gate per gm
+XMP out pbias vdd vdd sg13_lv_pmos w=240u l=0.5u ng=24  ; VDSsat about 0.23 V for the 0.39 V left at ss cold, long L for output resistance
 
 * No feedback capacitor is placed. The input pole (photodiode and own input capacitance
 * through Rf plus the output resistance) dominates the loop, so the phase margin is near
@@ -90,7 +90,7 @@ XMIPR rate_b rate vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 * At rate 0 the node between them follows in, which hardly moves, so the branch's body
 * no longer loads out (the 22 array units it replaces put about 120 fF there). The PMOS
 * carries the branch alone at ss cold, so the rate 1 transimpedance spreads with it.
-XRR in rate_0 vss rppd w=2u l=9.7u b=0  ; 1.28 kOhm, one short bar
+XRR in rate_0 vss rppd w=1.6u l=10u b=0  ; 1.65 kOhm, one short bar
 XSNR fb rate rate_0 vss sg13_lv_nmos w=6u l=0.13u ng=3
 XSPR fb rate_b rate_0 vdd sg13_lv_pmos w=48u l=0.13u ng=16  ; a second gate at the other end needs 1.5 times this for the rate 1 window
 

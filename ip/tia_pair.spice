@@ -6,7 +6,7 @@
 * out_m moves the shared load bias through the main load's Cgd, and the filtered replica
 * cannot cancel that on LA1, so pbias is held by 9 pF of cap_cmim. A thin-oxide gate
 * capacitor of the same value leaks at 125 C and its gate current noise showed at rate 1.
-XMD ibp ibp vdd vdd sg13_lv_pmos w=3.33u l=0.5u ng=1  ; 25 uA, 1/48 of each load
+XMD ibp ibp vdd vdd sg13_lv_pmos w=3.33u l=0.5u ng=1  ; 25 uA, 1/72 of each load
 XCB ibp vdd cap_cmim w=25.8u l=25.8u  ; 1 pF each
 XCB0 ibp vdd cap_cmim w=25.8u l=25.8u
 XCB1 ibp vdd cap_cmim w=25.8u l=25.8u

@@ -44,8 +44,8 @@ set bars 67
 proc input_row {} {
     global Y
     set pair_x 2.0
-    for {set i 0} {$i < 20} {incr i} {
-        set d [mos nmos xmn_$i [expr {$pair_x + $i * 1.2}] 0 4 0.2 1 bottom 30]
+    for {set i 0} {$i < 24} {incr i} {
+        set d [mos nmos xmn_$i [expr {$pair_x + $i * 1.2}] 0 4 0.16 1 bottom 30]
         if {[abba $i] eq "m"} {
             gate $d iin $Y(iin)
             strip $d 0 out_m $Y(outm_n)
@@ -55,7 +55,7 @@ proc input_row {} {
         }
         strip $d 1 vss $Y(vss_n)
     }
-    tie p 0.6 [expr {$pair_x + 20 * 1.2}] 5.3
+    tie p 0.6 [expr {$pair_x + 24 * 1.2}] 5.3
     tap vss 1.0 5.3 $Y(vss_n)
 }
 
@@ -63,7 +63,7 @@ proc input_row {} {
 proc load_row {} {
     global Y load_end
     set pair_x 2.0
-    for {set i 0} {$i < 32} {incr i} {
+    for {set i 0} {$i < 48} {incr i} {
         set d [mos pmos xmp_$i [expr {$pair_x + $i * 1.5}] 10.43 10 0.5 1 top 30]
         gate $d ibp $Y(ibp)
         if {[abba $i] eq "m"} {
@@ -76,7 +76,7 @@ proc load_row {} {
 
     # The diode's drain reaches its own gate contact on metal1. Its via
     # alone is under Metal2's minimum area.
-    set d [mos pmos xmd [expr {$pair_x + 32 * 1.5 + 0.5}] 13.7 3.33 0.5 1 top]
+    set d [mos pmos xmd [expr {$pair_x + 48 * 1.5 + 0.5}] 13.7 3.33 0.5 1 top]
     gate $d ibp $Y(ibp)
     strip $d 1 vdd $Y(vdd_p)
     set cx [dict get $d cx]
@@ -315,12 +315,12 @@ proc rate_resistor {x} {
     global cs half
     set in [input_net]
     set y [expr {($cs(rt_$half) + $cs(in_$half)) / 2.0}]
-    set bb [place rppd xrr_$half $x [expr {$y - 5.46}] w 2 l 9.7 bar 0 guard 0]
+    set bb [place rppd xrr_$half $x [expr {$y - 5.61}] w 1.6 l 10 bar 0 guard 0]
     lassign $bb x1 y1 x2 y2
     set cx [expr {($x1 + $x2) / 2.0}]
     set cy [expr {($y1 + $y2) / 2.0}]
-    drop $in $cx [expr {$cy + 5.09}] $cs(in_$half)
-    drop rate_$half $cx [expr {$cy - 5.09}] $cs(rt_$half)
+    drop $in $cx [expr {$cy + 5.24}] $cs(in_$half)
+    drop rate_$half $cx [expr {$cy - 5.24}] $cs(rt_$half)
     return $x2
 }
 

@@ -97,7 +97,7 @@ def test_kit_figures():
     assert model.SHEET_SIGMA == pytest.approx(26.0 / 260.0 / 3.0)
     assert model.UNIT_SIGMA == pytest.approx(0.00384, rel=0.02)
     assert model.BASE_SIGMA == pytest.approx(0.00401, rel=0.02)
-    assert model.GAIN_SIGMA == pytest.approx(0.0096, rel=0.03)
+    assert model.GAIN_SIGMA == pytest.approx(0.0103, rel=0.03)
 
 
 # no spread
