@@ -110,7 +110,7 @@ process, passive corner and mismatch sample.
 Operation at 1.25 Gb/s
 ----------------------
 
-With rate at 1 each TIA switches a short rppd bar of 1.28 kOhm in
+With rate at 1 each TIA switches a short rppd bar of 1.65 kOhm in
 parallel with the trimmed array, and the limiting stages and the buffer
 switch in lower loads (about 0.55 of rate 0 in LA1 and LA2, 0.85 in the
 buffer) and, in LA2 and the buffer, about twice the current (ratios of

@@ -247,7 +247,7 @@ The drawn TIA pair
 ------------------
 
 layout/tia_pair.tcl draws the pair from the kit's Magic generators in
-180.5 um x 119.5 um (21,569 um2). The script opens with its floorplan, and
+179.7 um x 119.5 um (21,473 um2). The script opens with its floorplan, and
 the drawing helpers follow, each written once. From the bottom up come the
 NMOS input devices (ABBA finger by finger), the PMOS loads (ABBA, with the
 bias diode), the switch rows with the two short rate bars in the channel
@@ -283,7 +283,13 @@ and 1% on out_m and fb_m, each measured by removing that net's parasitics
 from the extracted netlist in a run by hand. These figures
 belong to the drawing of commit 0f92b68, with the rate branch of 22 units;
 "TIA bandwidth at rate 0" below gives the present one, with the branch as
-one bar.
+one bar. With the wider core of commit 9e01ed1 ("Noise at rate 1" below)
+the sum of every extracted capacitance on a net is 64.4 fF on iin and
+90.0 fF on out_m, against 63.0 and 67.6 fF for the drawing before it by
+the same sum, because the load row is 1.5 times longer. The pair's own
+run at that commit (``signoff run signoff/tia_pair.toml``, SIGNOFF PASS)
+gives tia_bandwidth 388.1 MHz at ss_hot, 491.0 at tt, 466.5 at ss_cold
+and 570.0 at ff_cold, and rate_tia_bandwidth 893.3 to 1231 MHz.
 
 The estimated wire loads of ip/coclite_core.spice stay on the pair's port
 nets, since the wires from the pair's edge to LA1, the sink and the pad
@@ -1078,6 +1084,111 @@ Noise at rate 1
    would take the rate 0 chain under that budget, so it now needs
    bandwidth won elsewhere first. The row stays in signoff/pending.
 
+   The specification asks for an identical replica, so a main TIA of its
+   own was not an option, and the next sweep widened the core of both
+   TIAs on today's chain. At ss_hot and rate 1 the split of the noise by
+   device (the per-device spectra of .noise at 50 uA, each divided by the
+   chain's gain and integrated, on the schematic at commit bdb9769) put
+   241 nA in the main TIA's load, 211 nA in its input device and 135 nA in
+   the rate bar, of 462 nA in all, with LA1's pair next (113 and 109 nA).
+   The replica, behind its low-pass, no longer shows. Every change below
+   applies to both TIAs at the old current density, so the load bias
+   diode (25 uA) feeds a larger load and the current grows with the width
+   (signoff sim --schematic of noise at rate 1 and of ac at 50 uA, and of
+   the pair's bandwidth bench, from commit bdb9769).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Input device, load, rate bar
+        - Rate 1 noise, ss_hot / ff_hot_low (nA)
+        - Rate 0 chain, ss_hot (MHz)
+        - TIA alone, ss_hot, rate 0 / rate 1 (MHz)
+      * - 40/0.2, 160, 2 x 9.7 (as built)
+        - 460.7 / 471.0
+        - 357.0
+        - 447.6 / 980.2
+      * - 80/0.2, 320, 2 x 9.7
+        - 379.2 / 394.0
+        - 325.0
+        - 383.7 / 1095.5
+      * - 64/0.2, 320, 2 x 9.7
+        - 392.0 / 401.0
+        - 338.4
+        - 403.0 / 1107.6
+      * - 64/0.16, 320, 2 x 9.7
+        - 375.8 / 387.6
+        - 343.4
+        - 416.7 / 1167.4
+      * - 48/0.16, 320, 2 x 9.7
+        - 399.2 / 399.9
+        - 343.1
+        - 421.6 / 1135.2
+      * - 48/0.13, 320, 2 x 9.7
+        - 385.9 / 386.5
+        - 342.8
+        - 427.3 / 1176.3
+      * - 40/0.16, 240, 2 x 9.7
+        - 424.1 / 423.5
+        - 346.5
+        - 446.4 / 1095.4
+      * - 48/0.16, 240, 2 x 9.7
+        - 403.8 / 410.4
+        - 363.4
+        - 447.8 / 1121.7
+      * - 56/0.16, 280, 2 x 9.7
+        - 387.4 / 395.3
+        - 353.8
+        - 433.3 / 1150.8
+      * - 48/0.16, 240, 2 x 11
+        - 392.4 / 394.7
+        - 363.1
+        - 447.4 / 1078.4
+      * - 48/0.16, 240, 2 x 12.5
+        - 382.3 / 380.8
+        - 362.9
+        - 447.0 / 1035.1
+
+   Widths and lengths are in um, the load is 0.5 um long, and the bar is
+   given as width x length. Twice the core lowers the noise most but
+   costs 4 to 9% of the rate 0 chain at ss_hot. Doubling gm and the load
+   halves the output resistance, so the loop's gain-bandwidth stays where
+   the input capacitance puts it while the second pole moves out: with
+   64/0.16 the main loop's margin at ss_hot and rate 0 rose from 74.1 to
+   78.6 deg at the same crossover (290 against 295 MHz, signoff sim
+   --schematic of tia_loop), and the more damped loop closes lower. At 1.5
+   times the TIA alone keeps its rate 0 bandwidth, and the chain gains
+   1.8%. The TIA's output level rises with the 0.16 um device's threshold
+   (0.63 V against 0.59 V at ss_hot), which raises LA1's input common mode
+   and its tail (tail_voltage_la1 at ss_cold from 186.1 to 230.5 mV,
+   tail_headroom at ff_hot_low from 49.9 to 64.1 mV); that the chain's gain
+   in bandwidth comes from LA1 through this was not taken apart further.
+   The faster rate 1 TIA leaves room for a longer bar, which raises the
+   rate 1 transimpedance and lowers the noise of the feedback and of LA1
+   referred to the input.
+
+   The last line is built (commit 9e01ed1): input devices 48 um x 0.16 um,
+   loads 240 um x 0.5 um (1.7 mA a TIA at ss_hot against 1.13 mA), and the
+   bar 1.6 um x 10 um, which has the squares of 2 um x 12.5 um and fits the
+   switch channel (see the failure notes). The load keeps 0.16 V over its
+   saturation voltage at ss_cold (0.39 V across it against 0.23 V) and
+   0.13 V at ss_hot. On the schematic every row at every corner was run
+   with the mismatch rows left out (signoff sim --schematic --samples 0 of
+   trim, ac, noise, tia_loop, current, dcoc_loop, tail_headroom, rate_switch
+   and eye), against the same run of commit bdb9769: bandwidth 357.0 to
+   362.7 MHz, noise 116.7 to 106.8 nA, the worst eye 474.5 to 481.8 mV,
+   rate_noise 471.0 to 382.3 nA, rate_bandwidth 677.1 to 712.5 MHz,
+   rate_eye_height 316.4 to 383.3 mV, rate_output_swing 158.8 to 192.4 mV,
+   rate_transimpedance up to 1.352 kOhm (at most 1.6), rate_tia_phase_margin
+   61.2 to 59.6 deg, and the supply current 3.92 to 5.07 mA at rate 0 and
+   5.15 to 6.30 mA at rate 1. output_swing at ff_hot_low moved from 238.7
+   to 242.4 mV and stays under its 250 mV floor. With the redrawn pair
+   extracted, at the same commit, rate_noise is 414.9 nA at ss_hot and
+   409.1 nA at ff_hot_low (316.4 nA at tt), and the chain at ss_hot gives
+   337.9 MHz at rate 0, back over the 326 MHz of R28, and 680.6 MHz at
+   rate 1 (signoff sim of noise and ac). The figures of the whole run are
+   in the README.
+
 Gain and swing that hold over the corners
 -----------------------------------------
 
@@ -1316,6 +1427,16 @@ Output swing
    switches fully at ff_hot_low needs about ten times the TIA's signal at
    its input, which the stages give only with more bandwidth at ss_hot
    than the rate 0 row leaves.
+
+   The wider TIA core of commit 9e01ed1 ("Noise at rate 1") gave the rate 0
+   chain 337.9 MHz at ss_hot, and the buffer pair was tried again on it
+   (signoff sim of ac at ss_hot and of the eye at ff_hot_low, 50 uA,
+   extracted pair, mismatch left out). A 64 um pair gives 259.6 mV, with
+   the chain at 326.6 MHz at rate 0 and 649.8 MHz at rate 1; a 56 um pair
+   gives 251.6 mV at 332.3 and 665.8 MHz. Neither is built: the first
+   spends all of the bandwidth just won down to the R28 budget, the second
+   clears the floor by 0.7%, and neither touches the crossing
+   ss_cold_fast. The row stays in signoff/pending.
 
 Rate 1 eye
    With the stages as first re-centred the rate 1 eye was 257.6 mV at
@@ -1932,6 +2053,19 @@ Model trim deck halved by the node shunt
    the production code against the production trim's own reading, 0.095 to
    0.202% over the corners in that run.
 
+
+Rate bar contacts in a Metal2 notch
+   The first drawing of the longer rate bar, 2 um x 12.5 um, failed DRC
+   with two M2.b markers (Metal2 space or notch, at (97.088, 30.932) and
+   (96.631, 30.932) um; ``signoff run signoff/tia_pair.toml`` on the tree
+   before commit 9e01ed1). Cause: the bar's contacts are 12.98 um apart,
+   while the replica's rate and input tracks in the switch channel are
+   12.6 um apart, so the lower contact sat 0.19 um past its track and its
+   pad and the via's Metal2 formed a notch. The main half, whose tracks
+   are 14.7 um apart, was clean. Fix: a 1.6 um x 10 um bar of the same
+   squares (1.657 against 1.650 kOhm at tt, in a deck of the two resistors
+   alone), whose contacts fall between the tracks of both halves; DRC and
+   LVS pass (commit 9e01ed1).
 
 Eye plots on the six-column eye table
    ``make plots`` on the run of commit aeba096 stopped with "a row has 6
