@@ -90,7 +90,7 @@ XMIPR rate_b rate vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 * At rate 0 the node between them follows in, which hardly moves, so the branch's body
 * no longer loads out (the 22 array units it replaces put about 120 fF there). The PMOS
 * carries the branch alone at ss cold, so the rate 1 transimpedance spreads with it.
-XRR in rate_0 vss rppd w=1.6u l=10u b=0  ; 1.65 kOhm, one short bar
+XRR in rate_0 vss rppd w=1.3u l=10.1u b=0  ; 2.05 kOhm, one short bar
 XSNR fb rate rate_0 vss sg13_lv_nmos w=6u l=0.13u ng=3
 XSPR fb rate_b rate_0 vdd sg13_lv_pmos w=48u l=0.13u ng=16  ; a second gate at the other end needs 1.5 times this for the rate 1 window
 

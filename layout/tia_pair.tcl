@@ -315,12 +315,12 @@ proc rate_resistor {x} {
     global cs half
     set in [input_net]
     set y [expr {($cs(rt_$half) + $cs(in_$half)) / 2.0}]
-    set bb [place rppd xrr_$half $x [expr {$y - 5.61}] w 1.6 l 10 bar 0 guard 0]
+    set bb [place rppd xrr_$half $x [expr {$y - 5.66}] w 1.3 l 10.1 bar 0 guard 0]
     lassign $bb x1 y1 x2 y2
     set cx [expr {($x1 + $x2) / 2.0}]
     set cy [expr {($y1 + $y2) / 2.0}]
-    drop $in $cx [expr {$cy + 5.24}] $cs(in_$half)
-    drop rate_$half $cx [expr {$cy - 5.24}] $cs(rt_$half)
+    drop $in $cx [expr {$cy + 5.29}] $cs(in_$half)
+    drop rate_$half $cx [expr {$cy - 5.29}] $cs(rt_$half)
     return $x2
 }
 
