@@ -110,9 +110,9 @@ process, passive corner and mismatch sample.
 Operation at 1.25 Gb/s
 ----------------------
 
-With rate at 1 each TIA switches a short rppd bar of 1.65 kOhm in
+With rate at 1 each TIA switches a short rppd bar of 2.05 kOhm in
 parallel with the trimmed array, and the limiting stages and the buffer
-switch in lower loads (about 0.55 of rate 0 in LA1 and LA2, 0.85 in the
+switch in lower loads (about 0.55 of rate 0 in LA1 and LA2, 0.7 in the
 buffer) and, in LA2 and the buffer, about twice the current (ratios of
 the drawn sizes in ``ip/``, not of a run). The
 code of the production trim at rate 0 stays on the trim pins. The
@@ -139,12 +139,11 @@ Results
 
 The tables come from ``signoff run signoff/coclite.toml`` and ``signoff
 run signoff/tia_pair.toml`` in the clean-clone run of ``.ci/run`` at
-commit 042e1d0 (916 s on 8 cores). The pair's configuration ended SIGNOFF
+commit a421c6c (1037 s on 8 cores). The pair's configuration ended SIGNOFF
 PASS and the chain's SIGNOFF OPEN, with every row of the specification met
-and two rows of our own missed (output_swing at ff_hot_low, 238.6 mV per
-side against 250 mV, and rate_noise at the hot corners, both listed in
-``signoff/pending``); ``python3 -m coclite.results`` wrote them from that
-run. The chain rows run on the TIA pair as extracted
+and one row of our own missed (output_swing at ff_hot_low, 242.3 mV per
+side against 250 mV, listed in ``signoff/pending``). ``python3 -m
+coclite.results`` wrote them from that run. The chain rows run on the TIA pair as extracted
 from its layout (capacitance only) and on the schematics of the other
 blocks with estimated wire loads. The model rows come from the model of
 ``doc/model.rst``, whose block runs use the same netlists. The pair's own
@@ -159,8 +158,8 @@ beside the worst figure of its row at 500 Mb/s.
 The corners are tt (1.2 V, 27 C, typical passives), ss_hot (1.08 V,
 125 C, slow passives), ss_cold (1.08 V, -40 C, slow passives), ff_cold
 (1.32 V, -40 C, fast passives) and ff_hot_low (ff, 1.08 V, 125 C, fast
-passives). The stretch row bandwidth_1pf is unmet at every corner (236.9
-to 295.9 MHz in the run named above); its three attempts are in ``doc/design_notes.rst``.
+passives). The stretch row bandwidth_1pf is unmet at every corner (242.5
+to 297.0 MHz in the run named above); its three attempts are in ``doc/design_notes.rst``.
 
 Sensitivity
 -----------
@@ -184,10 +183,10 @@ Left out are the offset loop's droop over long runs (it has its own row,
 dcoc_corner), the noise of the bias mirrors and of the offset loop's OTA,
 and the limiting of the later stages. In the run named under Results
 (model, on the extracted pair and the schematics of the other blocks) the
-figure at tt is 1.57 uA pp at 5 uA and 1.63 uA pp at 50 uA mean
-photocurrent; the worst is 1.89 uA pp at ff_hot_low and 50 uA, against the
+figure at tt is 1.49 uA pp at 5 uA and 1.55 uA pp at 50 uA mean
+photocurrent; the worst is 1.80 uA pp at ff_hot_low and 50 uA, against the
 limit of 6 uA pp. At 1.25 Gb/s the same model, with 800 ps bits, the band
-to 1.25 GHz and 25 and 50 uA, gives 6.19 uA pp at tt and 8.84 uA pp at
+to 1.25 GHz and 25 and 50 uA, gives 4.89 uA pp at tt and 6.48 uA pp at
 ff_hot_low against the rate row's 10 uA pp.
 
 Curves
@@ -252,9 +251,9 @@ draws the layout from the GDS that ``make layout`` builds.
 .. figure:: supply_rejection.png
 
    Supply rejection at both rates at tt, 25 uA mean, referred to the input
-   (supply bench run by ``make plots`` on the tree of commit 042e1d0;
+   (supply bench run by ``make plots`` on the tree of commit a421c6c;
    extracted TIA pair).
 
 .. figure:: tia_pair_layout.png
 
-   Layout of the TIA pair, 180.5 um x 119.5 um (21,569 um2).
+   Layout of the TIA pair, 179.1 um x 119.5 um (21,401 um2).

@@ -247,7 +247,7 @@ The drawn TIA pair
 ------------------
 
 layout/tia_pair.tcl draws the pair from the kit's Magic generators in
-179.7 um x 119.5 um (21,473 um2). The script opens with its floorplan, and
+179.1 um x 119.5 um (21,401 um2). The script opens with its floorplan, and
 the drawing helpers follow, each written once. From the bottom up come the
 NMOS input devices (ABBA finger by finger), the PMOS loads (ABBA, with the
 bias diode), the switch rows with the two short rate bars in the channel
@@ -895,6 +895,20 @@ Crossings at both rates
    379.0 mV, held transimpedance 3.985 to 4.024 kOhm, supply current at
    most 4.19 and 5.58 mA.
 
+   ``make crossings`` from a fresh clone of commit a421c6c (the wider TIA
+   core and the 2.05 kOhm rate bar) with an empty HOME took 248 s on
+   8 cores. rate_noise is now met at ss_hot_high (386.0 nA at worst), and
+   output_swing at ss_cold_fast stays missed (216.1 mV). A new miss came
+   with the higher rate 1 gain: rate_output_swing went over the top of its
+   window at ff_cold_slow (482.6 mV per side at 25 uA against 450 mV; see
+   the failure notes), which the buffer's lower rate 1 load mends. The
+   worst of the other rows: eye 429.2 mV at ss_cold_fast (rate 0) and
+   543.6 mV (rate 1), bandwidth 357.1 MHz at ff_cold_slow and 690.0 MHz at
+   ss_hot_high, noise 110.0 nA, rate_transimpedance up to 1.524 kOhm, tail
+   headroom 114.5 mV over saturation, LA1's tail 225.1 mV, supply current
+   at most 5.36 and 6.75 mA, rate_sensitivity at most 5.23 uA pp, and the stretch row
+   bandwidth_1pf 272.9 to 282.8 MHz.
+
 Cost of CI
    The rate rows add 163 bench points to the 506 of the rate 0 rows. Three
    changes make the runs cheaper without moving a figure. The production
@@ -991,7 +1005,10 @@ Cost of CI
    model_trim_agreement, took 916 s and 103 minutes of CPU user time on
    8 cores with nothing beside it (coclite spec 719 s, its planted faults
    163 s). On a 2-core machine that is at least 52 minutes, the CPU time
-   over two cores, of the 120 that CI allows.
+   over two cores, of the 120 that CI allows. The run of commit a421c6c,
+   with the wider TIA core, took 1037 s and 118 minutes of CPU user time
+   (coclite spec 838 s, its planted faults 162 s), or about 59 minutes on
+   two cores.
 
 Noise at rate 1
    rate_noise is missed at the hot corners on the extracted pair (547.3 nA
@@ -1186,8 +1203,21 @@ Noise at rate 1
    extracted, at the same commit, rate_noise is 414.9 nA at ss_hot and
    409.1 nA at ff_hot_low (316.4 nA at tt), and the chain at ss_hot gives
    337.9 MHz at rate 0, back over the 326 MHz of R28, and 680.6 MHz at
-   rate 1 (signoff sim of noise and ac). The figures of the whole run are
-   in the README.
+   rate 1 (signoff sim of noise and ac).
+
+   The clean-clone CI run of that tree (commit 43f0404) then missed
+   rate_offset (see the failure notes), and the bar went to 1.3 um x
+   10.1 um (2.05 kOhm, commit a421c6c) for more gain to LA2 at rate 1. On
+   the schematic the same squares (1.6 um x 12.5 um) gave rate_transimpedance
+   1.224 to 1.527 kOhm (at most 1.6), rate_tia_phase_margin 60.2 deg at
+   worst, and 687.0 MHz for the chain at ss_hot and rate 1 (signoff sim
+   --schematic of trim, tia_loop and ac). The drawn pair with that bar
+   gives rate_tia_bandwidth 834.4 MHz at ss_hot (``signoff run
+   signoff/tia_pair.toml``, SIGNOFF PASS). In the clean-clone CI run of
+   commit a421c6c rate_noise is 402.7 nA at worst (ss_hot, 50 uA),
+   rate_offset 0.906 uA, rate_bandwidth 651.6 MHz and the rate 0 chain
+   337.7 MHz at ss_hot (335.9 MHz at ff_hot_low, now the lowest), with
+   5.07 mA at rate 0 and 6.30 mA at rate 1; the README has every row.
 
 Gain and swing that hold over the corners
 -----------------------------------------
@@ -2066,6 +2096,52 @@ Rate bar contacts in a Metal2 notch
    squares (1.657 against 1.650 kOhm at tt, in a deck of the two resistors
    alone), whose contacts fall between the tracks of both halves; DRC and
    LVS pass (commit 9e01ed1).
+
+rate_offset missed after the wider TIA core
+   The clean-clone CI run of commit 43f0404 missed rate_offset: 1.045 uA at
+   tt, 50 uA, rate 1, sample 30, against 1.0 uA (0.937 uA in the run of
+   commit 042e1d0). Cause: the row is the worst of 30 samples of a
+   distribution with a systematic part of +0.25 uA and a sigma of about
+   0.42 uA, so its worst case sits near the limit. The systematic part is
+   the offset loop's OTA, which holds LA2's outputs 1.37 mV apart in the
+   run without mismatch (the buffer then gives 4.40 mV at the output); its
+   finite gain at the integrator's level explains little of it, because
+   longer self-cascodes on either side moved the systematic part only from
+   0.220 to 0.192 and 0.203 uA (runs by hand of the offset deck at tt,
+   50 uA, rate 1, on the tree of commit a421c6c). The drawn pair now has more finger devices, and the extracted
+   samples came out as other draws; on the schematic, whose devices did
+   not change in number, the wider core lowered the worst sample from
+   1.094 to 0.932 uA (signoff sim --schematic of offset at tt, 50 uA,
+   rate 1, 30 samples, commits bdb9769 and 43f0404). A 64 um buffer pair
+   with the 1.65 kOhm bar gave 0.943 uA on the extracted pair and was not
+   taken, for the
+   bandwidth it costs ("Output swing"). Fix: the rate bar went from 1.65
+   to 2.05 kOhm, which raises the gain ahead of the buffer and the OTA by
+   the rate 1 transimpedance: 0.906 uA at worst on the extracted pair
+   (signoff sim of offset at tt, 25 and 50 uA, rate 1, 30 samples, commit
+   a421c6c), and 0.817 uA on the schematic with the 1.6 um x 12.5 um bar.
+   The margin rests on the draws: with the systematic part of 0.22 uA and
+   a sigma of 0.37 uA, the expected worst of 30 samples is near 0.97 uA.
+   Removing the OTA's systematic offset is the next step for the row.
+
+Rate 1 swing over its window at the cold, slow-passive crossing
+   ``make crossings`` from a fresh clone of commit a421c6c missed
+   rate_output_swing at ff, -40 C, 1.32 V with slow passives: 482.6 mV per
+   side at 25 uA against the window's 450 mV (379.0 mV at most in the run
+   of commit ebbe9d1). Cause: the wider TIA core and the 2.05 kOhm rate bar
+   raise the rate 1 transimpedance by about a third, and the buffer is
+   mostly linear at rate 1 (its off side still drops 126 mV there), so the
+   swing follows the gain. Fix: the buffer's switched rate 1 loads went
+   from 2 um x 25 um (3.27 kOhm) to 4 um x 18 um (about 1.19 kOhm, wide so
+   that their mismatch does not grow), which takes the rate 1 load from
+   about 0.85 to 0.7 of rate 0. At that crossing the swing is then 420.5 mV
+   (signoff sim of the eye with crossings/coclite.toml), and at the five
+   corners rate_output_swing spans 197.1 to 315.0 mV, rate_eye_height
+   386.2 mV at worst, rate_bandwidth 662.7 MHz at ss_hot and rate_offset
+   0.914 uA (signoff sim of eye, ac and offset on the extracted pair).
+   2 um x 9 um of the same resistance gave 421.6 mV but 0.925 uA of
+   rate_offset. The rate 0 rows do not move (bandwidth 337.8 MHz at
+   ss_hot).
 
 Eye plots on the six-column eye table
    ``make plots`` on the run of commit aeba096 stopped with "a row has 6

@@ -21,11 +21,12 @@ XMIN rate_b rate vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1    $ minimum, static g
 XMIP rate_b rate vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 * rate 1 loads
-* Each branch brings its load to about 0.85 of rate 0. With about 2.2 times the
-* tail the output is mostly linear at rate 1.
+* Each branch brings its load to about 0.7 of rate 0, which keeps the rate 1 swing
+* under 450 mV per side at ff, -40 C, 1.32 V with slow passives. With about 2.2
+* times the tail the output is mostly linear at rate 1.
 XS3 switch_n rate_b vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
-XR3 switch_n outn vss rppd w=2u l=25u b=0
+XR3 switch_n outn vss rppd w=4u l=18u b=0  $ 1.19 kOhm, wide for matching
 XS4 switch_p rate_b vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
-XR4 switch_p outp vss rppd w=2u l=25u b=0
+XR4 switch_p outp vss rppd w=4u l=18u b=0
 
 .ends cml_buffer
