@@ -124,9 +124,9 @@ rate 1.
 
 The rate 1 rows hold at 25 and 50 uA of mean photocurrent. Below that the
 offset loop acquires more slowly at rate 1, because the sink's
-transconductance falls with its current: 207.2 us at ss_hot and 5 uA
-against 128.3 us at 25 uA (signoff sim of the dcoc_loop bench at rate 1 on
-the extracted pair, on the tree of commit 042e1d0).
+transconductance falls with its current: 161.1 us at ss_hot and 5 uA
+against 106.6 us at 25 uA (signoff sim of the dcoc_loop bench at rate 1 on
+the extracted pair, on the tree of commit 95dd45c).
 
 Supply rejection
    The replica's low-pass leaves supply noise above 0.93 MHz uncancelled.
@@ -139,7 +139,7 @@ Results
 
 The tables come from ``signoff run signoff/coclite.toml`` and ``signoff
 run signoff/tia_pair.toml`` in the clean-clone run of ``.ci/run`` at
-commit a421c6c (1037 s on 8 cores). The pair's configuration ended SIGNOFF
+commit 95dd45c (1099 s on 8 cores). The pair's configuration ended SIGNOFF
 PASS and the chain's SIGNOFF OPEN, with every row of the specification met
 and one row of our own missed (output_swing at ff_hot_low, 242.3 mV per
 side against 250 mV, listed in ``signoff/pending``). ``python3 -m
@@ -159,7 +159,7 @@ The corners are tt (1.2 V, 27 C, typical passives), ss_hot (1.08 V,
 125 C, slow passives), ss_cold (1.08 V, -40 C, slow passives), ff_cold
 (1.32 V, -40 C, fast passives) and ff_hot_low (ff, 1.08 V, 125 C, fast
 passives). The stretch row bandwidth_1pf is unmet at every corner (242.5
-to 297.0 MHz in the run named above); its three attempts are in ``doc/design_notes.rst``.
+to 297.1 MHz in the run named above); its three attempts are in ``doc/design_notes.rst``.
 
 Sensitivity
 -----------
@@ -186,7 +186,7 @@ and the limiting of the later stages. In the run named under Results
 figure at tt is 1.49 uA pp at 5 uA and 1.55 uA pp at 50 uA mean
 photocurrent; the worst is 1.80 uA pp at ff_hot_low and 50 uA, against the
 limit of 6 uA pp. At 1.25 Gb/s the same model, with 800 ps bits, the band
-to 1.25 GHz and 25 and 50 uA, gives 4.89 uA pp at tt and 6.48 uA pp at
+to 1.25 GHz and 25 and 50 uA, gives 4.95 uA pp at tt and 6.59 uA pp at
 ff_hot_low against the rate row's 10 uA pp.
 
 Curves
@@ -251,7 +251,7 @@ draws the layout from the GDS that ``make layout`` builds.
 .. figure:: supply_rejection.png
 
    Supply rejection at both rates at tt, 25 uA mean, referred to the input
-   (supply bench run by ``make plots`` on the tree of commit a421c6c;
+   (supply bench run by ``make plots`` on the tree of commit 95dd45c;
    extracted TIA pair).
 
 .. figure:: tia_pair_layout.png

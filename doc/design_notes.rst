@@ -906,8 +906,17 @@ Crossings at both rates
    543.6 mV (rate 1), bandwidth 357.1 MHz at ff_cold_slow and 690.0 MHz at
    ss_hot_high, noise 110.0 nA, rate_transimpedance up to 1.524 kOhm, tail
    headroom 114.5 mV over saturation, LA1's tail 225.1 mV, supply current
-   at most 5.36 and 6.75 mA, rate_sensitivity at most 5.23 uA pp, and the stretch row
-   bandwidth_1pf 272.9 to 282.8 MHz.
+   at most 5.36 and 6.75 mA, rate_sensitivity at most 5.23 uA pp, and the
+   stretch row bandwidth_1pf 272.9 to 282.8 MHz.
+
+   ``make crossings`` from a fresh clone of commit 95dd45c, with the
+   buffer's lower rate 1 load, took 234 s. Its only misses are output_swing
+   at ss_cold_fast (216.1 mV) and the stretch row bandwidth_1pf (272.9 to
+   282.8 MHz). rate_output_swing spans 234.4 to 420.5 mV, and the rate 1
+   rows give 455.9 mV of eye at worst (ss_cold_fast), 701.6 MHz and
+   386.0 nA at ss_hot_high, rate_transimpedance 1.279 to 1.524 kOhm and
+   rate_sensitivity 5.28 uA pp at most; the rate 0 rows are as in the run
+   of commit a421c6c above.
 
 Cost of CI
    The rate rows add 163 bench points to the 506 of the rate 0 rows. Three
@@ -1008,7 +1017,9 @@ Cost of CI
    over two cores, of the 120 that CI allows. The run of commit a421c6c,
    with the wider TIA core, took 1037 s and 118 minutes of CPU user time
    (coclite spec 838 s, its planted faults 162 s), or about 59 minutes on
-   two cores.
+   two cores. The run of commit 95dd45c, with the buffer's lower rate 1
+   load, took 1099 s and 124 minutes (coclite spec 868 s, its planted
+   faults 190 s), or about 62 minutes on two cores.
 
 Noise at rate 1
    rate_noise is missed at the hot corners on the extracted pair (547.3 nA
@@ -1217,7 +1228,11 @@ Noise at rate 1
    commit a421c6c rate_noise is 402.7 nA at worst (ss_hot, 50 uA),
    rate_offset 0.906 uA, rate_bandwidth 651.6 MHz and the rate 0 chain
    337.7 MHz at ss_hot (335.9 MHz at ff_hot_low, now the lowest), with
-   5.07 mA at rate 0 and 6.30 mA at rate 1; the README has every row.
+   5.07 mA at rate 0 and 6.30 mA at rate 1. The clean-clone CI run of
+   commit 95dd45c, with the buffer's lower rate 1 load (see the failure
+   notes), gives rate_noise 402.8 nA, rate_offset 0.914 uA, rate_bandwidth
+   662.7 MHz and rate_eye_height 386.2 mV at worst, and the README has
+   every row of it.
 
 Gain and swing that hold over the corners
 -----------------------------------------
@@ -1249,7 +1264,9 @@ Tracking bias
    0.35 to 0.82 mV and 3.35 mA drawn at the end (signoff sim of the
    startup bench, commit 83c00f8). ``make startup`` from a fresh clone of
    commit ebbe9d1, with the benches' node shunt, gives 87.6, 107.3 and
-   134.9 us, LA2's residual 0.86 to 1.86 mV and 3.35 mA.
+   134.9 us, LA2's residual 0.86 to 1.86 mV and 3.35 mA, and from a fresh
+   clone of commit 95dd45c, with the wider TIA core, 87.3, 106.9 and
+   134.2 us, 0.85 to 1.85 mV and 4.45 mA.
 
 Limiting stages
    The loads are 2 um x 8.5 um (about 1.13 kOhm), chosen for the rate 0
@@ -1590,7 +1607,10 @@ Rate toggle with data
    927.3 mV), at 25 uA (make rate-toggle, extracted pair). From a fresh
    clone of commit ebbe9d1 it gave the same: no bit error at tt (500 and
    500 bits, 569.4 and 848.8 mV) and at ss_hot (500 and 499 bits, 502.1
-   and 927.5 mV), in 121 s for both corners.
+   and 927.5 mV), in 121 s for both corners. From a fresh clone of commit
+   95dd45c, with the wider TIA core and the buffer's lower rate 1 load, it
+   gave no bit error either: tt 500 and 500 bits (625.0 and 851.0 mV),
+   ss_hot 500 and 500 bits (552.9 and 927.7 mV), in 117 s.
 
 Design failures
 ---------------

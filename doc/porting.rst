@@ -81,9 +81,12 @@ table lists each change and the reason for it.
      - A resistor reference drifts with the rppd corner. A bench current
        keeps every block's current at its design value.
    * - Gate lengths of 0.6 um throughout
-     - Lengths chosen per device, 0.13 um in the switches, 0.2 to 0.25 um in
-       the signal path, 0.5 um in the TIA load and 1 um in the mirrors
-     - The signal path needs the speed of the short devices. The LA pair
-       sits at 0.25 um, where this process has a lower threshold than at
-       0.2 um, which buys LA1 its tail headroom at the cold corners. The
-       mirrors use long devices for matching and output resistance.
+     - Lengths chosen per device, 0.13 um in the switches, 0.16 um in the
+       TIA input device, 0.2 um in the limiting stages and the buffer,
+       0.5 um in the TIA load and 1 um in the mirrors
+     - The signal path needs the speed of the short devices. The TIA input
+       device at 0.16 um gives the most transconductance for its gate
+       capacitance, and its threshold there is higher than at 0.2 um
+       (0.40 against 0.36 V at ss_hot), which lifts the TIA level and with
+       it LA1's tail. The mirrors use long devices for matching and output
+       resistance.

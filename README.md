@@ -27,7 +27,7 @@ MOS, rppd and cap_cmim (`ip/`).
 
 Figures come from `signoff run signoff/coclite.toml` and
 `signoff run signoff/tia_pair.toml` in a clean-clone run of `.ci/run` with
-an empty HOME at commit a421c6c (1037 s and 118 minutes of CPU user time
+an empty HOME at commit 95dd45c (1099 s and 124 minutes of CPU user time
 on 8 cores, nothing else running). signoff/tia_pair.toml ended SIGNOFF PASS.
 signoff/coclite.toml ended SIGNOFF OPEN, because one row of our own,
 output_swing at ff_hot_low, is missed and stands in `signoff/pending` with
@@ -55,8 +55,8 @@ row's rate.
 |---|---|---|---|---|---|---|
 | transimpedance | 3.8 to 4.2 kOhm | 3.974 to 4.014 kOhm | 3.958 kOhm (ss_hot temp=-40 vdd=1.08) | trim | schematic with the extracted pair | met |
 | transimpedance_untrimmed | none | 4.034 kOhm | 3.605 to 4.436 kOhm over the corners | trim | schematic with the extracted pair | reported (stretch) |
-| bandwidth | at least 300 MHz | 369.4 to 369.6 MHz | 335.9 MHz (ff_hot_low iavg=5u) | ac | schematic with the extracted pair | met |
-| bandwidth_1pf | at least 300 MHz | 278.5 MHz | 242.4 MHz (ff_hot_low cpd=1p) | ac | schematic with the extracted pair | missed (stretch) |
+| bandwidth | at least 300 MHz | 369.5 to 369.7 MHz | 336 MHz (ff_hot_low iavg=5u) | ac | schematic with the extracted pair | met |
+| bandwidth_1pf | at least 300 MHz | 278.5 MHz | 242.5 MHz (ff_hot_low cpd=1p) | ac | schematic with the extracted pair | missed (stretch) |
 | noise | at most 200 nA | 87.51 to 92.58 nA | 112 nA (ss_hot iavg=50u) | noise | schematic with the extracted pair | met |
 | eye_height | at least 300 mV | 602.4 to 604 mV | 478.6 mV (ff_hot_low iavg=50u) | eye | schematic with the extracted pair | met |
 | jitter | at most 0.25 UI | 0.0053 to 0.0078 UI | 0.0212 UI (ff_hot_low iavg=50u) | eye | schematic with the extracted pair | met |
@@ -73,14 +73,14 @@ row's rate.
 | trim_yield | none | 100 % | 100 % over the corners | model | model | reported (stretch) |
 | model_trim_agreement | at most 2 % | 0.084 % | 0.152 % (ff_cold) | model | model | met |
 | integrator_headroom | at least 50 mV | 344.7 to 535.4 mV | 196.3 mV (ff_hot_low iavg=0) | offset | schematic with the extracted pair | met |
-| offset_range_ends | at most 0.5 uA | 0.0009657 to 0.1915 uA | 0.1915 uA (tt iavg=55u sample 30) | offset | schematic with the extracted pair | met |
+| offset_range_ends | at most 0.5 uA | 0.0009656 to 0.1915 uA | 0.1915 uA (tt iavg=55u sample 30) | offset | schematic with the extracted pair | met |
 | eye_height_ambient | at least 300 mV | 602.3 mV | 478.4 mV (ff_hot_low iavg=55u) | eye | schematic with the extracted pair | met |
 | jitter_ambient | at most 0.25 UI | 0.0051 UI | 0.0218 UI (ff_hot_low iavg=55u) | eye | schematic with the extracted pair | met |
 | function_ambient | at most 0 | 0 | 0 at every point | eye | schematic with the extracted pair | met |
-| tail_headroom | at least 50 mV | 122.6 to 124.7 mV | 64.06 mV (ss_hot iavg=0 rate=1) | tail_headroom | schematic with the extracted pair | met |
+| tail_headroom | at least 50 mV | 122.6 to 124.7 mV | 68.32 mV (ss_hot iavg=0 rate=1) | tail_headroom | schematic with the extracted pair | met |
 | tail_voltage_la1 | at least 120 mV | 244 to 246.1 mV | 230.6 mV (ss_cold iavg=55u rate=0) | tail_headroom | schematic with the extracted pair | met |
 | tail_voltage_la2 | at least 150 mV | 564.9 to 575.5 mV | 424.1 mV (ss_hot iavg=0 rate=0) | tail_headroom | schematic with the extracted pair | met |
-| tail_voltage_buffer | at least 150 mV | 407 to 509.9 mV | 236.7 mV (ss_hot iavg=0 rate=1) | tail_headroom | schematic with the extracted pair | met |
+| tail_voltage_buffer | at least 150 mV | 410.5 to 509.9 mV | 240.9 mV (ss_hot iavg=0 rate=1) | tail_headroom | schematic with the extracted pair | met |
 | output_swing | 250 to 450 mV | 304.2 to 305.4 mV | 242.3 mV (ff_hot_low iavg=50u) | eye | schematic with the extracted pair | missed |
 | offset_extremes | at most 0.5 uA | - | 0.3668 uA (ff_hot_low iavg=50u sample 30) | offset | schematic with the extracted pair | met |
 | transimpedance_mismatch | 3.8 to 4.2 kOhm | 3.965 to 4.035 kOhm | 3.965 kOhm (tt temp=-40 vdd=1.08 sample 11) | trim | schematic with the extracted pair | met |
@@ -91,20 +91,20 @@ row's rate.
 
 | Row (1.25 Gb/s) | Limit | At tt | Worst (where) | At 500 Mb/s, worst | Bench | From | Status |
 |---|---|---|---|---|---|---|---|
-| rate_output_swing | 150 to 450 mV | 367.8 to 368.5 mV | 219.1 mV (ff_hot_low iavg=50u rate=1) | 242.3 mV (ff_hot_low iavg=50u) | eye | schematic with the extracted pair | met |
+| rate_output_swing | 150 to 450 mV | 314.5 to 315 mV | 197.1 mV (ff_hot_low iavg=50u rate=1) | 242.3 mV (ff_hot_low iavg=50u) | eye | schematic with the extracted pair | met |
 | rate_transimpedance | 0.8 to 1.6 kOhm | 1.328 to 1.405 kOhm | 1.222 kOhm (ff_cold rate=1 temp=125 vdd=1.32) | 3.958 kOhm (ss_hot temp=-40 vdd=1.08) | trim | schematic with the extracted pair | met |
-| rate_bandwidth | at least 625 MHz | 758.3 to 758.7 MHz | 651.6 MHz (ss_hot iavg=50u rate=1) | 335.9 MHz (ff_hot_low iavg=5u) | ac | schematic with the extracted pair | met |
-| rate_noise | at most 450 nA | 303.2 to 304.4 nA | 402.7 nA (ss_hot iavg=50u rate=1) | 112 nA (ss_hot iavg=50u) | noise | schematic with the extracted pair | met |
-| rate_eye_height | at least 300 mV | 710 to 710.3 mV | 429.4 mV (ff_hot_low iavg=50u rate=1) | 478.6 mV (ff_hot_low iavg=50u) | eye | schematic with the extracted pair | met |
-| rate_jitter | at most 0.25 UI | 0.0297 to 0.0317 UI | 0.0677 UI (ss_hot iavg=50u rate=1) | 0.0212 UI (ff_hot_low iavg=50u) | eye | schematic with the extracted pair | met |
+| rate_bandwidth | at least 625 MHz | 773.9 to 774.3 MHz | 662.7 MHz (ss_hot iavg=50u rate=1) | 336 MHz (ff_hot_low iavg=5u) | ac | schematic with the extracted pair | met |
+| rate_noise | at most 450 nA | 303.2 to 304.5 nA | 402.8 nA (ss_hot iavg=50u rate=1) | 112 nA (ss_hot iavg=50u) | noise | schematic with the extracted pair | met |
+| rate_eye_height | at least 300 mV | 607.5 to 607.7 mV | 386.2 mV (ff_hot_low iavg=50u rate=1) | 478.6 mV (ff_hot_low iavg=50u) | eye | schematic with the extracted pair | met |
+| rate_jitter | at most 0.25 UI | 0.0293 to 0.0312 UI | 0.0687 UI (ss_hot iavg=50u rate=1) | 0.0212 UI (ff_hot_low iavg=50u) | eye | schematic with the extracted pair | met |
 | rate_function | at most 0 | 0 | 0 at every point | 0 at every point | eye | schematic with the extracted pair | met |
 | rate_tia_phase_margin | at least 50 deg | 58.41 deg | 57.52 deg (ff_cold iavg=25u rate=1) | 70.15 deg (ss_cold iavg=5u) | tia_loop | schematic with the extracted pair | met |
 | rate_dcoc_phase_margin | at least 60 deg | 88.51 to 88.7 deg | 87.94 deg (ff_cold iavg=50u rate=1) | 78.1 deg (ff_cold iavg=50u) | dcoc_loop | schematic with the extracted pair | met |
-| rate_dcoc_corner | at most 9840 kHz | 16.96 to 18.88 kHz | 31.01 kHz (ff_cold iavg=50u rate=1) | 148.7 kHz (ff_cold iavg=50u) | dcoc_loop | schematic with the extracted pair | met |
+| rate_dcoc_corner | at most 9840 kHz | 16.97 to 18.89 kHz | 31.02 kHz (ff_cold iavg=50u rate=1) | 148.7 kHz (ff_cold iavg=50u) | dcoc_loop | schematic with the extracted pair | met |
 | rate_dcoc_acquisition | at most 200 us | 80.13 to 81.16 us | 138.9 us (ss_cold iavg=50u rate=1) | 127.7 us (ss_cold iavg=50u) | dcoc_loop | schematic with the extracted pair | met |
-| rate_offset | at most 1 uA | 0.002495 to 0.9059 uA | 0.9059 uA (tt iavg=50u rate=1 sample 30) | 0.1888 uA (tt iavg=50u sample 30) | offset | schematic with the extracted pair | met |
-| rate_supply_current | at most 10 mA | 6.3 mA | 6.3 mA at every point | 5.072 mA at every point | current | schematic with the extracted pair | met |
-| rate_sensitivity | at most 10 uA | 4.894 uA | 6.481 uA (ff_hot_low rate=1) | 1.804 uA (ff_hot_low) | model | model | met |
+| rate_offset | at most 1 uA | 0.01247 to 0.9136 uA | 0.9136 uA (tt iavg=50u rate=1 sample 30) | 0.1888 uA (tt iavg=50u sample 30) | offset | schematic with the extracted pair | met |
+| rate_supply_current | at most 10 mA | 6.303 mA | 6.303 mA at every point | 5.072 mA at every point | current | schematic with the extracted pair | met |
+| rate_sensitivity | at most 10 uA | 4.951 uA | 6.585 uA (ff_hot_low rate=1) | 1.804 uA (ff_hot_low) | model | model | met |
 | rate_switch | at most 5 uA | 0.032 uA | 0.1385 uA (ss_hot iavg=25u) | - | rate_switch | schematic with the extracted pair | met |
 | rate_tia_bandwidth | at least 786 MHz | 1010 MHz | 834.4 MHz (ss_hot rate=1) | 388 MHz (ss_hot) | bandwidth | extracted pair | met |
 <!-- end of results table -->
@@ -121,9 +121,9 @@ the rows of the 1.25 Gb/s rate, which are the project's own too, each beside
 the worst figure of its 500 Mb/s row. output_swing at rate 0 is missed at
 ff_hot_low (242.3 mV per side against 250 mV), and `doc/design_notes.rst`
 gives the attempts. rate_noise is met since the TIA core was widened in
-both TIAs (402.7 nA at worst against 450 nA). Stretch rows gate nothing.
+both TIAs (402.8 nA at worst against 450 nA). Stretch rows gate nothing.
 The stretch row bandwidth_1pf (300 MHz with a 1 pF photodiode) is unmet at
-every corner (242.5 to 297.0 MHz in the run named above); it stays in `signoff/pending`, with the three attempts to meet it
+every corner (242.5 to 297.1 MHz in the run named above); it stays in `signoff/pending`, with the three attempts to meet it
 in the design notes. The model rows come from the model of noise and errors
 (`doc/model.rst`), whose block runs use the same netlists as the chain
 benches. The planted faults are caught: swapped_dcoc_sense (the offset
@@ -142,10 +142,10 @@ the rate hardware (the design notes' "Chain at the crossings"; that run's
 commit was not recorded); only ff, 125 C, 1.08 V with fast passives failed
 there (eye height), and it is now the corner ff_hot_low. `make crossings` runs
 every bench at the other three crossings, at both rates, with
-`crossings/coclite.toml`. From a fresh clone of commit ebbe9d1 it misses
-output_swing at ss, -40 C, 1.08 V, fast passives (214.0 mV per side) and
-rate_noise at ss, 125 C, 1.32 V, slow passives (493.1 nA), both in
-`signoff/pending`; its figures are in `doc/design_notes.rst`.
+`crossings/coclite.toml`. From a fresh clone of commit 95dd45c it misses
+output_swing at ss, -40 C, 1.08 V, fast passives (216.1 mV per side), which
+is in `signoff/pending`, and the stretch row; its figures are in
+`doc/design_notes.rst`.
 
 ## Layout of the TIA pair
 
