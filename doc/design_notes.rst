@@ -1019,7 +1019,9 @@ Cost of CI
    (coclite spec 838 s, its planted faults 162 s), or about 59 minutes on
    two cores. The run of commit 95dd45c, with the buffer's lower rate 1
    load, took 1099 s and 124 minutes (coclite spec 868 s, its planted
-   faults 190 s), or about 62 minutes on two cores.
+   faults 190 s), or about 62 minutes on two cores. The run of commit
+   890c712, whose tree differs from it only in documents, took 914 s and
+   103 minutes, and ``make results`` on it wrote the same tables.
 
 Noise at rate 1
    rate_noise is missed at the hot corners on the extracted pair (547.3 nA
