@@ -7,7 +7,7 @@ input with a limited differential CML signal at outp and outn. Its main
 figure is a transimpedance of 4.0 kOhm, trimmed once in production at 27 C
 and 1.2 V and then held within 5% from -40 to 125 C and from 1.08 to
 1.32 V. The rate pin selects a second line rate of 1.25 Gb/s, at about a
-quarter of the transimpedance.
+third of the transimpedance.
 
 The photocurrent goes into a common-source NMOS TIA with a PMOS
 current-source load and a segmented rppd feedback array set by five trim

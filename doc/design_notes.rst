@@ -570,7 +570,7 @@ The 1.25 Gb/s rate
 The static input rate selects 1.25 Gb/s when high. Every row of the
 specification is taken at rate 0 with all the rate hardware in place, and
 the rate rows of signoff/coclite.toml are the project's own. At rate 1 the
-TIA's feedback falls to about a quarter and the limiting chain trades gain
+TIA's feedback falls to about a third and the limiting chain trades gain
 for bandwidth, so 40 uA pp of light reaches the output as a limited signal
 at 800 ps a bit.
 

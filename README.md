@@ -5,7 +5,7 @@ Coclite is a 500 Mb/s optical receiver front end for IHP SG13G2 at 1.2 V
 photodiode and drives a CDR input with a limited differential CML signal.
 Its main figure is a transimpedance of 4.0 kOhm, trimmed once at 27 C and
 1.2 V by a 5-bit rppd feedback array and then held within 5%. A static
-rate pin selects 1.25 Gb/s, at about a quarter of the transimpedance, with
+rate pin selects 1.25 Gb/s, at about a third of the transimpedance, with
 the rate 0 trim code held. Every block is hand-written SPICE with sg13_lv
 MOS, rppd and cap_cmim (`ip/`).
 
