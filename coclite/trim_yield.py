@@ -37,6 +37,13 @@ PMOS_DL_UM = 0.002
 # Square-law gm/Id of the PMOS load at the 0.23 V VDSsat of its sizing.
 LOAD_GM_PER_AMP = 2.0 / 0.23
 
+# drawn sizes (w, l) in um, as in ip/tia.spice and ip/tia_pair.spice
+UNIT_SIZE = (0.5, 55.7)
+BASE_SIZE = (1.0, 19.77)
+INPUT_SIZE = (48.0, 0.16)
+LOAD_SIZE = (240.0, 0.5)
+DIODE_SIZE = (3.33, 0.5)
+
 
 def rppd_resistance(width_um, length_um):
     """Nominal rppd resistance with b=0, body and both contacts."""
@@ -73,11 +80,11 @@ def _beta_sigma(factuo_mm, dw_um, dl_um, width_um, length_um):
 
 
 def _load_current_sigma():
-    """Relative sigma of the stage current copied from XMD (3.33u/0.5u) to XMP (240u/0.5u)."""
-    threshold = PMOS_DELVTO_MM * math.sqrt(1.0 / (3.33 * 0.5) + 1.0 / (240.0 * 0.5))
+    """Relative sigma of the stage current copied from the bias diode XMD to the load XMP."""
+    threshold = PMOS_DELVTO_MM * math.sqrt(1.0 / math.prod(DIODE_SIZE) + 1.0 / math.prod(LOAD_SIZE))
     beta = math.hypot(
-        _beta_sigma(PMOS_FACTUO_MM, PMOS_DW_UM, PMOS_DL_UM, 3.33, 0.5),
-        _beta_sigma(PMOS_FACTUO_MM, PMOS_DW_UM, PMOS_DL_UM, 240.0, 0.5),
+        _beta_sigma(PMOS_FACTUO_MM, PMOS_DW_UM, PMOS_DL_UM, *DIODE_SIZE),
+        _beta_sigma(PMOS_FACTUO_MM, PMOS_DW_UM, PMOS_DL_UM, *LOAD_SIZE),
     )
     return math.hypot(LOAD_GM_PER_AMP * threshold, beta)
 
@@ -88,10 +95,10 @@ def _load_current_sigma():
 SHEET_SIGMA = 0.10 / 3.0
 
 # unit w=0.5u l=55.7u: rsh 0.28%, w 0.26%, l 0.03%, body 99.5% gives 0.38%
-UNIT_SIGMA = rppd_mismatch_sigma(0.5, 55.7)
+UNIT_SIGMA = rppd_mismatch_sigma(*UNIT_SIZE)
 
 # base w=1u l=19.77u: rsh 0.34%, w 0.22%, l 0.05%, body 98.6% gives 0.40%
-BASE_SIGMA = rppd_mismatch_sigma(1.0, 19.77)
+BASE_SIGMA = rppd_mismatch_sigma(*BASE_SIZE)
 
 # A = gm / go goes as sqrt(beta / I), because go follows the stage current.
 # Input beta at 48u/0.16u is 1.26%, mostly dl. The load current takes 8.7/V
@@ -99,7 +106,7 @@ BASE_SIGMA = rppd_mismatch_sigma(1.0, 19.77)
 # quadrature is 1.03%. This is local mismatch only, since the process spread
 # of A is already in the points measured at each corner.
 GAIN_SIGMA = 0.5 * math.hypot(
-    _beta_sigma(NMOS_FACTUO_MM, NMOS_DW_UM, NMOS_DL_UM, 48.0, 0.16),
+    _beta_sigma(NMOS_FACTUO_MM, NMOS_DW_UM, NMOS_DL_UM, *INPUT_SIZE),
     _load_current_sigma(),
 )
 

@@ -40,11 +40,15 @@ set low_first 0
 set branch_first 4
 set bars 67
 
+# fingers of both TIAs together, 4 um inputs and 10 um loads
+set input_fingers 24
+set load_fingers 48
+
 # input pair, ABBA finger by finger, gates on the two input tracks below
 proc input_row {} {
-    global Y
+    global Y input_fingers
     set pair_x 2.0
-    for {set i 0} {$i < 24} {incr i} {
+    for {set i 0} {$i < $input_fingers} {incr i} {
         set d [mos nmos xmn_$i [expr {$pair_x + $i * 1.2}] 0 4 0.16 1 bottom 30]
         if {[abba $i] eq "m"} {
             gate $d iin $Y(iin)
@@ -55,15 +59,15 @@ proc input_row {} {
         }
         strip $d 1 vss $Y(vss_n)
     }
-    tie p 0.6 [expr {$pair_x + 24 * 1.2}] 5.3
+    tie p 0.6 [expr {$pair_x + $input_fingers * 1.2}] 5.3
     tap vss 1.0 5.3 $Y(vss_n)
 }
 
 # loads, ABBA finger by finger, and the bias diode at the end
 proc load_row {} {
-    global Y load_end
+    global Y load_end load_fingers
     set pair_x 2.0
-    for {set i 0} {$i < 48} {incr i} {
+    for {set i 0} {$i < $load_fingers} {incr i} {
         set d [mos pmos xmp_$i [expr {$pair_x + $i * 1.5}] 10.43 10 0.5 1 top 30]
         gate $d ibp $Y(ibp)
         if {[abba $i] eq "m"} {
@@ -76,7 +80,7 @@ proc load_row {} {
 
     # The diode's drain reaches its own gate contact on metal1. Its via
     # alone is under Metal2's minimum area.
-    set d [mos pmos xmd [expr {$pair_x + 48 * 1.5 + 0.5}] 13.7 3.33 0.5 1 top]
+    set d [mos pmos xmd [expr {$pair_x + $load_fingers * 1.5 + 0.5}] 13.7 3.33 0.5 1 top]
     gate $d ibp $Y(ibp)
     strip $d 1 vdd $Y(vdd_p)
     set cx [dict get $d cx]
@@ -311,16 +315,20 @@ proc rate_gate {x} {
 }
 
 # one short bar between the input track and the rate track
+# Its contacts must land between the replica's two tracks, 12.6 um apart,
+# or the contact pads and the vias form a Metal2 notch.
 proc rate_resistor {x} {
     global cs half
+    set length 10.1
     set in [input_net]
     set y [expr {($cs(rt_$half) + $cs(in_$half)) / 2.0}]
-    set bb [place rppd xrr_$half $x [expr {$y - 5.66}] w 1.3 l 10.1 bar 0 guard 0]
+    set bb [place rppd xrr_$half $x [expr {$y - $length / 2.0 - 0.61}] w 1.3 l $length bar 0 guard 0]
     lassign $bb x1 y1 x2 y2
     set cx [expr {($x1 + $x2) / 2.0}]
     set cy [expr {($y1 + $y2) / 2.0}]
-    drop $in $cx [expr {$cy + 5.29}] $cs(in_$half)
-    drop rate_$half $cx [expr {$cy - 5.29}] $cs(rt_$half)
+    set contact [expr {$length / 2.0 + 0.24}]
+    drop $in $cx [expr {$cy + $contact}] $cs(in_$half)
+    drop rate_$half $cx [expr {$cy - $contact}] $cs(rt_$half)
     return $x2
 }
 

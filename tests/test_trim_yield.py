@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from coclite import trim, trim_yield as model
+from coclite.spice import ROOT
 from coclite.trim_yield import OperatingPoint, transimpedance, trim_yield
 
 NINE = [(temp, vdd) for temp in (-40.0, 27.0, 125.0) for vdd in (1.08, 1.2, 1.32)]
@@ -98,6 +99,23 @@ def test_kit_figures():
     assert model.UNIT_SIGMA == pytest.approx(0.00384, rel=0.02)
     assert model.BASE_SIGMA == pytest.approx(0.00401, rel=0.02)
     assert model.GAIN_SIGMA == pytest.approx(0.0103, rel=0.03)
+
+
+def drawn_size(path, instance):
+    for line in (ROOT / path).read_text().splitlines():
+        words = line.split(";")[0].split()
+        if words and words[0] == instance:
+            size = dict(word.split("=") for word in words if "=" in word)
+            return tuple(float(size[key].rstrip("u")) for key in ("w", "l"))
+    raise AssertionError(f"{instance} is not in {path}")
+
+
+def test_sizes_follow_the_netlists():
+    assert model.UNIT_SIZE == drawn_size("ip/tia.spice", "XR0_0")
+    assert model.BASE_SIZE == drawn_size("ip/tia.spice", "XRB")
+    assert model.INPUT_SIZE == drawn_size("ip/tia.spice", "XMN")
+    assert model.LOAD_SIZE == drawn_size("ip/tia.spice", "XMP")
+    assert model.DIODE_SIZE == drawn_size("ip/tia_pair.spice", "XMD")
 
 
 # no spread
