@@ -1186,12 +1186,18 @@ Noise at rate 1
    the input capacitance puts it while the second pole moves out: with
    64/0.16 the main loop's margin at ss_hot and rate 0 rose from 74.1 to
    78.6 deg at the same crossover (290 against 295 MHz, signoff sim
-   --schematic of tia_loop), and the more damped loop closes lower. At 1.5
+   --schematic of tia_loop at ss_hot, 50 uA, on commit bdb9769 and on
+   that commit with the sizes changed), and the more damped loop closes
+   lower. At 1.5
    times the TIA alone keeps its rate 0 bandwidth, and the chain gains
    1.8%. The TIA's output level rises with the 0.16 um device's threshold
-   (0.63 V against 0.59 V at ss_hot), which raises LA1's input common mode
-   and its tail (tail_voltage_la1 at ss_cold from 186.1 to 230.5 mV,
-   tail_headroom at ff_hot_low from 49.9 to 64.1 mV); that the chain's gain
+   (0.63 V against 0.59 V at ss_hot; the device's threshold 0.40 against
+   0.36 V, operating points of the ac bench on the schematic at commits
+   7aedd5b and bdb9769), which raises LA1's input common mode and its tail
+   (tail_voltage_la1 at ss_cold from 186.1 to 230.5 mV, and tail_headroom
+   from 49.9 mV at ff_hot_low to 64.1 mV at its new worst, ss_hot at
+   rate 1, in the schematic runs of the last line below); that the chain's
+   gain
    in bandwidth comes from LA1 through this was not taken apart further.
    The faster rate 1 TIA leaves room for a longer bar, which raises the
    rate 1 transimpedance and lowers the noise of the feedback and of LA1
@@ -1202,7 +1208,8 @@ Noise at rate 1
    bar 1.6 um x 10 um, which has the squares of 2 um x 12.5 um and fits the
    switch channel (see the failure notes). The load keeps 0.16 V over its
    saturation voltage at ss_cold (0.39 V across it against 0.23 V) and
-   0.13 V at ss_hot. On the schematic every row at every corner was run
+   0.13 V at ss_hot (currents and voltages from the same operating points
+   as above). On the schematic every row at every corner was run
    with the mismatch rows left out (signoff sim --schematic --samples 0 of
    trim, ac, noise, tia_loop, current, dcoc_loop, tail_headroom, rate_switch
    and eye), against the same run of commit bdb9769: bandwidth 357.0 to
@@ -2123,10 +2130,12 @@ rate_offset missed after the wider TIA core
    The clean-clone CI run of commit 43f0404 missed rate_offset: 1.045 uA at
    tt, 50 uA, rate 1, sample 30, against 1.0 uA (0.937 uA in the run of
    commit 042e1d0). Cause: the row is the worst of 30 samples of a
-   distribution with a systematic part of +0.25 uA and a sigma of about
-   0.42 uA, so its worst case sits near the limit. The systematic part is
-   the offset loop's OTA, which holds LA2's outputs 1.37 mV apart in the
-   run without mismatch (the buffer then gives 4.40 mV at the output); its
+   distribution with a systematic part of +0.25 uA (the point without
+   mismatch, signoff sim --schematic of offset on commit 43f0404) and a
+   sigma of about 0.42 uA (the 30 samples of that CI run), so its worst
+   case sits near the limit. The systematic part is the offset loop's OTA,
+   which holds LA2's outputs 1.37 mV apart at that point (the buffer then
+   gives 4.40 mV at the output; an op by hand of the same deck); its
    finite gain at the integrator's level explains little of it, because
    longer self-cascodes on either side moved the systematic part only from
    0.220 to 0.192 and 0.203 uA (runs by hand of the offset deck at tt,

@@ -87,6 +87,7 @@ table lists each change and the reason for it.
      - The signal path needs the speed of the short devices. The TIA input
        device at 0.16 um gives the most transconductance for its gate
        capacitance, and its threshold there is higher than at 0.2 um
-       (0.40 against 0.36 V at ss_hot), which lifts the TIA level and with
-       it LA1's tail. The mirrors use long devices for matching and output
+       (0.40 against 0.36 V at ss_hot, from the operating point of the ac
+       bench on the schematic at commits 7aedd5b and bdb9769), which lifts
+       the TIA level and with it LA1's tail. The mirrors use long devices for matching and output
        resistance.
