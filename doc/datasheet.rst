@@ -85,8 +85,9 @@ Operating conditions
      - 0.5 pF in all at iin (photodiode, pad and ESD protection
        together), with 50 Ohm in series. The bandwidth row is met with
        that total; with 1 pF the chain reaches 242.5 MHz at ff_hot_low
-       (stretch row; ac bench, extracted pair, in the run named under
-       Results).
+       (stretch row, ac bench, extracted pair, in the run named under
+       Results). The benches place the whole capacitance behind the
+       50 Ohm.
    * - mean photocurrent, rate 0
      - 0 to 55 uA, with 10 uA peak-to-peak of PRBS7 data at 500 Mb/s
    * - mean photocurrent, rate 1

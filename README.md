@@ -218,7 +218,7 @@ because the sign-off configuration simulates the pair from it.
 | Port | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| iin | input | photodiode anode, photocurrent flows in; 0.5 pF in all at iin, pad and protection included, with 50 Ohm in series; sits at about VGS of the TIA input device (0.48 to 0.64 V over the corners: the model bench's operating point, extracted pair, in the run named above) |
+| iin | input | photodiode anode (0.5 pF in all at iin, pad and protection included, with 50 Ohm in series). The photocurrent flows in, and the node sits at about VGS of the TIA input device (0.48 to 0.64 V over the corners: the model bench's operating point, extracted pair, in the run named above) |
 | ibias | input | 50 uA reference driven in from vdd by the bench |
 | trim0 to trim4 | input | feedback array code, trim4 the MSB, a 1 adds a branch and lowers Rf |
 | test | input | 1 turns the offset loop off and puts the TIA outputs on atestp and atestn |
